@@ -1,0 +1,36 @@
+* whole channel under its controller, slots of code {code} from cycle 0 at t0
+.param u = {code+1}
+.param slot = {40*u*tc}
+.param t0 = 1050n
+.param txfer = {t0+(12*u+1)*tc+3n}
+.csparam t0 = {t0}
+.csparam slot = {slot}
+.csparam cycle = {tc}
+.csparam u = {u}
+
+vsupply vdd 0 {vdd}
+vground vss 0 0
+vagnd agnd 0 0
+vpumpref vpump 0 {vpump}
+iiref vdd iref {iref}
+
+* controller inputs, run rises between clock edges so cycle 0 starts at t0
+vreset rst_n 0 pwl(0 0 200n 0 201n {vdd})
+vrun run 0 pwl(0 0 1020n 0 1021n {vdd})
+vselect2 slot_sel2 0 {vdd*floor(code/4)}
+vselect1 slot_sel1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+vselect0 slot_sel0 0 {vdd*(code-2*floor(code/2))}
+.include $ROOT/benches/controller.inc
+
+* sensor, electrons leave the node as positive current
+csensor in 0 2p
+ileakage in 0 {ileak}
+.subckt sensor_pulse in q=0 n=0
+isignal in 0 pulse(0 {q*1e-15/100n} {txfer+n*slot} 1n 1n 99n 1)
+.ends sensor_pulse
+
+* column load
+ccolumn col 0 2p
+
+xchannel vdd vss agnd vpump iref in col rst pre fb clr arm refclr refchg s1 s2 tau0 tau1 tau2 pump_bit chiq_channel
+.include $ROOT/cells/chiq_channel.spice

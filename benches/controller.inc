@@ -1,0 +1,16 @@
+* slot controller in Icarus through d_cosim, its outputs on the channel's control pins
+.param tc = 100n
+vclock clk 0 pulse(0 {vdd} 50n 1n 1n 49n {tc})
+
+ainputs [clk rst_n run slot_sel2 slot_sel1 slot_sel0 pump_bit]
++ [d_clk d_rst_n d_run d_slot_sel2 d_slot_sel1 d_slot_sel0 d_pump_bit] controller_inputs
+.model controller_inputs adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1n fall_delay=1n)
+
+acontroller [d_clk d_rst_n d_run d_slot_sel2 d_slot_sel1 d_slot_sel0 d_pump_bit]
++ [d_rst d_pre d_fb d_clr d_arm d_refclr d_refchg d_s1 d_s2 d_tau2 d_tau1 d_tau0 d_xfer d_msb d_valid]
++ null controller_rtl
+.model controller_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/chiq_ctrl_cosim.vvp"]
+
+aoutputs [d_rst d_pre d_fb d_clr d_arm d_refclr d_refchg d_s1 d_s2 d_tau2 d_tau1 d_tau0 d_xfer d_msb d_valid]
++ [rst pre fb clr arm refclr refchg s1 s2 tau2 tau1 tau0 xfer msb valid] controller_outputs
+.model controller_outputs dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)

@@ -1,0 +1,191 @@
+chiq preamp loop gain in acquisition
+
+* fixture
+* The bench-only servo (eservo, lservo) sets the operating point with out held at vpre + offset. Its sense path
+* is filtered at 1e-9 Hz and lservo is an open circuit above a fraction of a Hz, so it takes no part in the ac loop.
+* evi and gii inject the loop-gain test signals on the fb side of out (general Middlebrook method).
+.subckt fixture vdd vt it tau tau_b offset=0
+iref vdd iref {iref}
+xbias vdd 0 iref vbn vbp vcn vcp vpre vclamp chiq_bias
+
+csensor in 0 2p
+isensor in 0 {ileak}
+xpump in bottom sky130_fd_pr__cap_mim_m3_1 w=2.83 l=2.83
+vagnd bottom 0 0
+
+xpreamp vdd 0 in out plate vbn vcn vcp chiq_preamp
+xreset vdd 0 in return plate vpre 0 vdd 0 vdd vdd 0 chiq_reset
+
+vsense out forward 0
+evi return forward vt 0 1
+gii 0 return it 0 1
+
+ccomparator out 0 10f
+cwire_out out 0 15f
+xlpf vdd 0 out filtered vpre vdd 0 tau tau_b tau tau_b tau tau_b chiq_lpf
+xcds vdd 0 filtered col vclamp vbp vdd 0 vdd 0 chiq_cds
+ccolumn col 0 2p
+
+esense error 0 out vpre 1
+rsense error sensed 1e9
+csense sensed 0 1
+voffset target 0 {offset}
+bservo drive 0 v = max(0, min(v(vdd), 0.8 + 1e3*(v(sensed) - v(target))))
+lservo drive in 1e12
+.ends fixture
+
+* supplies and test sources
+vdd vdd 0 {vdd}
+vt vt 0 dc 0 ac 1
+vit it 0 dc 0 ac 0
+
+* out levels against vpre, filter at code 7 and code 0
+x1 vdd vt it vdd 0 fixture offset=0
+x2 vdd vt it 0 vdd fixture offset=0
+x3 vdd vt it vdd 0 fixture offset=-0.05
+x4 vdd vt it 0 vdd fixture offset=-0.05
+x5 vdd vt it vdd 0 fixture offset=0.85
+x6 vdd vt it 0 vdd fixture offset=0.85
+x7 vdd vt it 0 vdd fixture offset=0.45
+
+.control
+set num_threads=1
+op
+print v(x1.in) v(x1.vpre) v(x1.vcn) v(x1.vcp) v(x1.vclamp) v(x1.xpreamp.drain) v(x1.xpreamp.source)
+
+* fb gate pole with a nominal Cf
+let gfb1 = @m.x1.xreset.xn_fb.msky130_fd_pr__nfet_01v8[gds] + @m.x1.xreset.xp_fb.msky130_fd_pr__pfet_01v8_lvt[gds]
+let gfb7 = @m.x7.xreset.xn_fb.msky130_fd_pr__nfet_01v8[gds] + @m.x7.xreset.xp_fb.msky130_fd_pr__pfet_01v8_lvt[gds]
+let gfb5 = @m.x5.xreset.xn_fb.msky130_fd_pr__nfet_01v8[gds] + @m.x5.xreset.xp_fb.msky130_fd_pr__pfet_01v8_lvt[gds]
+let gfb = gfb1
+if gfb7 < gfb
+  let gfb = gfb7
+end
+if gfb5 < gfb
+  let gfb = gfb5
+end
+let fb_pole = gfb/(2*pi*45e-15)
+let fb_pole_mhz = fb_pole/1e6
+echo "fb_pole_mhz = $&fb_pole_mhz"
+
+* voltage injection
+ac dec 20 1 10g
+let tv1 = -v(x1.out)/v(x1.return)
+let gain1 = db(v(x1.out)/v(x1.in))
+let tv2 = -v(x2.out)/v(x2.return)
+let gain2 = db(v(x2.out)/v(x2.in))
+let tv3 = -v(x3.out)/v(x3.return)
+let gain3 = db(v(x3.out)/v(x3.in))
+let tv4 = -v(x4.out)/v(x4.return)
+let gain4 = db(v(x4.out)/v(x4.in))
+let tv5 = -v(x5.out)/v(x5.return)
+let gain5 = db(v(x5.out)/v(x5.in))
+let tv6 = -v(x6.out)/v(x6.return)
+let gain6 = db(v(x6.out)/v(x6.in))
+let tv7 = -v(x7.out)/v(x7.return)
+
+* current injection
+alter vt acmag=0
+alter vit acmag=1
+ac dec 20 1 10g
+let ti1 = -i(v.x1.vsense)/(i(v.x1.vsense) + 1)
+let loop1 = (ac1.tv1*ti1 - 1)/(ac1.tv1 + ti1 + 2)
+let mag1 = abs(loop1)
+let phase1 = 180/pi*cph(loop1)
+meas ac ugf1 when mag1=1 fall=last
+meas ac phase_ugf1 find phase1 at=ugf1
+let pm1 = 180 + phase_ugf1
+echo "fixture 1: pm {$&pm1} ugf {$&ugf1}"
+let ti2 = -i(v.x2.vsense)/(i(v.x2.vsense) + 1)
+let loop2 = (ac1.tv2*ti2 - 1)/(ac1.tv2 + ti2 + 2)
+let mag2 = abs(loop2)
+let phase2 = 180/pi*cph(loop2)
+meas ac ugf2 when mag2=1 fall=last
+meas ac phase_ugf2 find phase2 at=ugf2
+let pm2 = 180 + phase_ugf2
+echo "fixture 2: pm {$&pm2} ugf {$&ugf2}"
+let ti3 = -i(v.x3.vsense)/(i(v.x3.vsense) + 1)
+let loop3 = (ac1.tv3*ti3 - 1)/(ac1.tv3 + ti3 + 2)
+let mag3 = abs(loop3)
+let phase3 = 180/pi*cph(loop3)
+meas ac ugf3 when mag3=1 fall=last
+meas ac phase_ugf3 find phase3 at=ugf3
+let pm3 = 180 + phase_ugf3
+echo "fixture 3: pm {$&pm3} ugf {$&ugf3}"
+let ti4 = -i(v.x4.vsense)/(i(v.x4.vsense) + 1)
+let loop4 = (ac1.tv4*ti4 - 1)/(ac1.tv4 + ti4 + 2)
+let mag4 = abs(loop4)
+let phase4 = 180/pi*cph(loop4)
+meas ac ugf4 when mag4=1 fall=last
+meas ac phase_ugf4 find phase4 at=ugf4
+let pm4 = 180 + phase_ugf4
+echo "fixture 4: pm {$&pm4} ugf {$&ugf4}"
+let ti5 = -i(v.x5.vsense)/(i(v.x5.vsense) + 1)
+let loop5 = (ac1.tv5*ti5 - 1)/(ac1.tv5 + ti5 + 2)
+let mag5 = abs(loop5)
+let phase5 = 180/pi*cph(loop5)
+meas ac ugf5 when mag5=1 fall=last
+meas ac phase_ugf5 find phase5 at=ugf5
+let pm5 = 180 + phase_ugf5
+echo "fixture 5: pm {$&pm5} ugf {$&ugf5}"
+let ti6 = -i(v.x6.vsense)/(i(v.x6.vsense) + 1)
+let loop6 = (ac1.tv6*ti6 - 1)/(ac1.tv6 + ti6 + 2)
+let mag6 = abs(loop6)
+let phase6 = 180/pi*cph(loop6)
+meas ac ugf6 when mag6=1 fall=last
+meas ac phase_ugf6 find phase6 at=ugf6
+let pm6 = 180 + phase_ugf6
+echo "fixture 6: pm {$&pm6} ugf {$&ugf6}"
+let ti7 = -i(v.x7.vsense)/(i(v.x7.vsense) + 1)
+let loop7 = (ac1.tv7*ti7 - 1)/(ac1.tv7 + ti7 + 2)
+let mag7 = abs(loop7)
+let phase7 = 180/pi*cph(loop7)
+meas ac ugf7 when mag7=1 fall=last
+meas ac phase_ugf7 find phase7 at=ugf7
+let pm7 = 180 + phase_ugf7
+echo "fixture 7: pm {$&pm7} ugf {$&ugf7}"
+
+* figures
+let pm = vecmin(pm1)
+if pm2 < pm
+  let pm = pm2
+end
+if pm3 < pm
+  let pm = pm3
+end
+if pm4 < pm
+  let pm = pm4
+end
+if pm5 < pm
+  let pm = pm5
+end
+if pm6 < pm
+  let pm = pm6
+end
+if pm7 < pm
+  let pm = pm7
+end
+let ugf = ugf1
+foreach k 2 3 4 5 6 7
+  if ugf$k > ugf
+    let ugf = ugf$k
+  end
+end
+let gain_low = ac1.gain3[0]
+if ac1.gain4[0] < gain_low
+  let gain_low = ac1.gain4[0]
+end
+let gain_high = ac1.gain5[0]
+if ac1.gain6[0] < gain_high
+  let gain_high = ac1.gain6[0]
+end
+let zout = abs(v(x2.out))
+meas ac rout find zout at=10k
+let rout_kohm = rout/1e3
+echo "pm_deg = $&pm"
+echo "ugf_hz = $&ugf"
+echo "gain_low_db = $&gain_low"
+echo "gain_high_db = $&gain_high"
+echo "rout_kohm = $&rout_kohm"
+.endc
+.end

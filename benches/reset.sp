@@ -1,0 +1,101 @@
+chiq preamp reset phase at slot code 0
+
+* timing
+.param tc = 100n
+.param u = 1
+.param edge = 1n
+
+* sequence
+vdd vdd 0 {vdd}
+vrst rst 0 pwl(0 {vdd} {4*u*tc} {vdd} {4*u*tc+edge} 0)
+vpre pre 0 pwl(0 {vdd} {(4*u+1)*tc} {vdd} {(4*u+1)*tc+edge} 0)
+vfb fb 0 pwl(0 0 {(4*u+2)*tc} 0 {(4*u+2)*tc+edge} {vdd})
+
+* switch drivers
+xbuf_rst rst 0 0 vdd vdd rst_t sky130_fd_sc_hd__buf_2
+xinv_rst rst_t 0 0 vdd vdd rst_b sky130_fd_sc_hd__inv_1
+xbuf_pre pre 0 0 vdd vdd pre_t sky130_fd_sc_hd__buf_2
+xinv_pre pre_t 0 0 vdd vdd pre_b sky130_fd_sc_hd__inv_1
+xbuf_fb fb 0 0 vdd vdd fb_t sky130_fd_sc_hd__buf_2
+xinv_fb fb_t 0 0 vdd vdd fb_b sky130_fd_sc_hd__inv_1
+
+* channel front end
+iref vdd iref {iref}
+xbias vdd 0 iref vbn vbp vcn vcp vpre vclamp chiq_bias
+csensor in 0 2p
+isensor in 0 {ileak}
+xpump vdd 0 in 0 vpump 0 vdd chiq_pump
+vpump vpump 0 {vpump}
+xpreamp vdd 0 in out plate vbn vcn vcp chiq_preamp
+xreset vdd 0 in out plate vpre rst_t rst_b pre_t pre_b fb_t fb_b chiq_reset
+
+* output loads
+ccomparator out 0 10f
+cwire_out out 0 15f
+xlpf vdd 0 out filtered vpre fb_t fb_b 0 vdd 0 vdd 0 vdd chiq_lpf
+xcds vdd 0 filtered col vclamp vbp vdd 0 vdd 0 chiq_cds
+ccolumn col 0 2p
+
+* reset loop under test
+* A copy held in the rst state, with evi and gii injecting the loop-gain test signals between out and the rst gate.
+.subckt held vdd vt it
+iref vdd iref {iref}
+xbias vdd 0 iref vbn vbp vcn vcp vpre vclamp chiq_bias
+csensor in 0 2p
+isensor in 0 {ileak}
+xpump vdd 0 in 0 vpump 0 vdd chiq_pump
+vpump vpump 0 {vpump}
+xpreamp vdd 0 in out plate vbn vcn vcp chiq_preamp
+xreset vdd 0 in return plate vpre vdd 0 vdd 0 0 vdd chiq_reset
+vsense out forward 0
+evi return forward vt 0 1
+gii 0 return it 0 1
+ccomparator out 0 10f
+cwire_out out 0 15f
+xlpf vdd 0 out filtered vpre 0 vdd 0 vdd 0 vdd 0 vdd chiq_lpf
+xcds vdd 0 filtered col vclamp vbp vdd 0 vdd 0 chiq_cds
+ccolumn col 0 2p
+.ends held
+vt vt 0 dc 0 ac 1
+vit it 0 dc 0 ac 0
+xheld vdd vt it held
+
+* previous slot left at the top of the swing
+* The filter starts parked at vpre, so this run holds the reset alone and not the filter's return to vpre.
+.ic v(out)=1.3 v(in)=0.5
+
+.control
+set num_threads=1
+
+* settled operating point
+op
+let in_settled = v(xheld.in)
+let vpre_level = v(vpre)
+print in_settled vpre_level v(xheld.out)
+
+* reset loop gain
+ac dec 20 10 10g
+let tv = -v(xheld.out)/v(xheld.return)
+alter vt acmag=0
+alter vit acmag=1
+ac dec 20 10 10g
+let ti = -i(v.xheld.vsense)/(i(v.xheld.vsense) + 1)
+let loop = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
+let mag = abs(loop)
+let phase = 180/pi*cph(loop)
+meas ac reset_ugf when mag=1 fall=last
+meas ac reset_phase find phase at=reset_ugf
+let reset_pm = 180 + reset_phase
+echo "reset_pm_deg = $&reset_pm"
+echo "reset_ugf_hz = $&reset_ugf"
+
+* reset transient
+tran 0.5n 4u
+meas tran in_at_release find v(in) at={4*100n*1 - 2n}
+meas tran out_settled avg v(out) from=3.5u to=3.9u
+let reset_error = (in_at_release - op1.in_settled)*1000
+let baseline = (out_settled - op1.vpre_level)*1000
+echo "reset_error_mv = $&reset_error"
+echo "baseline_mv = $&baseline"
+.endc
+.end

@@ -1,0 +1,64 @@
+* pump threshold by bisection on the charge of the xfer pulse, one slot of code u-1
+.param tc = 100n
+.param t0 = 1u
+.param qin = 26
+.param txfer = {t0+(12*u+1)*tc+2n}
+.param tarm = {t0+(13*u+3)*tc}
+
+vsupply vdd 0 {vdd}
+vground vss 0 0
+vagnd agnd 0 0
+vpumpref vpump 0 {vpump}
+iiref vdd iref {iref}
+
+* sensor with leakage, electrons leave the node as positive current
+csensor in 0 2p
+ileakage in 0 {ileak}
+isignal in 0 pulse(0 {qin*1e-15/100n} {txfer} 1n 1n 99n 1)
+
+* column load
+ccolumn col 0 2p
+
+.include $ROOT/benches/phases.inc
+xchannel vdd vss agnd vpump iref in col rst pre fb clr arm refclr refchg s1 s2 tau0 tau1 tau2 pump_bit chiq_channel
+.include $ROOT/cells/chiq_channel.spice
+
+.tran 2n {tarm+1u}
+
+.control
+set num_threads=1
+save pump_bit
+let low = 18
+let high = 34
+
+* bracket
+foreach charge 18 34
+  alterparam qin = $charge
+  reset
+  run
+  let bit = v(pump_bit)[length(v(pump_bit)) - 1]
+  if bit > 0.9
+    echo "trial charge_fc=$charge pumped=1"
+  else
+    echo "trial charge_fc=$charge pumped=0"
+  end
+  destroy all
+end
+
+* bisection to 0.05 fC
+while high - low > 0.05
+  let middle = (low + high) / 2
+  alterparam qin = $&middle
+  reset
+  run
+  let bit = v(pump_bit)[length(v(pump_bit)) - 1]
+  if bit > 0.9
+    let high = middle
+    echo "trial charge_fc=$&middle pumped=1"
+  else
+    let low = middle
+    echo "trial charge_fc=$&middle pumped=0"
+  end
+  destroy all
+end
+.endc

@@ -1,0 +1,79 @@
+import argparse
+import os
+import sys
+
+from chiq.slots import FULL_SCALE_FC, SlotError, parse_slots
+
+
+def role(slots, name):
+    found = [slot for slot in slots if slot["role"] == name]
+    if len(found) != 1:
+        raise SlotError(f"{len(found)} slots have role {name}, one is needed")
+    return found[0]
+
+
+def residue_line(slots):
+    low, high = role(slots, "gain_low"), role(slots, "gain_high")
+    if low["msb"] or high["msb"]:
+        raise SlotError("a gain slot pumped, so it cannot set the residue line")
+    span = high["charge_fc"] - low["charge_fc"]
+    if span <= 0:
+        raise SlotError("gain slots must rise in charge")
+    gain = (high["col_v"] - low["col_v"]) / span
+    if gain <= 0:
+        raise SlotError(f"residue gain {gain * 1e3:.3g} mV/fC is not positive")
+    offset = low["col_v"] - gain * low["charge_fc"]
+    return gain, offset
+
+
+def pump_height(slots, gain, offset):
+    slot = role(slots, "pump")
+    if not slot["msb"]:
+        raise SlotError("the pump slot did not pump")
+    return slot["charge_fc"] - (slot["col_v"] - offset) / gain
+
+
+def reconstruct(slots):
+    gain, offset = residue_line(slots)
+    height = pump_height(slots, gain, offset)
+    rows = []
+    for slot in slots:
+        charge = (slot["col_v"] - offset) / gain + slot["msb"] * height
+        rows.append(dict(slot, reconstructed_fc=charge, error_fc=charge - slot["charge_fc"]))
+    worst = max(abs(row["error_fc"]) for row in rows)
+    return {
+        "gain_mv_fc": gain * 1e3,
+        "pump_fc": height,
+        "error_pct": 100 * worst / FULL_SCALE_FC,
+        "rows": rows,
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="reconstructed charge of a run of slots")
+    parser.add_argument("bench", choices=["typ", "chain", "gain"])
+    parser.add_argument("--log", help="run log, default $SIGNOFF_DIR/run.log")
+    arguments = parser.parse_args(argv)
+    path = arguments.log or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "run.log")
+    try:
+        with open(path) as handle:
+            slots = parse_slots(handle.read())
+        if arguments.bench == "gain":
+            gain, _ = residue_line(slots)
+            print(f"gain_mv_fc = {gain * 1e3:.5g}")
+            return 0
+        result = reconstruct(slots)
+    except (OSError, SlotError) as error:
+        print(f"reconstruct: {error}", file=sys.stderr)
+        return 1
+    for row in result["rows"]:
+        print(f"  slot {row['index']:2d} {row['charge_fc']:7.3f} fC msb {row['msb']} "
+              f"col {row['col_v']:.5f} V rebuilt {row['reconstructed_fc']:7.3f} fC error {row['error_fc']:+.3f} fC")
+    print(f"gain_mv_fc = {result['gain_mv_fc']:.5g}")
+    print(f"pump_fc = {result['pump_fc']:.5g}")
+    print(f"error_pct = {result['error_pct']:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,113 @@
+`timescale 1ns / 1ps
+
+module chiq_ctrl (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       run,
+    input  logic [2:0] slot_sel,
+    input  logic       pump_bit,
+    output logic       rst,
+    output logic       pre,
+    output logic       fb,
+    output logic       clr,
+    output logic       arm,
+    output logic       refclr,
+    output logic       refchg,
+    output logic       s1,
+    output logic       s2,
+    output logic [2:0] tau,
+    output logic       xfer,
+    output logic       msb,
+    output logic       valid
+);
+
+    logic       active;
+    logic [8:0] cycle;
+    logic [2:0] code;
+    logic [1:0] pump_sync;
+
+    logic       slot_start;
+    logic [8:0] next_cycle;
+    logic [2:0] next_code;
+    logic [8:0] u;
+    logic [8:0] next_u;
+
+    // position of the next cycle in its slot
+    always_comb begin
+        u          = 9'(code) + 9'd1;
+        slot_start = !active || cycle == u * 9'd40 - 9'd1;
+        next_cycle = slot_start ? 9'd0 : cycle + 9'd1;
+        next_code  = slot_start ? slot_sel : code;
+        next_u     = 9'(next_code) + 9'd1;
+    end
+
+    function automatic logic phase_on(input logic [8:0] n, input logic [8:0] rise_at, input logic [8:0] fall_at);
+        return n >= rise_at && n < fall_at;
+    endfunction
+
+    // pump bit synchroniser
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) pump_sync <= 2'b00;
+        else        pump_sync <= {pump_sync[0], pump_bit};
+    end
+
+    // phase registers, set for the cycle that begins at this edge
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            active <= 1'b0;
+            cycle  <= 9'd0;
+            code   <= 3'd0;
+            rst    <= 1'b1;
+            pre    <= 1'b1;
+            fb     <= 1'b0;
+            clr    <= 1'b1;
+            arm    <= 1'b0;
+            refclr <= 1'b0;
+            refchg <= 1'b0;
+            s1     <= 1'b0;
+            s2     <= 1'b0;
+            tau    <= 3'd0;
+            xfer   <= 1'b0;
+            msb    <= 1'b0;
+            valid  <= 1'b0;
+        end else if (!run) begin
+            active <= 1'b0;
+            cycle  <= 9'd0;
+            code   <= 3'd0;
+            rst    <= 1'b1;
+            pre    <= 1'b1;
+            fb     <= 1'b0;
+            clr    <= 1'b1;
+            arm    <= 1'b0;
+            refclr <= 1'b0;
+            refchg <= 1'b0;
+            s1     <= 1'b0;
+            s2     <= 1'b0;
+            tau    <= 3'd0;
+            xfer   <= 1'b0;
+            msb    <= 1'b0;
+            valid  <= 1'b0;
+        end else begin
+            active <= 1'b1;
+            cycle  <= next_cycle;
+            code   <= next_code;
+            rst    <= phase_on(next_cycle, 9'd0, next_u * 9'd4);
+            pre    <= phase_on(next_cycle, 9'd1, next_u * 9'd4 + 9'd1);
+            fb     <= phase_on(next_cycle, next_u * 9'd4 + 9'd2, next_u * 9'd40);
+            clr    <= phase_on(next_cycle, 9'd0, next_u * 9'd5 + 9'd2);
+            s1     <= phase_on(next_cycle, next_u * 9'd5, next_u * 9'd12);
+            refclr <= phase_on(next_cycle, next_u * 9'd12 - 9'd5, next_u * 9'd12 - 9'd4);
+            refchg <= phase_on(next_cycle, next_u * 9'd12 - 9'd4, next_u * 9'd12);
+            xfer   <= phase_on(next_cycle, next_u * 9'd12 + 9'd1, next_u * 9'd12 + 9'd3);
+            arm    <= phase_on(next_cycle, next_u * 9'd12 + 9'd1, next_u * 9'd13 + 9'd3);
+            s2     <= phase_on(next_cycle, next_u * 9'd5, next_u * 9'd20);
+            valid  <= phase_on(next_cycle, next_u * 9'd20, next_u * 9'd40);
+            tau    <= next_code;
+
+            // msb takes the synchronised pump bit as s2 falls and holds it while valid
+            if (next_cycle == next_u * 9'd20) msb <= pump_sync[1];
+            else if (next_cycle < next_u * 9'd20) msb <= 1'b0;
+        end
+    end
+
+endmodule

@@ -1,0 +1,86 @@
+from pathlib import Path
+
+import pytest
+
+from chiq.reconstruct import main, reconstruct, residue_line
+from chiq.slots import SlotError, parse_slots
+
+CASES = Path(__file__).parent / "cases"
+GAIN = 0.017
+OFFSET = 0.5
+PUMP = 21.0
+
+
+def slot(index, role, charge, msb, error_fc=0.0):
+    residue = charge - msb * PUMP + error_fc
+    return {"index": index, "role": role, "charge_fc": charge, "col_v": OFFSET + GAIN * residue, "msb": msb}
+
+
+def run(extra):
+    return reconstruct([slot(0, "gain_low", 0, 0), slot(1, "gain_high", 20, 0), slot(2, "pump", 42, 1)] + extra)
+
+
+def test_known_step():
+    slots = parse_slots((CASES / "slots_ideal.log").read_text())
+    result = reconstruct(slots)
+    assert result["gain_mv_fc"] == pytest.approx(17.0)
+    assert result["pump_fc"] == pytest.approx(21.0)
+    assert result["error_pct"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_error_is_worst_slot_in_either_order():
+    first = run([slot(3, "check", 10, 0, error_fc=0.21), slot(4, "check", 30, 1, error_fc=-0.42)])
+    second = run([slot(3, "check", 10, 0, error_fc=-0.42), slot(4, "check", 30, 1, error_fc=0.21)])
+    assert first["error_pct"] == pytest.approx(1.0)
+    assert second["error_pct"] == pytest.approx(1.0)
+
+
+def test_half_pump_height_is_seen():
+    slots = [slot(0, "gain_low", 0, 0), slot(1, "gain_high", 20, 0), slot(2, "pump", 42, 1)]
+    slots[2]["col_v"] = OFFSET + GAIN * (42 - PUMP / 2)
+    result = reconstruct(slots + [slot(3, "check", 30, 1)])
+    assert result["pump_fc"] == pytest.approx(PUMP / 2)
+    assert result["error_pct"] == pytest.approx(100 * (PUMP / 2) / 42)
+
+
+def test_double_gain_halves_residue():
+    slots = [slot(0, "gain_low", 0, 0), slot(1, "gain_high", 20, 0)]
+    slots[1]["col_v"] = OFFSET + 2 * GAIN * 20
+    gain, offset = residue_line(slots)
+    assert gain == pytest.approx(2 * GAIN)
+    assert offset == pytest.approx(OFFSET)
+
+
+def test_swapped_samples_fail():
+    slots = [slot(0, "gain_low", 0, 0), slot(1, "gain_high", 20, 0), slot(2, "pump", 42, 1)]
+    for item in slots:
+        item["col_v"] = 2 * OFFSET - item["col_v"]
+    with pytest.raises(SlotError, match="not positive"):
+        reconstruct(slots)
+
+
+def test_pump_slot_that_did_not_pump_fails():
+    slots = [slot(0, "gain_low", 0, 0), slot(1, "gain_high", 20, 0), slot(2, "pump", 42, 0)]
+    with pytest.raises(SlotError, match="did not pump"):
+        reconstruct(slots)
+
+
+def test_garbled_and_missing_input_fail(tmp_path, capsys):
+    assert main(["typ", "--log", str(CASES / "slots_garbled.log")]) == 1
+    assert main(["typ", "--log", str(tmp_path / "absent.log")]) == 1
+    empty = tmp_path / "empty.log"
+    empty.write_text("no slots here\n")
+    assert main(["typ", "--log", str(empty)]) == 1
+    assert "error_pct" not in capsys.readouterr().out
+
+
+def test_missing_field_fails():
+    with pytest.raises(SlotError, match="fields"):
+        parse_slots("slot index=0 role=gain_low charge_fc=0 msb=0\n")
+
+
+def test_command_prints_figures(capsys):
+    assert main(["typ", "--log", str(CASES / "slots_ideal.log")]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(figures["error_pct"]) == pytest.approx(0.0, abs=1e-9)
+    assert float(figures["gain_mv_fc"]) == pytest.approx(17.0)
