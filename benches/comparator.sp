@@ -8,6 +8,7 @@ chiq comparator and pump block bench
 .param tstep = 1.3u
 
 * supplies and bias
+* Unit diodes stand in for chiq_bias, so I_th carries the spread of a single vbp unit.
 vsup vdd 0 {vdd}
 vmeas vdd vdd_cmp 0
 ibn vdd vbn {iref/2}

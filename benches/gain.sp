@@ -5,7 +5,7 @@ residue gain of the whole channel, two 32 us slots below threshold
 xpulse0 in sensor_pulse q=2 n=0
 xpulse1 in sensor_pulse q=20 n=1
 
-.tran 2n {t0+2*slot}
+.tran 20n {t0+2*slot}
 
 .control
 set num_threads=1
@@ -17,7 +17,7 @@ foreach role gain_low gain_high
   let at = t0 + index*slot + 36*u*cycle
   meas tran column find v(col) at=$&at
   meas tran bit find v(msb) at=$&at
-  let pumped = bit > 0.85
+  let pumped = bit gt 0.85
   let charge = charges[index]
   echo "slot index=$&index role=$role charge_fc=$&charge col_v=$&column msb=$&pumped"
   let index = index + 1

@@ -1,19 +1,22 @@
 chiq preamp loop gain in acquisition
 
 * fixture
+* The preamp holds its sink bias through the slot, so lhold_sink gives the held gate its sampled dc level
+* and is open at every frequency of interest.
 * The bench-only servo (eservo, lservo) sets the operating point with out held at vpre + offset. Its sense path
 * is filtered at 1e-9 Hz and lservo is an open circuit above a fraction of a Hz, so it takes no part in the ac loop.
 * evi and gii inject the loop-gain test signals on the fb side of out (general Middlebrook method).
 .subckt fixture vdd vt it tau tau_b offset=0
 iref vdd iref {iref}
-xbias vdd 0 iref vbn vbp vcn vcp vpre vclamp chiq_bias
+xbias vdd 0 iref vsink vbn vbp vthreshold vcn vcp vpre vclamp chiq_bias
 
 csensor in 0 2p
 isensor in 0 {ileak}
 xpump in bottom sky130_fd_pr__cap_mim_m3_1 w=2.83 l=2.83
 vagnd bottom 0 0
 
-xpreamp vdd 0 in out plate vbn vcn vcp chiq_preamp
+xpreamp vdd 0 in out plate vsink vcn vcp 0 vdd chiq_preamp
+lhold_sink xpreamp.sink_held vsink 1e12
 xreset vdd 0 in return plate vpre 0 vdd 0 vdd vdd 0 chiq_reset
 
 vsense out forward 0
@@ -23,7 +26,7 @@ gii 0 return it 0 1
 ccomparator out 0 10f
 cwire_out out 0 15f
 xlpf vdd 0 out filtered vpre vdd 0 tau tau_b tau tau_b tau tau_b chiq_lpf
-xcds vdd 0 filtered col vclamp vbp vdd 0 vdd 0 chiq_cds
+xcds vdd 0 filtered col vclamp vbp 0 vdd vdd 0 chiq_cds
 ccolumn col 0 2p
 
 esense error 0 out vpre 1

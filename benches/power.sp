@@ -28,7 +28,7 @@ ccolumn col 0 2p
 xchannel vdd vss agnd vpump iref in col rst pre fb clr arm refclr refchg s1 s2 tau0 tau1 tau2 pump_bit chiq_channel
 .include $ROOT/cells/chiq_channel.spice
 
-.tran 2n {t0+slot}
+.tran 20n {t0+slot}
 
 .control
 set num_threads=1

@@ -21,12 +21,12 @@ xinv_fb fb_t 0 0 vdd vdd fb_b sky130_fd_sc_hd__inv_1
 
 * channel front end
 iref vdd iref {iref}
-xbias vdd 0 iref vbn vbp vcn vcp vpre vclamp chiq_bias
+xbias vdd 0 iref vsink vbn vbp vthreshold vcn vcp vpre vclamp chiq_bias
 csensor in 0 2p
 isensor in 0 {ileak}
 xpump vdd 0 in 0 vpump 0 vdd chiq_pump
 vpump vpump 0 {vpump}
-xpreamp vdd 0 in out plate vbn vcn vcp chiq_preamp
+xpreamp vdd 0 in out plate vsink vcn vcp rst_t rst_b chiq_preamp
 xreset vdd 0 in out plate vpre rst_t rst_b pre_t pre_b fb_t fb_b chiq_reset
 
 * output loads
@@ -40,12 +40,12 @@ ccolumn col 0 2p
 * A copy held in the rst state, with evi and gii injecting the loop-gain test signals between out and the rst gate.
 .subckt held vdd vt it
 iref vdd iref {iref}
-xbias vdd 0 iref vbn vbp vcn vcp vpre vclamp chiq_bias
+xbias vdd 0 iref vsink vbn vbp vthreshold vcn vcp vpre vclamp chiq_bias
 csensor in 0 2p
 isensor in 0 {ileak}
 xpump vdd 0 in 0 vpump 0 vdd chiq_pump
 vpump vpump 0 {vpump}
-xpreamp vdd 0 in out plate vbn vcn vcp chiq_preamp
+xpreamp vdd 0 in out plate vsink vcn vcp vdd 0 chiq_preamp
 xreset vdd 0 in return plate vpre vdd 0 vdd 0 0 vdd chiq_reset
 vsense out forward 0
 evi return forward vt 0 1

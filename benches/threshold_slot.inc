@@ -23,7 +23,7 @@ ccolumn col 0 2p
 xchannel vdd vss agnd vpump iref in col rst pre fb clr arm refclr refchg s1 s2 tau0 tau1 tau2 pump_bit chiq_channel
 .include $ROOT/cells/chiq_channel.spice
 
-.tran 2n {tarm+1u}
+.tran 20n {tarm+1u}
 
 .control
 set num_threads=1
@@ -37,7 +37,7 @@ foreach charge 18 34
   reset
   run
   let bit = v(pump_bit)[length(v(pump_bit)) - 1]
-  if bit > 0.9
+  if bit gt 0.9
     echo "trial charge_fc=$charge pumped=1"
   else
     echo "trial charge_fc=$charge pumped=0"
@@ -52,7 +52,7 @@ while high - low > 0.05
   reset
   run
   let bit = v(pump_bit)[length(v(pump_bit)) - 1]
-  if bit > 0.9
+  if bit gt 0.9
     let high = middle
     echo "trial charge_fc=$&middle pumped=1"
   else

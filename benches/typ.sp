@@ -1,29 +1,30 @@
-whole channel under its controller at typical, eight 32 us slots from 0 to 42 fC
+whole channel under its controller at typical, 32 us slots from 0 to 42 fC after one lead slot
 .param code = 7
 .include $ROOT/benches/channel.inc
 
 xpulse0 in sensor_pulse q=0 n=0
-xpulse1 in sensor_pulse q=20 n=1
-xpulse2 in sensor_pulse q=42 n=2
-xpulse3 in sensor_pulse q=5 n=3
-xpulse4 in sensor_pulse q=35 n=4
-xpulse5 in sensor_pulse q=12 n=5
-xpulse6 in sensor_pulse q=28 n=6
-xpulse7 in sensor_pulse q=24 n=7
+xpulse1 in sensor_pulse q=0 n=1
+xpulse2 in sensor_pulse q=20 n=2
+xpulse3 in sensor_pulse q=42 n=3
+xpulse4 in sensor_pulse q=5 n=4
+xpulse5 in sensor_pulse q=35 n=5
+xpulse6 in sensor_pulse q=12 n=6
+xpulse7 in sensor_pulse q=28 n=7
+xpulse8 in sensor_pulse q=24 n=8
 
-.tran 2n {t0+8*slot}
+.tran 20n {t0+9*slot}
 
 .control
 set num_threads=1
 save col msb
 run
-compose charges values 0 20 42 5 35 12 28 24
+compose charges values 0 0 20 42 5 35 12 28 24
 let index = 0
-foreach role gain_low gain_high pump check check check check check
+foreach role lead gain_low gain_high pump check check check check check
   let at = t0 + index*slot + 36*u*cycle
   meas tran column find v(col) at=$&at
   meas tran bit find v(msb) at=$&at
-  let pumped = bit > 0.85
+  let pumped = bit gt 0.85
   let charge = charges[index]
   echo "slot index=$&index role=$role charge_fc=$&charge col_v=$&column msb=$&pumped"
   let index = index + 1

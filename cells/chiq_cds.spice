@@ -2,9 +2,9 @@
 .subckt chiq_cds vdd vss in col vclamp vbp s1 s1_b s2 s2_b
 
 * clamp
-xc_clamp in x sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ C1 2 pF, gain C1/(C1+C2+Cpar) near 0.86
+xc_clamp in x sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ C1 1.5 pF, gain C1/(C1+C2+Cpar) near 0.82, and with the filter capacitor it recovers from the clamp step within the clamp phase
 xn_clamp x s1 vclamp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, x rests at vclamp where an nfet suffices
-xc_decouple vclamp vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF holds vclamp when s1 dumps the previous residue
+xc_decouple vclamp vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ 2 pF holds vclamp when s1 dumps the previous residue
 
 * hold
 xn_hold x s2 y vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, injection is near linear in y

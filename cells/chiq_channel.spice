@@ -2,14 +2,14 @@
 .subckt chiq_channel vdd vss agnd vpump iref in col rst pre fb clr arm refclr refchg s1 s2 tau0 tau1 tau2 pump_bit
 
 * bias
-xbias vdd vss iref vsink vbn vbp vcn vcp vpre vclamp chiq_bias
+xbias vdd vss iref vsink vbn vbp vthreshold vcn vcp vpre vclamp chiq_bias
 
 * preamp and reset
 xpreamp vdd vss in out plate vsink vcn vcp rst_t rst_b chiq_preamp
 xreset vdd vss in out plate vpre rst_t rst_b pre_t pre_b fb_t fb_b chiq_reset
 
 * pump decision
-xcomparator vdd vss out vbn vbp refclr_t refclr_b refchg_t refchg_b trip chiq_comparator
+xcomparator vdd vss out vbn vthreshold refclr_t refclr_b refchg_t refchg_b trip chiq_comparator
 xarm trip arm_t vss vss vdd vdd clock sky130_fd_sc_hd__and2_1
 xlatch clock vdd clr_b vss vss vdd vdd q sky130_fd_sc_hd__dfrtp_1
 xpump vdd vss in agnd vpump q_t q_b chiq_pump

@@ -1,9 +1,8 @@
 * chiq_comparator
-.subckt chiq_comparator vdd vss sense vbn vbp refclr refclr_b refchg refchg_b trip
+.subckt chiq_comparator vdd vss sense vbn vthreshold refclr refclr_b refchg refchg_b trip
 
 * threshold current
-* I_th is a long copy of the vbp unit rather than a unit fraction, so one large gate sets its mismatch.
-xm_ith ith vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=10.75 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 130 nA, length tuned for 26 fC at tt
+xm_ith ith vthreshold vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=10.75 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one of eight matched copies, the bias holds the other seven as its diode
 
 * current steering
 xn_charge ith refchg vr vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum junction on vr

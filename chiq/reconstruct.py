@@ -40,7 +40,10 @@ def reconstruct(slots):
     for slot in slots:
         charge = (slot["col_v"] - offset) / gain + slot["msb"] * height
         rows.append(dict(slot, reconstructed_fc=charge, error_fc=charge - slot["charge_fc"]))
-    worst = max(abs(row["error_fc"]) for row in rows)
+    judged = [row for row in rows if row["role"] != "lead"]
+    if not judged:
+        raise SlotError("every slot is a lead slot")
+    worst = max(abs(row["error_fc"]) for row in judged)
     return {
         "gain_mv_fc": gain * 1e3,
         "pump_fc": height,
@@ -51,7 +54,7 @@ def reconstruct(slots):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="reconstructed charge of a run of slots")
-    parser.add_argument("bench", choices=["typ", "chain", "gain"])
+    parser.add_argument("bench", choices=["typ", "chain", "gain", "nearmiss"])
     parser.add_argument("--log", help="run log, default $SIGNOFF_DIR/run.log")
     arguments = parser.parse_args(argv)
     path = arguments.log or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "run.log")
@@ -67,7 +70,7 @@ def main(argv=None):
         print(f"reconstruct: {error}", file=sys.stderr)
         return 1
     for row in result["rows"]:
-        print(f"  slot {row['index']:2d} {row['charge_fc']:7.3f} fC msb {row['msb']} "
+        print(f"  slot {row['index']:2d} {row['role']:9s} {row['charge_fc']:7.3f} fC msb {row['msb']} "
               f"col {row['col_v']:.5f} V rebuilt {row['reconstructed_fc']:7.3f} fC error {row['error_fc']:+.3f} fC")
     print(f"gain_mv_fc = {result['gain_mv_fc']:.5g}")
     print(f"pump_fc = {result['pump_fc']:.5g}")

@@ -84,3 +84,16 @@ def test_command_prints_figures(capsys):
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
     assert float(figures["error_pct"]) == pytest.approx(0.0, abs=1e-9)
     assert float(figures["gain_mv_fc"]) == pytest.approx(17.0)
+
+
+def test_lead_slot_is_printed_but_not_judged():
+    lead = slot(9, "lead", 5, 0, error_fc=3.0)
+    result = run([lead, slot(3, "check", 10, 0, error_fc=0.21)])
+    assert result["error_pct"] == pytest.approx(0.5)
+    assert any(row["role"] == "lead" and row["error_fc"] == pytest.approx(3.0) for row in result["rows"])
+
+
+def test_only_lead_slots_fail():
+    slots = [slot(0, "lead", 0, 0)]
+    with pytest.raises(SlotError):
+        reconstruct(slots)

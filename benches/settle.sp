@@ -1,0 +1,92 @@
+baseline and signal settling of every slot code at the slow corners
+.param u = 8
+.param tc = 100n
+.param t0 = 1u
+.param qin = 0
+.param txfer = {t0+(12*u+1)*tc+2n}
+
+vsupply vdd 0 {vdd}
+vground vss 0 0
+vagnd agnd 0 0
+vpumpref vpump 0 {vpump}
+iiref vdd iref {iref}
+
+csensor in 0 2p
+ileakage in 0 {ileak}
+isignal in 0 pulse(0 {qin*1e-15/100n} {txfer} 1n 1n 99n 1)
+ccolumn col 0 2p
+
+.include $ROOT/benches/phases.inc
+xchannel vdd vss agnd vpump iref in col rst pre fb clr arm refclr refchg s1 s2 tau0 tau1 tau2 pump_bit chiq_channel
+.include $ROOT/cells/chiq_channel.spice
+
+.tran 20n {t0+40*u*tc}
+
+.control
+set num_threads=1
+save xchannel.out xchannel.filtered
+set worst_reference = 0
+set worst_clamp = 0
+set worst_signal = 0
+foreach code 0 1 2 3 4 5 6 7
+  let u = $code + 1
+  set u = "$&u"
+
+  * baseline drift seen by the threshold reference and by the clamp, no charge
+  alterparam u = $u
+  alterparam qin = 0
+  reset
+  run
+  let t_refclr = 1u + (12*$u - 4)*100n
+  let t_arm = 1u + (13*$u + 3)*100n
+  let t_s1 = 1u + 12*$u*100n
+  let t_s2 = 1u + 20*$u*100n
+  let t_end = 1u + (40*$u - 1)*100n
+  meas tran out_refclr find v(xchannel.out) at=$&t_refclr
+  meas tran out_arm find v(xchannel.out) at=$&t_arm
+  meas tran empty_s1 find v(xchannel.filtered) at=$&t_s1
+  meas tran empty_s2 find v(xchannel.filtered) at=$&t_s2
+  meas tran empty_end find v(xchannel.filtered) at=$&t_end
+  let reference_mv = abs(out_arm - out_refclr) * 1e3
+  let clamp_mv = abs(empty_s2 - empty_s1) * 1e3
+  set reference_mv = "$&reference_mv"
+  set clamp_mv = "$&clamp_mv"
+  set empty_s1 = "$&empty_s1"
+  set empty_s2 = "$&empty_s2"
+  set empty_end = "$&empty_end"
+
+  * signal left to settle at s2 in a pumped slot, taken against the empty slot so the leakage ramp cancels
+  alterparam qin = 35
+  reset
+  run
+  let t_s1 = 1u + 12*$u*100n
+  let t_s2 = 1u + 20*$u*100n
+  let t_end = 1u + (40*$u - 1)*100n
+  meas tran pumped_s1 find v(xchannel.filtered) at=$&t_s1
+  meas tran pumped_s2 find v(xchannel.filtered) at=$&t_s2
+  meas tran pumped_end find v(xchannel.filtered) at=$&t_end
+  let step_s2 = (pumped_s2 - $empty_s2) - (pumped_s1 - $empty_s1)
+  let step_end = (pumped_end - $empty_end) - (pumped_s1 - $empty_s1)
+  let signal_pct = 100 * abs(step_end - step_s2) / abs(step_end)
+  set signal_pct = "$&signal_pct"
+  echo "code $code reference drift $reference_mv mV, clamp drift $clamp_mv mV, signal unsettled $signal_pct %"
+
+  let worse = $reference_mv gt $worst_reference
+  if worse
+    set worst_reference = $reference_mv
+  end
+  let worse = $clamp_mv gt $worst_clamp
+  if worse
+    set worst_clamp = $clamp_mv
+  end
+  let worse = $signal_pct gt $worst_signal
+  if worse
+    set worst_signal = $signal_pct
+  end
+  destroy all
+end
+echo "reference_drift_mv = $worst_reference"
+echo "clamp_drift_mv = $worst_clamp"
+echo "signal_unsettled_pct = $worst_signal"
+.endc
+.end
