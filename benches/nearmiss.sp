@@ -2,6 +2,7 @@ charge 0.05 fC under the pump threshold through a whole 32 us slot with the sens
 .param u = 8
 .param tc = 100n
 .param t0 = 1u
+.param tfirst = {t0}
 .param qin = 26
 .param txfer = {t0+(12*u+1)*tc+2n}
 .csparam t0 = {t0}

@@ -1,15 +1,16 @@
-* one slot of code u-1 from bench sources that follow the controller's table, cycle 0 at t0
+* slots of code u-1 from bench sources that follow the controller's table, cycle 0 of the first slot at tfirst
 .param edge = 1n
 .param hi = {vdd}
-vrst rst 0 pwl(0 {hi} {t0+4*u*tc} {hi} {t0+4*u*tc+edge} 0)
-vpre pre 0 pwl(0 {hi} {t0+(4*u+1)*tc} {hi} {t0+(4*u+1)*tc+edge} 0)
-vfb fb 0 pwl(0 0 {t0+(4*u+2)*tc} 0 {t0+(4*u+2)*tc+edge} {hi})
-vclr clr 0 pwl(0 {hi} {t0+(5*u+2)*tc} {hi} {t0+(5*u+2)*tc+edge} 0)
-vs1 s1 0 pwl(0 0 {t0+5*u*tc} 0 {t0+5*u*tc+edge} {hi} {t0+12*u*tc} {hi} {t0+12*u*tc+edge} 0)
-vrefclr refclr 0 pwl(0 0 {t0+(12*u-5)*tc} 0 {t0+(12*u-5)*tc+edge} {hi} {t0+(12*u-4)*tc} {hi} {t0+(12*u-4)*tc+edge} 0)
-vrefchg refchg 0 pwl(0 0 {t0+(12*u-4)*tc} 0 {t0+(12*u-4)*tc+edge} {hi} {t0+12*u*tc} {hi} {t0+12*u*tc+edge} 0)
-varm arm 0 pwl(0 0 {t0+(12*u+1)*tc} 0 {t0+(12*u+1)*tc+edge} {hi} {t0+(13*u+3)*tc} {hi} {t0+(13*u+3)*tc+edge} 0)
-vs2 s2 0 pwl(0 0 {t0+5*u*tc} 0 {t0+5*u*tc+edge} {hi} {t0+20*u*tc} {hi} {t0+20*u*tc+edge} 0)
+.param period = {40*u*tc}
+vrst rst 0 pulse({hi} 0 {tfirst+4*u*tc} {edge} {edge} {period-4*u*tc-edge} {period})
+vpre pre 0 pulse({hi} 0 {tfirst+(4*u+1)*tc} {edge} {edge} {period-(4*u+1)*tc-edge} {period})
+vfb fb 0 pulse(0 {hi} {tfirst+(4*u+2)*tc} {edge} {edge} {period-(4*u+2)*tc-edge} {period})
+vclr clr 0 pulse({hi} 0 {tfirst+(5*u+2)*tc} {edge} {edge} {period-(5*u+2)*tc-edge} {period})
+vs1 s1 0 pulse(0 {hi} {tfirst+5*u*tc} {edge} {edge} {7*u*tc-edge} {period})
+vrefclr refclr 0 pulse(0 {hi} {tfirst+(12*u-5)*tc} {edge} {edge} {tc-edge} {period})
+vrefchg refchg 0 pulse(0 {hi} {tfirst+(12*u-4)*tc} {edge} {edge} {4*tc-edge} {period})
+varm arm 0 pulse(0 {hi} {tfirst+(12*u+1)*tc} {edge} {edge} {(u+2)*tc-edge} {period})
+vs2 s2 0 pulse(0 {hi} {tfirst+5*u*tc} {edge} {edge} {15*u*tc-edge} {period})
 vtau0 tau0 0 {hi*(u-1-2*floor((u-1)/2))}
 vtau1 tau1 0 {hi*(floor((u-1)/2)-2*floor((u-1)/4))}
 vtau2 tau2 0 {hi*floor((u-1)/4)}

@@ -1,7 +1,9 @@
-baseline and signal settling of every slot code at the slow corners
+baseline and signal settling of every slot code, short codes after one empty lead slot
 .param u = 8
 .param tc = 100n
-.param t0 = 1u
+.param tfirst = 1u
+.param lead = {u < 4.5}
+.param t0 = {tfirst + lead*40*u*tc}
 .param qin = 0
 .param txfer = {t0+(12*u+1)*tc+2n}
 
@@ -31,17 +33,19 @@ set worst_signal = 0
 foreach code 0 1 2 3 4 5 6 7
   let u = $code + 1
   set u = "$&u"
+  let t0 = 1u + (u lt 4.5)*40*u*100n
+  set t0 = "$&t0"
 
   * baseline drift seen by the threshold reference and by the clamp, no charge
   alterparam u = $u
   alterparam qin = 0
   reset
   run
-  let t_refclr = 1u + (12*$u - 4)*100n
-  let t_arm = 1u + (13*$u + 3)*100n
-  let t_s1 = 1u + 12*$u*100n
-  let t_s2 = 1u + 20*$u*100n
-  let t_end = 1u + (40*$u - 1)*100n
+  let t_refclr = $t0 + (12*$u - 4)*100n
+  let t_arm = $t0 + (13*$u + 3)*100n
+  let t_s1 = $t0 + 12*$u*100n
+  let t_s2 = $t0 + 20*$u*100n
+  let t_end = $t0 + (40*$u - 1)*100n
   meas tran out_refclr find v(xchannel.out) at=$&t_refclr
   meas tran out_arm find v(xchannel.out) at=$&t_arm
   meas tran empty_s1 find v(xchannel.filtered) at=$&t_s1
@@ -59,9 +63,9 @@ foreach code 0 1 2 3 4 5 6 7
   alterparam qin = 35
   reset
   run
-  let t_s1 = 1u + 12*$u*100n
-  let t_s2 = 1u + 20*$u*100n
-  let t_end = 1u + (40*$u - 1)*100n
+  let t_s1 = $t0 + 12*$u*100n
+  let t_s2 = $t0 + 20*$u*100n
+  let t_end = $t0 + (40*$u - 1)*100n
   meas tran pumped_s1 find v(xchannel.filtered) at=$&t_s1
   meas tran pumped_s2 find v(xchannel.filtered) at=$&t_s2
   meas tran pumped_end find v(xchannel.filtered) at=$&t_end

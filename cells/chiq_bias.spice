@@ -34,11 +34,11 @@ xm_preplica_sink vcp vsink vss vss sky130_fd_pr__nfet_01v8 w=1.625 l=20 ad=0.47 
 
 * nmos cascode gate
 * The replica source sits on the floor resistor, which the vpre string also feeds, at the drain voltage of the preamp sink.
-xm_nreplica_source vcn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one vbp unit, 1 uA
+xm_nreplica_source vcn vthreshold vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=10.75 m=7 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ seven I_th copies, 1 uA from long quiet devices
 xm_nreplica vcn vcn floor vss sky130_fd_pr__nfet_01v8 w=2.5 l=2 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ preamp nmos cascode at 1/32 of its width
 
 * vpre string
-xm_string_source vpre vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one vbp unit, 1 uA
+xm_string_source vpre vthreshold vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=10.75 m=7 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ seven I_th copies, 1 uA from long quiet devices
 xr_vpre vpre floor vss sky130_fd_pr__res_high_po_0p35 l=170 $ vpre 0.17 V over the floor, which splits the swing's headroom between the two cascodes
 xr_floor floor vclamp vss sky130_fd_pr__res_high_po_0p35 l=100 $ floor 0.45 V at 2 uA, saturates the preamp sink so vcn noise stays out
 xr_vclamp vclamp vss vss sky130_fd_pr__res_high_po_0p35 l=125 $ vclamp 0.25 V, low enough for the column follower at 1.7 V

@@ -36,7 +36,7 @@ xreset vdd 0 in out plate vpre low high low high high low chiq_reset
 xpump vdd 0 in 0 0 low high chiq_pump
 xcomparator vdd 0 out vbn vthreshold low high low high trip chiq_comparator
 xlpf vdd 0 out filtered vpre high low tau0 tau0_b tau1 tau1_b tau2 tau2_b chiq_lpf
-xcds vdd 0 filtered col vclamp vbp s1 s1_b high low chiq_cds
+xcds vdd 0 filtered col vclamp vbp s1 s1_b high low low high chiq_cds
 csensor in 0 2p
 ccolumn col 0 2p
 iinput 0 in dc 0 ac 1
@@ -49,9 +49,10 @@ csense sensed 0 1
 bservo drive 0 v = max(0, min(v(vdd), 0.8 + 1e3*v(sensed)))
 lservo drive in 1e12
 
-* The preamp's held sink gate floats in acquisition, so inductors give them their sampled dc level
-* without adding noise or bandwidth.
+* The held gates of the preamp sink and the column source float in acquisition, so inductors give them
+* their sampled dc level without adding noise or bandwidth.
 lhold_sink xpreamp.sink_held vsink 1e12
+lhold_source xcds.source_held vbp 1e12
 
 xprobe_clamp probe_clamp 0 sky130_fd_pr__cap_mim_m3_1 w={clamp_w} l={clamp_l}
 xprobe_hold probe_hold 0 sky130_fd_pr__cap_mim_m3_1 w={hold_w} l={hold_l}

@@ -1,0 +1,113 @@
+Design of the channel
+=====================
+
+The channel integrates one pixel's charge per slot on the preamplifier's feedback capacitor, removes 21 fC
+with one asynchronous pump when the preamplifier output crosses a charge-referred threshold, and hands the
+residue through a low-pass filter and a clamp CDS to a column follower. Every block is a hand-written SPICE
+subcircuit in cells/, sized for the reason written beside each device. chiq_channel joins the seven blocks with
+the pump latch, the arm gate and the kit buffers and inverters that drive the switches.
+
+Blocks
+------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 62 20
+
+   * - Cell
+     - Contents
+     - Current at tt
+   * - chiq_preamp
+     - pfet_01v8 input w=100 l=0.5 with its source at vdd, pmos cascode, nmos cascode, a sink of 16 long copies
+       of the bias reference, and Cf, one 45 fF cap_mim_m3_1 unit. The sink gate samples its bias while rst is
+       high and holds it through the slot.
+     - 32 uA
+   * - chiq_reset
+     - rst (input to output), pre (Cf plate to vpre) and fb (Cf plate to output), each a 0.15 um nfet with a
+       0.35 um lvt pfet.
+     - 0
+   * - chiq_comparator
+     - C_r of two Cf units, the threshold current I_th, refclr and refchg gates, a two-stage comparator with
+       hysteresis and a swing clamp.
+     - 3 to 4.5 uA
+   * - chiq_pump
+     - Cp of 17.5 fF with its metal3 plate switched between agnd and vpump.
+     - 0
+   * - chiq_lpf
+     - A res_high_po string of 30, 130, 230 or 330 kOhm chosen by tau[1:0], and a 1.15 pF capacitor switched
+       in by tau[2]. The input rests on vpre while fb is open.
+     - 0
+   * - chiq_cds
+     - C1 of 1.5 pF clamped to vclamp by s1, C2 of 0.3 pF taken by s2, and an lvt pfet follower in its own well
+       on an 8 uA source whose gate is held through the slot.
+     - 8 uA
+   * - chiq_bias
+     - The 2 uA reference diode, mirror gates, a dedicated diode of seven I_th copies for the threshold current,
+       cascode replicas and the resistor string for vpre and vclamp.
+     - 7 uA with iref
+
+Ports of chiq_channel
+---------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 64
+
+   * - Port
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.7 to 1.9 V and ground
+   * - agnd, vpump
+     - input
+     - pump references, 0 V and 1.2 V
+   * - iref
+     - input
+     - 2 uA from a source on vdd
+   * - in
+     - input
+     - sensor node
+   * - col
+     - output
+     - follower output to the 2 pF column
+   * - rst, pre, fb, clr, arm, refclr, refchg, s1, s2
+     - input
+     - slot phases, 1.8 V logic
+   * - tau0, tau1, tau2
+     - input
+     - filter code, equal to the slot code
+   * - pump_bit
+     - output
+     - pump latch output
+
+Operation in a slot
+-------------------
+
+The controller drives the phases of the architecture's slot table, with u = code + 1 cycles of 100 ns.
+During rst the preamplifier sits in unity feedback, its sink gate and the column source gate take their bias,
+and pre holds the plate of Cf on vpre. The filter input rests on vpre. When fb closes the output settles at vpre
+plus a few mV of injected charge, and the filter joins it without a step. The clamp s1 sets C1's far plate to
+vclamp, refclr then copies the preamplifier baseline onto C_r, and refchg charges C_r with I_th for four
+cycles, so the reference stands a charge of I_th T_ref Cf / C_r above the baseline.
+
+xfer starts the sensor current at cycle 12u+1. arm passes the comparator's edge to the pump latch until cycle
+13u+3. A pump moves Cp's plate to vpump, which cancels 21 fC at the input. The filter then settles within the
+window up to the fall of s2 at half the slot, where C2 takes the residue. The controller latches the
+synchronised pump bit as msb at the same edge, and the column carries the residue until the slot ends.
+
+Threshold
+---------
+
+Cf, C_r and Cp are MIM capacitors, so the threshold follows the MIM corner and sits at 26.6 fC at tt and 26.6
+to 27.1 fC at the other corners (schematic runs of the threshold bench). The preamplifier's closed-loop output
+resistance of about 100 kOhm drives the filter, so the preamplifier output reaches three quarters of a charge
+step at once and the rest with the filter's time constant. The threshold bench therefore runs the whole
+channel, and I_th is set with that creep included.
+
+Simulation settings
+-------------------
+
+Every run uses trtol=1 and chgtol=1e-16 with a 20 ns output step. With ngspice's defaults the comparator's
+edge crossed in one time step and the pump latch missed it, because the flip-flop's internal charges lie below
+the default charge tolerance.
