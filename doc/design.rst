@@ -103,7 +103,9 @@ Cf, C_r and Cp are MIM capacitors, so the threshold follows the MIM corner and s
 to 27.1 fC at the other corners (schematic runs of the threshold bench). The preamplifier's closed-loop output
 resistance of about 100 kOhm drives the filter, so the preamplifier output reaches three quarters of a charge
 step at once and the rest with the filter's time constant. The threshold bench therefore runs the whole
-channel, and I_th is set with that creep included.
+channel, and I_th is set with that creep included. The filter resistance of the long codes must stay at least
+three times that output resistance (330 kOhm at code 7), so that the creep left when arm falls stays under a
+tenth of the threshold window at every corner.
 
 Simulation settings
 -------------------
