@@ -43,6 +43,8 @@ vt vt 0 dc 0 ac 1
 vit it 0 dc 0 ac 0
 
 * out levels against vpre, filter at code 7 and code 0
+* The two fixtures at vpre + 0.85 V give the open-loop gain only, because at 1.7 V the stack saturates there
+* and the loop has no crossover to measure.
 x1 vdd vt it vdd 0 fixture offset=0
 x2 vdd vt it 0 vdd fixture offset=0
 x3 vdd vt it vdd 0 fixture offset=-0.05
@@ -123,22 +125,6 @@ meas ac ugf4 when mag4=1 fall=last
 meas ac phase_ugf4 find phase4 at=ugf4
 let pm4 = 180 + phase_ugf4
 echo "fixture 4: pm {$&pm4} ugf {$&ugf4}"
-let ti5 = -i(v.x5.vsense)/(i(v.x5.vsense) + 1)
-let loop5 = (ac1.tv5*ti5 - 1)/(ac1.tv5 + ti5 + 2)
-let mag5 = abs(loop5)
-let phase5 = 180/pi*cph(loop5)
-meas ac ugf5 when mag5=1 fall=last
-meas ac phase_ugf5 find phase5 at=ugf5
-let pm5 = 180 + phase_ugf5
-echo "fixture 5: pm {$&pm5} ugf {$&ugf5}"
-let ti6 = -i(v.x6.vsense)/(i(v.x6.vsense) + 1)
-let loop6 = (ac1.tv6*ti6 - 1)/(ac1.tv6 + ti6 + 2)
-let mag6 = abs(loop6)
-let phase6 = 180/pi*cph(loop6)
-meas ac ugf6 when mag6=1 fall=last
-meas ac phase_ugf6 find phase6 at=ugf6
-let pm6 = 180 + phase_ugf6
-echo "fixture 6: pm {$&pm6} ugf {$&ugf6}"
 let ti7 = -i(v.x7.vsense)/(i(v.x7.vsense) + 1)
 let loop7 = (ac1.tv7*ti7 - 1)/(ac1.tv7 + ti7 + 2)
 let mag7 = abs(loop7)
@@ -159,17 +145,11 @@ end
 if pm4 < pm
   let pm = pm4
 end
-if pm5 < pm
-  let pm = pm5
-end
-if pm6 < pm
-  let pm = pm6
-end
 if pm7 < pm
   let pm = pm7
 end
 let ugf = ugf1
-foreach k 2 3 4 5 6 7
+foreach k 2 3 4 7
   if ugf$k > ugf
     let ugf = ugf$k
   end

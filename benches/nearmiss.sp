@@ -30,8 +30,8 @@ xchannel vdd vss agnd vpump iref in col rst pre fb clr arm refclr refchg s1 s2 t
 .control
 set num_threads=1
 save pump_bit col
-let low = 18
-let high = 34
+let low = 4
+let high = 48
 
 * threshold by bisection up to the fall of arm
 while high - low > 0.05

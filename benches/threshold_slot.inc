@@ -29,11 +29,11 @@ xchannel vdd vss agnd vpump iref in col rst pre fb clr arm refclr refchg s1 s2 t
 .control
 set num_threads=1
 save pump_bit
-let low = 18
-let high = 34
+let low = 4
+let high = 48
 
 * bracket
-foreach charge 18 34
+foreach charge 4 48
   alterparam qin = $charge
   reset
   run

@@ -7,7 +7,8 @@ xm_pcascode out vcp drain vdd sky130_fd_pr__pfet_01v8 w=100 l=1 ad=29 as=29 pd=2
 
 * load side
 xm_ncascode out vcn source vss sky130_fd_pr__nfet_01v8 w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ weak inversion for 0.2 V at the bottom, long for gain
-xm_sink source sink_held vss vss sky130_fd_pr__nfet_01v8 w=1.625 l=10 m=16 ad=0.47 as=0.47 pd=3.83 ps=3.83 $ 16 reference copies, 32 uA, 0.3 V overdrive keeps its gm and 1/f low
+xm_sink source sink_held degeneration vss sky130_fd_pr__nfet_01v8 w=1.625 l=10 m=16 ad=0.47 as=0.47 pd=3.83 ps=3.83 $ 16 reference copies, 32 uA, 0.3 V overdrive keeps its gm and 1/f low
+xr_degeneration degeneration vss vss sky130_fd_pr__res_high_po_0p35 l=3 $ 3 kOhm, 0.1 V at 32 uA cuts the sink's noise current by a third
 
 * sink bias hold
 * The sink gate samples its bias while rst is high and holds it on its own 2 pF through the slot.

@@ -27,6 +27,14 @@ Mirror lengths that differ
    short lvt device has a lower threshold, and vpre rose to 0.83 V. The vbp diode is a unit again. The
    threshold current gets its own diode of nine copies of the comparator's I_th device instead.
 
+Noise above 150 e- at the hot corners
+   After the sink hold the estimate was 150 e- at tt and 176 e- at ff_hot. Three attempts followed. Holding
+   the column source gate and feeding vcn and vpre from long quiet devices gave 143 and 173 e-. Degenerating
+   the sink and its long mirrors with res_high_po (0.1 V at 32 uA) gave 132 and 155 e-. Holding the nmos
+   cascode gate on a 2 pF capacitor gave 132 and 154 e- but cost 7 dB of open-loop gain, so it was dropped.
+   The remaining noise is the input device, the sink and the pmos cascode bias, and the row stays in
+   signoff/pending.
+
 Open-loop gain short of 85 dB
    The telescopic stack has about 0.2 V for each device at the ends of the swing, where the kit's devices give
    gm/gds of 30 to 90. The loop bench printed 59 to 77 dB. This is open and listed in signoff/pending.

@@ -41,6 +41,9 @@ module chiq_ctrl (
         next_u     = 9'(next_code) + 9'd1;
     end
 
+    // idle outputs hold the channel in reset with rst, pre and clr high
+    localparam logic [11:0] IDLE = 12'b1101_0000_0000;
+
     function automatic logic phase_on(input logic [8:0] n, input logic [8:0] rise_at, input logic [8:0] fall_at);
         return n >= rise_at && n < fall_at;
     endfunction
@@ -54,39 +57,11 @@ module chiq_ctrl (
     // phase registers, set for the cycle that begins at this edge
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            active <= 1'b0;
-            cycle  <= 9'd0;
-            code   <= 3'd0;
-            rst    <= 1'b1;
-            pre    <= 1'b1;
-            fb     <= 1'b0;
-            clr    <= 1'b1;
-            arm    <= 1'b0;
-            refclr <= 1'b0;
-            refchg <= 1'b0;
-            s1     <= 1'b0;
-            s2     <= 1'b0;
-            tau    <= 3'd0;
-            xfer   <= 1'b0;
-            msb    <= 1'b0;
-            valid  <= 1'b0;
+            {active, cycle, code, tau} <= '0;
+            {rst, pre, fb, clr, arm, refclr, refchg, s1, s2, xfer, msb, valid} <= IDLE;
         end else if (!run) begin
-            active <= 1'b0;
-            cycle  <= 9'd0;
-            code   <= 3'd0;
-            rst    <= 1'b1;
-            pre    <= 1'b1;
-            fb     <= 1'b0;
-            clr    <= 1'b1;
-            arm    <= 1'b0;
-            refclr <= 1'b0;
-            refchg <= 1'b0;
-            s1     <= 1'b0;
-            s2     <= 1'b0;
-            tau    <= 3'd0;
-            xfer   <= 1'b0;
-            msb    <= 1'b0;
-            valid  <= 1'b0;
+            {active, cycle, code, tau} <= '0;
+            {rst, pre, fb, clr, arm, refclr, refchg, s1, s2, xfer, msb, valid} <= IDLE;
         end else begin
             active <= 1'b1;
             cycle  <= next_cycle;
