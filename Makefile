@@ -27,7 +27,7 @@ typ: rtl
 	$(SIGNOFF) sim signoff/chiq.toml typ --corner tt
 
 mc: rtl
-	$(SIGNOFF) run signoff/chiq.toml --only spec:threshold_spread -v
+	$(SIGNOFF) sim signoff/chiq.toml threshold --corner tt --samples 30
 
 test: rtl ctrl-test
 	$(PYTHON) -m pytest -q tests

@@ -19,8 +19,8 @@ Blocks
      - Current at tt
    * - chiq_preamp
      - pfet_01v8 input w=100 l=0.5 with its source at vdd, pmos cascode, nmos cascode, a sink of 16 long copies
-       of the bias reference, and Cf, one 45 fF cap_mim_m3_1 unit. The sink gate samples its bias while rst is
-       high and holds it through the slot.
+       of the bias reference over a 3 kOhm degeneration, and Cf, one 45 fF cap_mim_m3_1 unit. The sink gate
+       samples its bias while rst is high and holds it through the slot.
      - 32 uA
    * - chiq_reset
      - rst (input to output), pre (Cf plate to vpre) and fb (Cf plate to output), each a 0.15 um nfet with a
@@ -42,8 +42,8 @@ Blocks
        on an 8 uA source whose gate is held through the slot.
      - 8 uA
    * - chiq_bias
-     - The 2 uA reference diode, mirror gates, a dedicated diode of seven I_th copies for the threshold current,
-       cascode replicas and the resistor string for vpre and vclamp.
+     - The degenerated 2 uA reference diode, mirror gates, a dedicated diode of seven I_th copies for the
+       threshold current, cascode replicas and the resistor string for vpre and vclamp.
      - 7 uA with iref
 
 Ports of chiq_channel
@@ -95,6 +95,16 @@ xfer starts the sensor current at cycle 12u+1. arm passes the comparator's edge 
 13u+3. A pump moves Cp's plate to vpump, which cancels 21 fC at the input. The filter then settles within the
 window up to the fall of s2 at half the slot, where C2 takes the residue. The controller latches the
 synchronised pump bit as msb at the same edge, and the column carries the residue until the slot ends.
+
+Bias levels
+-----------
+
+The sink needs 0.1 V for its degeneration and about 0.3 V to saturate, so the bias floor under the nmos
+cascode sits near 0.55 V and vpre near 0.73 V at tt (0.67 V at ff_hot, 0.78 V at ss_cold, from the operating
+point of the noise bench). vpre therefore lies above the plan's 0.45 V. The residue needs about 0.6 V above
+vpre at the slow corners and 0.8 V at ff_hot, where vdd is 1.9 V, so the stack keeps its headroom over the
+residue range, but not to vpre + 0.85 V at 1.7 V. vclamp sits near 0.25 V so the column follower stays linear
+at 1.7 V.
 
 Threshold
 ---------

@@ -25,7 +25,7 @@ Sink at the edge of saturation
 Mirror lengths that differ
    A vbp diode of w=8 l=8 mirrored into w=2 l=2 lvt units gave 1.6 times the intended current, because the
    short lvt device has a lower threshold, and vpre rose to 0.83 V. The vbp diode is a unit again. The
-   threshold current gets its own diode of nine copies of the comparator's I_th device instead.
+   threshold current gets its own diode of seven copies of the comparator's I_th device instead.
 
 Noise above 150 e- at the hot corners
    After the sink hold the estimate was 150 e- at tt and 176 e- at ff_hot. Three attempts followed. Holding
@@ -56,11 +56,12 @@ Slow comparator
 
 Threshold spread
    With a single unit-size diode behind I_th the threshold spread was 5.85% over 30 mismatch samples against
-   2.67%. The diode behind I_th is now nine copies of the I_th device.
+   2.67%. The diode behind I_th is now seven copies of the I_th device.
 
 Threshold near 34 fC
    The first channel run found the threshold at 34 fC at tt, because the changed vbp diode raised I_th. The
-   dedicated threshold diode sets I_th to a ninth of 1 uA.
+   dedicated threshold diode first had nine copies, which gave 20.8 fC once vpre had moved, and with seven
+   copies I_th is a seventh of 1 uA and the threshold 26.6 fC.
 
 Filter and CDS
 --------------
@@ -71,6 +72,12 @@ Slot history in the clamp
    stepped the filter node. With 1.27 MOhm in front of a 2 pF clamp capacitor the filter took 2.7 us to
    recover, longer than the clamp phase. The filter now has its own 1.15 pF capacitor, R is 330 kOhm at code
    7 and C1 is 1.5 pF, so the step decays within the clamp phase.
+
+Short slots remember the previous residue
+   In 4 us slots the chain errs by 2.2 to 2.6% of full scale, and the reference baseline drifts by up to
+   20 mV at ff_hot. The clamp step carries about a fifth of the previous residue and decays with
+   (R + Rout) C1, 0.2 us against a 0.7 us clamp phase, and the small R of the short codes lets the step reach
+   the preamplifier output. This is open and listed in signoff/pending.
 
 Filter too slow at codes 0 and 1
    The first string with a 44 kOhm base settled 504 ns at ss_hot for code 0 against a 400 ns window. The
@@ -83,6 +90,14 @@ Flip-flop missing its clock edge
    With a 20 ns output step the latch missed the comparator edge, because the edge crossed in one step. The
    truncation tolerance is tightened with trtol=1 for every run, which resolves the edge at a third of the
    cost of a 2 ns step.
+
+Loop bench voided at ss_cold
+   At vpre + 0.85 V the stack saturates at 1.7 V and the loop has no crossover, so the measure failed and the
+   whole run gave no value. The two fixtures at that level now give the open-loop gain only.
+
+Planted fault taken as a crash
+   With one C_r unit the threshold fell near 13 fC, under the bisection's lower bracket of 18 fC, so the
+   threshold bench gave no value instead of a failing one. The bracket now runs from 4 to 48 fC.
 
 Redirection in ngspice
    ``let pumped = bit > 0.85`` wrote a file named 0.85 and kept the raw level. The benches compare with gt.
