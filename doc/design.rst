@@ -101,7 +101,7 @@ Bias levels
 
 The sink needs 0.1 V for its degeneration and about 0.3 V to saturate, so the bias floor under the nmos
 cascode sits near 0.55 V and vpre near 0.73 V at tt (0.67 V at ff_hot, 0.78 V at ss_cold, from the operating
-point of the noise bench). vpre therefore lies above the plan's 0.45 V. The residue needs about 0.6 V above
+point of the noise bench in the sign-off run of commit c2d1c07, schematic). vpre therefore lies above the plan's 0.45 V. The residue needs about 0.6 V above
 vpre at the slow corners and 0.8 V at ff_hot, where vdd is 1.9 V, so the stack keeps its headroom over the
 residue range, but not to vpre + 0.85 V at 1.7 V. vclamp sits near 0.25 V so the column follower stays linear
 at 1.7 V.
@@ -109,8 +109,8 @@ at 1.7 V.
 Threshold
 ---------
 
-Cf, C_r and Cp are MIM capacitors, so the threshold follows the MIM corner and sits at 26.6 fC at tt and 26.6
-to 27.1 fC at the other corners (schematic runs of the threshold bench). The preamplifier's closed-loop output
+Cf, C_r and Cp are MIM capacitors, so the threshold follows the MIM corner. The threshold bench of the
+sign-off run of commit c2d1c07 puts it between 26.6 and 27.0 fC over the four corners, on the schematic. The preamplifier's closed-loop output
 resistance of about 100 kOhm drives the filter, so the preamplifier output reaches three quarters of a charge
 step at once and the rest with the filter's time constant. The threshold bench therefore runs the whole
 channel, and I_th is set with that creep included. The filter resistance of the long codes must stay at least
