@@ -40,10 +40,7 @@ def reconstruct(slots):
     for slot in slots:
         charge = (slot["col_v"] - offset) / gain + slot["msb"] * height
         rows.append(dict(slot, reconstructed_fc=charge, error_fc=charge - slot["charge_fc"]))
-    judged = [row for row in rows if row["role"] != "lead"]
-    if not judged:
-        raise SlotError("every slot is a lead slot")
-    worst = max(abs(row["error_fc"]) for row in judged)
+    worst = max(abs(row["error_fc"]) for row in rows if row["role"] != "lead")
     return {
         "gain_mv_fc": gain * 1e3,
         "pump_fc": height,

@@ -93,7 +93,7 @@ def test_lead_slot_is_printed_but_not_judged():
     assert any(row["role"] == "lead" and row["error_fc"] == pytest.approx(3.0) for row in result["rows"])
 
 
-def test_only_lead_slots_fail():
+def test_only_lead_slots_fail_for_want_of_gain_slots():
     slots = [slot(0, "lead", 0, 0)]
-    with pytest.raises(SlotError):
+    with pytest.raises(SlotError, match="role gain_low"):
         reconstruct(slots)
