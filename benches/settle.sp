@@ -7,20 +7,7 @@ baseline and signal settling of every slot code, short codes after one empty lea
 .param qin = 0
 .param txfer = {t0+(12*u+1)*tc+2n}
 
-vsupply vdd 0 {vdd}
-vground vss 0 0
-vagnd agnd 0 0
-vpumpref vpump 0 {vpump}
-iiref vdd iref {iref}
-
-csensor in 0 2p
-ileakage in 0 {ileak}
-isignal in 0 pulse(0 {qin*1e-15/100n} {txfer} 1n 1n 99n 1)
-ccolumn col 0 2p
-
-.include $ROOT/benches/phases.inc
-xchannel vdd vss agnd vpump iref in col rst pre fb clr arm refclr refchg s1 s2 tau0 tau1 tau2 pump_bit chiq_channel
-.include $ROOT/cells/chiq_channel.spice
+.include $ROOT/benches/phased_channel.inc
 
 .tran 20n {t0+40*u*tc}
 

@@ -23,7 +23,7 @@ slot of 4 to 32 us.
 ## Results
 
 The table holds the figures of the whole sign-off run `signoff run signoff/chiq.toml`, as `make check` calls
-it, on commit c2d1c07, whose circuits and benches later commits keep. Every figure comes from the schematic with estimated wire loads, since no block is drawn
+it, on commit c2d1c07. Later commits keep its circuits, and the CI run of the final commit gave the same figures. Every figure comes from the schematic with estimated wire loads, since no block is drawn
 yet. The noise figures are estimates from ngspice's .noise weighted by the filter and the CDS, with kT/C and
 leakage terms added. A row marked pending stands in signoff/pending with its figure, and the two stretch rows
 are printed by the run and gate nothing. With the pending list of the same commit the run ends in SIGNOFF
@@ -37,14 +37,14 @@ OPEN, because rows and parts of the specification still stand open, so the chann
 | reconstructed charge, 32 us slots | at most 1% of 42 fC | 0.50% | ss_hot | met |
 | reconstructed charge at tt (function_typical) | at most 1% of 42 fC | 0.10% | tt | met |
 | residue gain at col | 12 to 25 mV/fC | 14.6 to 19.9 mV/fC | ss_cold, ff_hot | met |
-| pump threshold | 23 to 29 fC | 26.6 to 27.0 fC | tt, ss_hot | met |
+| pump threshold | 23 to 29 fC | 26.6 to 27.0 fC | ff_hot, ss_hot | met |
 | threshold spread, one sigma over the mean, 30 samples | at most 2.67% | 1.78% | tt | met |
 | preamp phase margin | at least 55 deg | 94.4 deg | ff_hot | met |
 | supply current at 1.8 V | at most 64 uA | 47.6 uA | tt | met |
 | model against transistors | at most 1% of 42 fC | not built | | pending |
 | controller bench, reset test, route and slack | 0 failures, 0 violations, slack at least 0 | not built | | pending |
 | reconstructed charge, 4 us slots | at most 1% of 42 fC | 2.61% (1.97 to 2.61) | ff_hot | pending |
-| pump threshold, 4 us slot | 23 to 29 fC | 25.5 to 27.5 fC | ff_hot | met |
+| pump threshold, 4 us slot | 23 to 29 fC | 25.5 to 27.5 fC | ss_cold, ff_hot | met |
 | whole slots 0.05 fC about the threshold (DR1) | at most 1% of 42 fC | 0.14% | ff_hot | met |
 | step left to settle at s2, worst code (DR6) | at most 0.2% | 0.48% (0.07 to 0.48) | ff_hot | pending |
 | baseline drift under the threshold reference, worst code (R2) | at most 10 mV | 20.4 mV (7.1 to 20.4) | ff_hot | pending |
