@@ -1,13 +1,25 @@
-PYTHON ?= python3
 SIGNOFF ?= signoff
 IVERILOG ?= iverilog
 VVP ?= vvp
 IVERILOG_FLAGS = -g2012 -Wall
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl typ mc ctrl-test test check clean
+# the benches' scripts call python3, so the environment leads the path
+VENV = build/venv
+PYTHON = $(VENV)/bin/python3
+PYTHON_PACKAGES = numpy scipy pytest matplotlib
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all venv rtl typ mc ctrl-test test check clean
 
 all: rtl
+
+venv: $(VENV)/ready
+
+$(VENV)/ready:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check $(PYTHON_PACKAGES)
+	touch $@
 
 rtl: build/rtl/chiq_ctrl_cosim.vvp
 
@@ -23,13 +35,13 @@ build/tests/tb_chiq_ctrl.vvp: tests/ctrl/tb_chiq_ctrl.sv rtl/chiq_ctrl.sv
 ctrl-test: build/tests/tb_chiq_ctrl.vvp
 	$(VVP) -n $<
 
-typ: rtl
+typ: rtl venv
 	$(SIGNOFF) sim signoff/chiq.toml typ --corner tt
 
-mc: rtl
+mc: rtl venv
 	$(SIGNOFF) sim signoff/chiq.toml threshold --corner tt --samples 30
 
-test: rtl ctrl-test
+test: rtl venv ctrl-test
 	$(PYTHON) -m pytest -q tests
 
 check: test

@@ -6,17 +6,29 @@ from pathlib import Path
 
 import numpy as np
 
-from chiq.weighting import ELECTRON, cds_variance, enc_electrons, sampled_ktc, shot_charge_variance
+from chiq.weighting import (NotConverged, converged_variances, electrons, input_charge_variance, largest,
+                            sampled_ktc, shot_charge_variance)
 
 CYCLE = 100e-9
 CODES = {"enc_e": 7, "enc_8us_e": 1}
+# The density is taken as linear between points, which 50 a decade hold to 0.1% of the variance.
+POINTS_PER_DECADE = 50
+FIRST_STOP = 1e9
+LAST_STOP = 1e13
+CONVERGED_SHARE = 0.01
+PROBE_FREQUENCY = 1e3
 
-ACQUISITION = """\
+GAINS = ("filtered_gain", "sampled_gain", "column_gain", "clamp_capacitance", "hold_capacitance")
+HOLD_SWITCH = ("xcds.xn_hold", "xcds.xp_hold")
+CLAMP_SWITCH = ("xcds.xn_clamp",)
+
+DECK = """\
 * {title}
 .include {header}
 .include {netlist}
 .param code = {code}
 .param clamp = {clamp}
+.param hold = {hold}
 vsupply vdd 0 {{vdd}}
 iiref vdd iref {{iref}}
 vhigh high 0 {{vdd}}
@@ -29,6 +41,8 @@ ecode1 tau1_b 0 vdd tau1 1
 ecode2 tau2_b 0 vdd tau2 1
 vclamp_on s1 0 {{vdd*clamp}}
 eclamp_off s1_b 0 vdd s1 1
+vhold_on s2 0 {{vdd*hold}}
+ehold_off s2_b 0 vdd s2 1
 
 xbias vdd 0 iref vsink vbn vbp vthreshold vcn vcp vpre vclamp chiq_bias
 xpreamp vdd 0 in out plate vsink vcn vcp low high chiq_preamp
@@ -36,7 +50,7 @@ xreset vdd 0 in out plate vpre low high low high high low chiq_reset
 xpump vdd 0 in 0 0 low high chiq_pump
 xcomparator vdd 0 out vbn vthreshold low high low high trip chiq_comparator
 xlpf vdd 0 out filtered vpre high low tau0 tau0_b tau1 tau1_b tau2 tau2_b chiq_lpf
-xcds vdd 0 filtered col vclamp vbp s1 s1_b high low low high chiq_cds
+xcds vdd 0 filtered col vclamp vbp s1 s1_b s2 s2_b low high chiq_cds
 csensor in 0 2p
 ccolumn col 0 2p
 iinput 0 in dc 0 ac 1
@@ -53,7 +67,7 @@ lservo drive in 1e12
 * their sampled dc level without adding noise or bandwidth.
 lhold_sink xpreamp.sink_held vsink 1e12
 lhold_source xcds.source_held vbp 1e12
-
+{held_output}
 xprobe_clamp probe_clamp 0 sky130_fd_pr__cap_mim_m3_1 w={clamp_w} l={clamp_l}
 xprobe_hold probe_hold 0 sky130_fd_pr__cap_mim_m3_1 w={hold_w} l={hold_l}
 vprobe_clamp probe_clamp 0 dc 0 ac 1
@@ -62,21 +76,32 @@ vprobe_hold probe_hold 0 dc 0 ac 1
 .control
 set num_threads=1
 op
-ac lin 1 {low_frequency} {low_frequency}
-let charge_gain = abs(v(filtered)) * 2 * pi * {low_frequency}
-let column_gain = abs(v(col) / v(filtered))
-let clamp_f = abs(i(vprobe_clamp)) / (2 * pi * {low_frequency})
-let hold_f = abs(i(vprobe_hold)) / (2 * pi * {low_frequency})
-echo "measured charge_gain=$&charge_gain column_gain=$&column_gain clamp_f=$&clamp_f hold_f=$&hold_f"
-noise v({node}) iinput dec 20 1 1g
+{measure}
+* a summary every point keeps each device's density in noise1
+noise v({node}) iinput dec {points} 1 {stop:g} 1
 setplot noise1
-wrdata {spectrum} onoise_spectrum
+set filetype=binary
+write {raw}
 .endc
 .end
 """
 
+MEASURE = f"""\
+ac lin 1 {PROBE_FREQUENCY:g} {PROBE_FREQUENCY:g}
+let filtered_gain = abs(v(filtered)) * 2 * pi * {PROBE_FREQUENCY:g}
+let sampled_gain = abs(v(xcds.y)) * 2 * pi * {PROBE_FREQUENCY:g}
+let column_gain = abs(v(col)) * 2 * pi * {PROBE_FREQUENCY:g}
+let clamp_capacitance = abs(i(vprobe_clamp)) / (2 * pi * {PROBE_FREQUENCY:g})
+let hold_capacitance = abs(i(vprobe_hold)) / (2 * pi * {PROBE_FREQUENCY:g})
+echo "measured{''.join(f' {name}=$&{name}' for name in GAINS)}\""""
+
+# After s2 opens y holds its level on C2 alone, so an inductor gives it that level at dc.
+HELD_OUTPUT = "lhold_output xcds.y vclamp 1e12\n"
+
 CAPACITOR = re.compile(r"^\s*(xc_clamp|xc_hold)\s.*?\bw\s*=\s*([\d.eE+-]+)\s+l\s*=\s*([\d.eE+-]+)", re.M)
-MEASURED = re.compile(r"measured charge_gain=(\S+) column_gain=(\S+) clamp_f=(\S+) hold_f=(\S+)")
+MEASURED = re.compile("measured" + "".join(rf" {name}=(\S+)" for name in GAINS))
+TERMS = ("acquisition at y, CDS-weighted", "hold kT/C2 at s2 opening", "clamp kT/C at s1 opening",
+         "vclamp sampled at s1 opening", "follower and column, y held", "leakage shot")
 
 
 class NoiseError(RuntimeError):
@@ -93,54 +118,211 @@ def cds_capacitor_sizes(netlist_text):
     return sizes
 
 
-def read_spectrum(path):
-    data = np.loadtxt(path)
-    if data.ndim != 2 or data.shape[1] < 2 or data.shape[0] < 10:
-        raise NoiseError(f"{path} holds no spectrum")
-    return data[:, 0], data[:, 1] ** 2
+def read_raw(path):
+    """Vector names and values (points by vectors) of a real ngspice raw file, binary or ascii."""
+    try:
+        blob = Path(path).read_bytes()
+    except OSError as error:
+        raise NoiseError(f"{path} cannot be read: {error}") from error
+    for marker in (b"Binary:\n", b"Values:\n"):
+        head, found, body = blob.partition(marker)
+        if found:
+            break
+    else:
+        raise NoiseError(f"{path} has no data section")
+
+    lines = head.decode("ascii", errors="replace").splitlines()
+    fields = dict(line.split(":", 1) for line in lines if ":" in line and not line.startswith("\t"))
+    try:
+        count = int(fields["No. Variables"])
+        points = int(fields["No. Points"])
+        flags = fields["Flags"].split()
+        start = lines.index("Variables:")
+        names = [lines[start + 1 + index].split()[1] for index in range(count)]
+    except (KeyError, ValueError, IndexError) as error:
+        raise NoiseError(f"{path} has a garbled header") from error
+    if flags != ["real"] or count < 2 or points < 2:
+        raise NoiseError(f"{path} is not a real sweep of several vectors")
+
+    if found == b"Binary:\n":
+        if len(body) < 8 * count * points:
+            raise NoiseError(f"{path} is cut short")
+        values = np.frombuffer(body, dtype="<f8", count=count * points).reshape(points, count)
+    else:
+        try:
+            tokens = np.array(body.split(), dtype=float)
+        except ValueError as error:
+            raise NoiseError(f"{path} holds a value that is not a number") from error
+        if tokens.size != (count + 1) * points:
+            raise NoiseError(f"{path} holds {tokens.size} numbers, not {(count + 1) * points}")
+        tokens = tokens.reshape(points, count + 1)
+        if not np.array_equal(tokens[:, 0], np.arange(points)):
+            raise NoiseError(f"{path} has its points out of order")
+        values = tokens[:, 1:]
+    if not np.all(np.isfinite(values)):
+        raise NoiseError(f"{path} holds a value that is not finite")
+    return names, values
 
 
-def simulate(folder, name, code, clamp, node, sizes):
+def instance(vector):
+    """Cell instance of a device's noise vector, such as xcds.xn_hold for
+    onoise.m.xcds.xn_hold.msky130_fd_pr__nfet_01v8 or xbias.xr_vclamp for onoise_r.xbias.xr_vclamp.x0.rbody."""
+    path = re.sub(r"^onoise[._]", "", vector)
+    path = re.sub(r"^[a-z]\.", "", path)
+    parts = path.split(".")
+    return ".".join(parts[:2]) if len(parts) > 2 else path
+
+
+def device_densities(names, values):
+    """Frequency and the density in V^2/Hz of each cell instance from a noise1 plot with device vectors."""
+    if names[0] != "frequency" or "onoise_spectrum" not in names:
+        raise NoiseError("the sweep holds no frequency or no onoise_spectrum")
+    frequency = values[:, 0]
+    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
+        raise NoiseError("the sweep's frequency does not rise from above zero")
+    total = values[:, names.index("onoise_spectrum")] ** 2
+
+    # ngspice names each generator after its device's vector with a dot or an underscore, so a vector
+    # whose name less its last part is also a vector is a generator and is left out.
+    listed = set(names)
+    densities = {}
+    for column, name in enumerate(names):
+        if not name.startswith("onoise") or name == "onoise_spectrum":
+            continue
+        if any(separator in name and name.rsplit(separator, 1)[0] in listed for separator in "._"):
+            continue
+        device = instance(name)
+        densities[device] = densities.get(device, 0) + values[:, column] ** 2
+    if not densities:
+        raise NoiseError("the sweep holds no device contributions (pts_per_summary missing)")
+    if not np.allclose(np.sum(list(densities.values()), axis=0), total, rtol=1e-4, atol=0):
+        raise NoiseError("the device contributions do not add up to onoise_spectrum")
+    return frequency, densities
+
+
+def select(densities, prefixes=None, exclude=()):
+    """Devices under prefixes (every device without prefixes) less the excluded, which must be there."""
+    for name in exclude:
+        if name not in densities:
+            raise NoiseError(f"{name} is not among the noise contributions")
+    chosen = {name: density for name, density in densities.items()
+              if (prefixes is None or name.startswith(prefixes)) and name not in exclude}
+    if not chosen:
+        raise NoiseError("no device is left in the term")
+    return chosen
+
+
+def acquisition_devices(densities):
+    # The hold switch is left out because its noise is frozen once, as kT/C2, when s2 opens. In the
+    # acquisition density it would be weighted as a difference of two samples, but at s1 opening the
+    # clamp freezes the charge of x and y together, which the hold switch only moves between them.
+    return select(densities, exclude=HOLD_SWITCH)
+
+
+def vclamp_devices(densities):
+    # The preamp and the filter reach y in the clamp phase through C1, but the acquisition term counts
+    # them already, so only the bias network behind vclamp is taken here.
+    return select(densities, prefixes=("xbias.",))
+
+
+def column_devices(densities):
+    return select(densities, prefixes=("xcds.",), exclude=HOLD_SWITCH + CLAMP_SWITCH)
+
+
+def simulate(folder, name, stop, code, clamp, hold, node, sizes, measure):
     deck = folder / f"{name}.sp"
-    spectrum = folder / f"{name}.spectrum"
-    deck.write_text(ACQUISITION.format(
+    raw = folder / f"{name}.raw"
+    log = folder / f"{name}.log"
+    deck.write_text(DECK.format(
         title=f"noise {name}", header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
-        code=code, clamp=clamp, node=node, spectrum=spectrum, low_frequency=1e3,
+        code=code, clamp=clamp, hold=hold, node=node, stop=stop, points=POINTS_PER_DECADE, raw=raw,
+        held_output="" if hold else HELD_OUTPUT, measure=MEASURE if measure else "",
         clamp_w=sizes["xc_clamp"][0], clamp_l=sizes["xc_clamp"][1],
         hold_w=sizes["xc_hold"][0], hold_l=sizes["xc_hold"][1]))
-    log = folder / f"{name}.log"
+    raw.unlink(missing_ok=True)
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", str(deck)], stdout=handle, stderr=subprocess.STDOUT,
                                 cwd=folder, timeout=600)
     text = log.read_text()
-    if result.returncode != 0 or re.search(r"^\s*error", text, re.M | re.I) or not spectrum.exists():
+    if result.returncode != 0 or re.search(r"^\s*error", text, re.M | re.I) or not raw.exists():
         raise NoiseError(f"ngspice failed on {deck}, see {log}")
-    match = MEASURED.search(text)
-    if not match:
-        raise NoiseError(f"no measured line in {log}")
-    values = [float(value) for value in match.groups()]
-    if not all(np.isfinite(values)) or min(values) <= 0:
-        raise NoiseError(f"bad measured values {values} in {log}")
-    frequency, density = read_spectrum(spectrum)
-    return dict(zip(("charge_gain", "column_gain", "clamp_f", "hold_f"), values)), frequency, density
+
+    gains = None
+    if measure:
+        match = MEASURED.search(text)
+        if not match:
+            raise NoiseError(f"no measured line in {log}")
+        values = [float(value) for value in match.groups()]
+        if not all(np.isfinite(values)) or min(values) <= 0:
+            raise NoiseError(f"bad measured values {values} in {log}")
+        gains = dict(zip(GAINS, values))
+    frequency, densities = device_densities(*read_raw(raw))
+    if not np.isclose(frequency[-1], stop, rtol=1e-6):
+        raise NoiseError(f"{raw} stops at {frequency[-1]:.4g} Hz, not {stop:.4g} Hz")
+    return gains, frequency, densities
+
+
+def sweep(folder, name, pick, interval=None, **deck):
+    """Device variances of a term, swept a decade further each time until the top decade holds under
+    CONVERGED_SHARE of the term, and refused past LAST_STOP."""
+    stop = FIRST_STOP
+    while True:
+        gains, frequency, densities = simulate(folder, name, stop, **deck)
+        try:
+            variances, share = converged_variances(frequency, pick(densities), interval, CONVERGED_SHARE)
+            return gains, variances, stop, share
+        except NotConverged as error:
+            if stop >= LAST_STOP:
+                raise NoiseError(f"{name} does not converge: {error}") from error
+        stop *= 10
+
+
+def input_terms(acquisition, vclamp, column, gains, temperature, leakage, interval):
+    """Charge variance at the input, in C^2, of each term and of each device."""
+    sampled, column_gain = gains["sampled_gain"], gains["column_gain"]
+
+    # The charge that s1 freezes on x and y has at most the variance kT times all their capacitance, which
+    # is C1 over the CDS gain. The clamp switch's density at y in the clamp phase is not used, because it
+    # gives the voltage before s1 opens and not the charge that stays.
+    island = gains["clamp_capacitance"] * gains["filtered_gain"] / sampled
+    clamp = input_charge_variance(sampled_ktc(island, temperature), sampled)
+    hold = input_charge_variance(sampled_ktc(gains["hold_capacitance"], temperature), sampled)
+
+    devices = {CLAMP_SWITCH[0]: clamp, " with ".join(HOLD_SWITCH): hold}
+    for variances, gain in ((acquisition, sampled), (vclamp, sampled), (column, column_gain)):
+        for device, variance in variances.items():
+            devices[device] = devices.get(device, 0) + input_charge_variance(variance, gain)
+    terms = dict(zip(TERMS, (
+        input_charge_variance(sum(acquisition.values()), sampled), hold, clamp,
+        input_charge_variance(sum(vclamp.values()), sampled),
+        input_charge_variance(sum(column.values()), column_gain),
+        shot_charge_variance(leakage, interval))))
+    return terms, devices
 
 
 def enc(folder, code, sizes, temperature, leakage):
     interval = 8 * (code + 1) * CYCLE
-    gains, frequency, density = simulate(folder, f"acquisition{code}", code, 0, "filtered", sizes)
-    _, column_frequency, column_density = simulate(folder, f"clamp{code}", code, 1, "col", sizes)
+    deck = dict(code=code, sizes=sizes)
+    gains, acquisition, *acquisition_sweep = sweep(
+        folder, f"acquisition{code}", acquisition_devices, interval,
+        clamp=0, hold=1, node="xcds.y", measure=True, **deck)
+    _, vclamp, *vclamp_sweep = sweep(
+        folder, f"clamp{code}", vclamp_devices, clamp=1, hold=1, node="xcds.y", measure=False, **deck)
+    _, column, *column_sweep = sweep(
+        folder, f"column{code}", column_devices, clamp=0, hold=0, node="col", measure=False, **deck)
+    terms, devices = input_terms(acquisition, vclamp, column, gains, temperature, leakage, interval)
 
-    filtered = cds_variance(frequency, density, interval)
-    follower_and_clamp = float(np.trapezoid(column_density, column_frequency)) / gains["column_gain"] ** 2
-    share = gains["clamp_f"] / (gains["clamp_f"] + gains["hold_f"])
-    hold = sampled_ktc(gains["hold_f"], temperature) / share**2
-    leak = shot_charge_variance(leakage, interval)
-
-    terms = {"filter and preamp": filtered, "clamp and follower": follower_and_clamp, "hold": hold}
+    total = sum(terms.values())
+    swept = {TERMS[0]: acquisition_sweep, TERMS[3]: vclamp_sweep, TERMS[4]: column_sweep}
     for name, variance in terms.items():
-        print(f"  code {code} {name}: {enc_electrons(variance, gains['charge_gain']):.1f} e-")
-    print(f"  code {code} leakage shot: {np.sqrt(leak) / ELECTRON:.1f} e-")
-    return enc_electrons(sum(terms.values()), gains["charge_gain"], leak)
+        line = f"  code {code} {name}: {electrons(variance):.1f} e-"
+        if name in swept:
+            stop, share = swept[name]
+            line += f" (swept to {stop:.0e} Hz, last decade {100 * share:.2f}%)"
+        print(line)
+    for device, variance in largest(devices):
+        print(f"  code {code} device {device}: {electrons(variance):.1f} e- ({100 * variance / total:.1f}% of variance)")
+    return electrons(total)
 
 
 def main():
