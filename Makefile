@@ -35,16 +35,16 @@ build/tests/tb_chiq_ctrl.vvp: tests/ctrl/tb_chiq_ctrl.sv rtl/chiq_ctrl.sv
 ctrl-test: build/tests/tb_chiq_ctrl.vvp
 	$(VVP) -n $<
 
-typ: rtl venv
+typ: rtl venv core
 	$(SIGNOFF) sim signoff/chiq.toml typ --corner tt
 
-mc: rtl venv
-	$(SIGNOFF) sim signoff/chiq.toml threshold --corner tt --samples 30
+mc: rtl venv core
+	$(SIGNOFF) sim signoff/chiq.toml threshold pump --corner tt --samples 30
 
 test: rtl venv ctrl-test
 	$(PYTHON) -m pytest -q tests
 
-check: test
+check: test core
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \
@@ -52,3 +52,23 @@ check: test
 
 clean:
 	rm -rf build spec
+
+# drawn core
+MAGIC ?= magic
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+CORE_CELLS = chiq_preamp chiq_reset chiq_pump chiq_comparator
+CORE_LAYOUTS = $(CORE_CELLS:%=build/layout/%.gds)
+
+.PHONY: core pex
+
+core:
+	mkdir -p build/layout
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl </dev/null >build/layout/magic.log 2>&1 \
+		|| (tail -n 5 build/layout/magic.log; false)
+
+pex: core
+	$(SIGNOFF) extract signoff/core.toml
+
+doc/core.png: core layout/plot.py
+	$(KLAYOUT_PYTHON) layout/plot.py $@ $(CORE_LAYOUTS)

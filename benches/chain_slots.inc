@@ -32,14 +32,6 @@ set num_threads=1
 save col msb
 run
 compose charges values 0 2 20 42 0 29.5 5 28.5 10 27.5 15 26.5 18 25.5 21 24.5 40 23.5 38 22.5 34 12 31
-let index = 0
-foreach role lead gain_low gain_high pump check check check check check check check check check check check check check check check check check check check
-  let at = t0 + index*slot + 36*u*cycle
-  meas tran column find v(col) at=$&at
-  meas tran bit find v(msb) at=$&at
-  let pumped = bit gt 0.85
-  let charge = charges[index]
-  echo "slot index=$&index role=$role charge_fc=$&charge col_v=$&column msb=$&pumped"
-  let index = index + 1
-end
+set roles = ( lead gain_low gain_high pump check check check check check check check check check check check check check check check check check check check )
+.include $ROOT/benches/slot_readout.inc
 .endc

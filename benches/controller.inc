@@ -11,6 +11,11 @@ acontroller [d_clk d_rst_n d_run d_slot_sel2 d_slot_sel1 d_slot_sel0 d_pump_bit]
 + null controller_rtl
 .model controller_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/chiq_ctrl_cosim.vvp"]
 
-aoutputs [d_rst d_pre d_fb d_clr d_arm d_refclr d_refchg d_s1 d_s2 d_tau2 d_tau1 d_tau0 d_xfer d_msb d_valid]
-+ [rst pre fb clr arm refclr refchg s1 s2 tau2 tau1 tau0 xfer msb valid] controller_outputs
+aoutputs [d_rst d_pre d_fb d_clr d_refclr d_refchg d_s1 d_s2 d_tau2 d_tau1 d_tau0 d_xfer d_msb d_valid]
++ [rst pre fb clr refclr refchg s1 s2 tau2 tau1 tau0 xfer msb valid] controller_outputs
 .model controller_outputs dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)
+
+* arm has a bridge of its own, so a bench that sets armed = 0 after this include disarms the pump
+.param armed = 1
+aarm [d_arm] [arm] arm_output
+.model arm_output dac_bridge(out_low=0 out_high={vdd*armed} t_rise=1n t_fall=1n)

@@ -1,22 +1,29 @@
 chiq preamp loop gain in acquisition
 
+* schematics of the leaves that signoff/core.toml does not list
+.include $ROOT/cells/chiq_bias.spice
+.include $ROOT/cells/chiq_lpf.spice
+.include $ROOT/cells/chiq_cds.spice
+
 * fixture
-* The preamp holds its sink bias through the slot, so lhold_sink gives the held gate its sampled dc level
-* and is open at every frequency of interest.
+* The preamp holds its sink, pmos cascode and booster load gates through the slot, so the lhold inductors
+* give the held gates their sampled dc level and are open at every frequency of interest.
 * The bench-only servo (eservo, lservo) sets the operating point with out held at vpre + offset. Its sense path
 * is filtered at 1e-9 Hz and lservo is an open circuit above a fraction of a Hz, so it takes no part in the ac loop.
 * evi and gii inject the loop-gain test signals on the fb side of out (general Middlebrook method).
 .subckt fixture vdd vt it tau tau_b offset=0
 iref vdd iref {iref}
-xbias vdd 0 iref vsink vbn vbp vthreshold vcn vcp vpre vclamp chiq_bias
+xbias vdd 0 iref vsink vbn vbp vthreshold vcp vpre chiq_bias
 
 csensor in 0 2p
 isensor in 0 {ileak}
 xpump in bottom sky130_fd_pr__cap_mim_m3_1 w=2.83 l=2.83
 vagnd bottom 0 0
 
-xpreamp vdd 0 in out plate vsink vcn vcp 0 vdd chiq_preamp
+xpreamp vdd 0 in out plate vsink vbp vcp 0 vdd chiq_preamp
 lhold_sink xpreamp.sink_held vsink 1e12
+lhold_cascode xpreamp.pcascode_held vcp 1e12
+lhold_load xpreamp.load_held vbp 1e12
 xreset vdd 0 in return plate vpre 0 vdd 0 vdd vdd 0 chiq_reset
 
 vsense out forward 0
@@ -26,7 +33,7 @@ gii 0 return it 0 1
 ccomparator out 0 10f
 cwire_out out 0 15f
 xlpf vdd 0 out filtered vpre vdd 0 tau tau_b tau tau_b tau tau_b chiq_lpf
-xcds vdd 0 filtered col vclamp vbp 0 vdd vdd 0 vdd 0 chiq_cds
+xcds vdd 0 filtered col vbp 0 vdd vdd 0 vdd 0 chiq_cds
 ccolumn col 0 2p
 
 esense error 0 out vpre 1
@@ -36,6 +43,15 @@ voffset target 0 {offset}
 bservo drive 0 v = max(0, min(v(vdd), 0.8 + 1e3*(v(sensed) - v(target))))
 lservo drive in 1e12
 .ends fixture
+
+* fb gate alone with its out side held at vpre + offset and a test current into its plate side
+.subckt gate vdd offset=0
+iref vdd iref {iref}
+xbias vdd 0 iref vsink vbn vbp vthreshold vcp vpre chiq_bias
+blevel level 0 v = v(vpre) + offset
+xreset vdd 0 level level plate vpre 0 vdd 0 vdd vdd 0 chiq_reset
+itest 0 plate dc 0 ac 1
+.ends gate
 
 * supplies and test sources
 vdd vdd 0 {vdd}
@@ -53,28 +69,40 @@ x5 vdd vt it vdd 0 fixture offset=0.85
 x6 vdd vt it 0 vdd fixture offset=0.85
 x7 vdd vt it 0 vdd fixture offset=0.45
 
+* fb gate at the bottom, middle and top of the swing
+xgate1 vdd gate offset=0
+xgate2 vdd gate offset=0.45
+xgate3 vdd gate offset=0.85
+
+* out levels about 29 fC over vpre, which lies at 0.55 to 0.75 V for the corners' Cf
+x8 vdd vt it vdd 0 fixture offset=0.5
+x9 vdd vt it vdd 0 fixture offset=0.55
+x10 vdd vt it vdd 0 fixture offset=0.6
+x11 vdd vt it vdd 0 fixture offset=0.65
+x12 vdd vt it vdd 0 fixture offset=0.7
+x13 vdd vt it vdd 0 fixture offset=0.75
+x14 vdd vt it vdd 0 fixture offset=0.8
+xprobe_feedback probe_feedback 0 sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
+vprobe_feedback probe_feedback 0 dc 0 ac 1
+
 .control
 set num_threads=1
 op
-print v(x1.in) v(x1.vpre) v(x1.vcn) v(x1.vcp) v(x1.vclamp) v(x1.xpreamp.drain) v(x1.xpreamp.source)
-
-* fb gate pole with a nominal Cf
-let gfb1 = @m.x1.xreset.xn_fb.msky130_fd_pr__nfet_01v8[gds] + @m.x1.xreset.xp_fb.msky130_fd_pr__pfet_01v8_lvt[gds]
-let gfb7 = @m.x7.xreset.xn_fb.msky130_fd_pr__nfet_01v8[gds] + @m.x7.xreset.xp_fb.msky130_fd_pr__pfet_01v8_lvt[gds]
-let gfb5 = @m.x5.xreset.xn_fb.msky130_fd_pr__nfet_01v8[gds] + @m.x5.xreset.xp_fb.msky130_fd_pr__pfet_01v8_lvt[gds]
-let gfb = gfb1
-if gfb7 < gfb
-  let gfb = gfb7
-end
-if gfb5 < gfb
-  let gfb = gfb5
-end
-let fb_pole = gfb/(2*pi*45e-15)
-let fb_pole_mhz = fb_pole/1e6
-echo "fb_pole_mhz = $&fb_pole_mhz"
+print v(x1.in) v(x1.vpre) v(x1.vcp)
 
 * voltage injection
 ac dec 20 1 10g
+
+* fb gate pole with a nominal Cf
+let gate_ohm = abs(v(xgate1.plate)[0])
+foreach k 2 3
+  let resistance = abs(v(xgate{$k}.plate)[0])
+  if resistance > gate_ohm
+    let gate_ohm = resistance
+  end
+end
+let fb_pole_mhz = 1/(2*pi*gate_ohm*45e-15)/1e6
+echo "fb_pole_mhz = $&fb_pole_mhz"
 let tv1 = -v(x1.out)/v(x1.return)
 let gain1 = db(v(x1.out)/v(x1.in))
 let tv2 = -v(x2.out)/v(x2.return)
@@ -87,6 +115,13 @@ let tv5 = -v(x5.out)/v(x5.return)
 let gain5 = db(v(x5.out)/v(x5.in))
 let tv6 = -v(x6.out)/v(x6.return)
 let gain6 = db(v(x6.out)/v(x6.in))
+let gain8 = db(v(x8.out)/v(x8.in))
+let gain9 = db(v(x9.out)/v(x9.in))
+let gain10 = db(v(x10.out)/v(x10.in))
+let gain11 = db(v(x11.out)/v(x11.in))
+let gain12 = db(v(x12.out)/v(x12.in))
+let gain13 = db(v(x13.out)/v(x13.in))
+let gain14 = db(v(x14.out)/v(x14.in))
 let tv7 = -v(x7.out)/v(x7.return)
 
 * current injection
@@ -170,5 +205,25 @@ echo "ugf_hz = $&ugf"
 echo "gain_low_db = $&gain_low"
 echo "gain_high_db = $&gain_high"
 echo "rout_kohm = $&rout_kohm"
+
+* gain at the output of 29 fC, between the two fixtures around that level
+let feedback = abs(ac1.i(vprobe_feedback)[0]) / (2 * pi * real(ac1.frequency[0]))
+let level29 = 29e-15 / feedback
+let cf_ff = feedback * 1e15
+echo "cf_ff = $&cf_ff"
+echo "level29_v = $&level29"
+let gain_29fc = 0
+let previous = real(ac1.gain8[0])
+foreach fixture 9 10 11 12 13 14
+  let level = 0.5 + 0.05 * ($fixture - 8)
+  let gain = real(ac1.gain{$fixture}[0])
+  let start = level - 0.05
+  let inside = (level ge level29) and (level29 gt start)
+  if inside
+    let gain_29fc = previous + (level29 - start) / 0.05 * (gain - previous)
+  end
+  let previous = gain
+end
+echo "gain_29fc_db = $&gain_29fc"
 .endc
 .end

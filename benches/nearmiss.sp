@@ -1,7 +1,7 @@
 charge 0.05 fC under the pump threshold through a whole 32 us slot with the sensor leakage
 .param u = 8
 .param tc = 100n
-.param t0 = 1u
+.param t0 = 4u
 .param tfirst = {t0}
 .param qin = 26
 .param txfer = {t0+(12*u+1)*tc+2n}
@@ -11,7 +11,7 @@ charge 0.05 fC under the pump threshold through a whole 32 us slot with the sens
 
 .include $ROOT/benches/phased_channel.inc
 
-.tran 20n {t0+(13*u+3)*tc+1u}
+.tran 20n {t0+(13*u+3)*tc+1u} 0 10n
 
 .control
 set num_threads=1
@@ -59,7 +59,7 @@ foreach role gain_low gain_high pump below above
   end
   alterparam qin = $&charge
   reset
-  tran 20n $&tstop
+  tran 20n $&tstop 0 10n
   meas tran column find v(col) at=$&at
   let bit = v(pump_bit)[length(v(pump_bit)) - 1]
   let pumped = bit gt 0.9

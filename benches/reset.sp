@@ -19,33 +19,38 @@ xinv_pre pre_t 0 0 vdd vdd pre_b sky130_fd_sc_hd__inv_1
 xbuf_fb fb 0 0 vdd vdd fb_t sky130_fd_sc_hd__buf_2
 xinv_fb fb_t 0 0 vdd vdd fb_b sky130_fd_sc_hd__inv_1
 
+* schematics of the leaves that signoff/core.toml does not list
+.include $ROOT/cells/chiq_bias.spice
+.include $ROOT/cells/chiq_lpf.spice
+.include $ROOT/cells/chiq_cds.spice
+
 * channel front end
 iref vdd iref {iref}
-xbias vdd 0 iref vsink vbn vbp vthreshold vcn vcp vpre vclamp chiq_bias
+xbias vdd 0 iref vsink vbn vbp vthreshold vcp vpre chiq_bias
 csensor in 0 2p
 isensor in 0 {ileak}
 xpump vdd 0 in 0 vpump 0 vdd chiq_pump
 vpump vpump 0 {vpump}
-xpreamp vdd 0 in out plate vsink vcn vcp rst_t rst_b chiq_preamp
+xpreamp vdd 0 in out plate vsink vbp vcp rst_t rst_b chiq_preamp
 xreset vdd 0 in out plate vpre rst_t rst_b pre_t pre_b fb_t fb_b chiq_reset
 
 * output loads
 ccomparator out 0 10f
 cwire_out out 0 15f
 xlpf vdd 0 out filtered vpre fb_t fb_b 0 vdd 0 vdd 0 vdd chiq_lpf
-xcds vdd 0 filtered col vclamp vbp vdd 0 vdd 0 vdd 0 chiq_cds
+xcds vdd 0 filtered col vbp vdd 0 vdd 0 vdd 0 chiq_cds
 ccolumn col 0 2p
 
 * reset loop under test
 * A copy held in the rst state, with evi and gii injecting the loop-gain test signals between out and the rst gate.
 .subckt held vdd vt it
 iref vdd iref {iref}
-xbias vdd 0 iref vsink vbn vbp vthreshold vcn vcp vpre vclamp chiq_bias
+xbias vdd 0 iref vsink vbn vbp vthreshold vcp vpre chiq_bias
 csensor in 0 2p
 isensor in 0 {ileak}
 xpump vdd 0 in 0 vpump 0 vdd chiq_pump
 vpump vpump 0 {vpump}
-xpreamp vdd 0 in out plate vsink vcn vcp vdd 0 chiq_preamp
+xpreamp vdd 0 in out plate vsink vbp vcp vdd 0 chiq_preamp
 xreset vdd 0 in return plate vpre vdd 0 vdd 0 0 vdd chiq_reset
 vsense out forward 0
 evi return forward vt 0 1
@@ -53,7 +58,7 @@ gii 0 return it 0 1
 ccomparator out 0 10f
 cwire_out out 0 15f
 xlpf vdd 0 out filtered vpre 0 vdd 0 vdd 0 vdd 0 vdd chiq_lpf
-xcds vdd 0 filtered col vclamp vbp vdd 0 vdd 0 vdd 0 chiq_cds
+xcds vdd 0 filtered col vbp vdd 0 vdd 0 vdd 0 chiq_cds
 ccolumn col 0 2p
 .ends held
 vt vt 0 dc 0 ac 1

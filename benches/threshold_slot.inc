@@ -1,6 +1,6 @@
 * pump threshold by bisection on the charge of the xfer pulse in a slot of code u-1 after lead empty slots
 .param tc = 100n
-.param tfirst = 1u
+.param tfirst = 4u
 .param t0 = {tfirst + lead*40*u*tc}
 .param qin = 26
 .param txfer = {t0+(12*u+1)*tc+2n}
@@ -8,7 +8,7 @@
 
 .include $ROOT/benches/phased_channel.inc
 
-.tran 20n {tarm+1u}
+.tran 20n {tarm+1u} 0 10n
 
 .control
 set num_threads=1

@@ -19,15 +19,7 @@ set num_threads=1
 save col msb
 run
 compose charges values 0 0 20 42 5 35 12 28 24
-let index = 0
-foreach role lead gain_low gain_high pump check check check check check
-  let at = t0 + index*slot + 36*u*cycle
-  meas tran column find v(col) at=$&at
-  meas tran bit find v(msb) at=$&at
-  let pumped = bit gt 0.85
-  let charge = charges[index]
-  echo "slot index=$&index role=$role charge_fc=$&charge col_v=$&column msb=$&pumped"
-  let index = index + 1
-end
+set roles = ( lead gain_low gain_high pump check check check check check )
+.include $ROOT/benches/slot_readout.inc
 .endc
 .end

@@ -1,15 +1,20 @@
 * chiq_cds
-.subckt chiq_cds vdd vss in col vclamp vbp s1 s1_b s2 s2_b rst rst_b
+.subckt chiq_cds vdd vss in col vbp s1 s1_b s2 s2_b rst rst_b
 
 * clamp
-xc_clamp in x sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ C1 1.5 pF, gain C1/(C1+C2+Cpar) near 0.82, and with the filter capacitor it recovers from the clamp step within the clamp phase
-xn_clamp x s1 vclamp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, x rests at vclamp where an nfet suffices
-xc_decouple vclamp vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ 2 pF holds vclamp when s1 dumps the previous residue
+* x clamps to vss, which takes the dumped charge without memory and adds no bias noise.
+xc_clamp x in sky130_fd_pr__cap_mim_m3_1 w=38.2 l=38.2 $ C1 2.9 pF, gain near 0.91, the long codes' clamp phase still settles through 330 kOhm
+xn_clamp x s1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ a few ns with C1, leaks a few pA at 85 C
 
 * hold
-xn_hold x s2 y vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, injection is near linear in y
-xp_hold x s2_b y vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum lvt, halves the nfet's injection slope
-xc_hold y vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ C2 0.3 pF, its kT/C is about 40 e- at the input
+xn_hold x s2 y vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, y stays under 0.75 V where the nfet conducts
+xp_hold x s2_b y vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum lvt, conducts only near the top of y
+xc_hold y vss sky130_fd_pr__cap_mim_m3_1 w=10.9 l=10.9 $ C2 0.25 pF, the 4 us slot's settling limits C1 in series with C2
+
+* return of the held charge
+* While rst is high the filter returns to vpre and C2 rejoins x, so x and y carry their previous charge back
+* through C1. At the next clamp x is within a few mV of vss whatever the previous residue was.
+xn_return x rst y vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, x and y are near vss
 
 * column follower
 * The follower sits in its own n-well tied to col, so it has no body effect and stays linear.
@@ -24,6 +29,8 @@ xp_source_sample vbp rst_b source_held vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=
 xc_source_hold source_held vdd sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF to vdd beside 0.25 pF of gate
 
 * estimated wire loads
+* The metal3 plate of C1 faces the driven filter output, so its 20 fF to substrate is counted there.
+cwire_in in vss 25f
 cwire_x x vss 15f
 cwire_y y vss 5f
 cwire_col col vss 20f

@@ -2,10 +2,10 @@
 .subckt chiq_channel vdd vss agnd vpump iref in col rst pre fb clr arm refclr refchg s1 s2 tau0 tau1 tau2 pump_bit
 
 * bias
-xbias vdd vss iref vsink vbn vbp vthreshold vcn vcp vpre vclamp chiq_bias
+xbias vdd vss iref vsink vbn vbp vthreshold vcp vpre chiq_bias
 
 * preamp and reset
-xpreamp vdd vss in out plate vsink vcn vcp rst_t rst_b chiq_preamp
+xpreamp vdd vss in out plate vsink vbp vcp rst_t rst_b chiq_preamp
 xreset vdd vss in out plate vpre rst_t rst_b pre_t pre_b fb_t fb_b chiq_reset
 
 * pump decision
@@ -16,7 +16,7 @@ xpump vdd vss in agnd vpump q_t q_b chiq_pump
 
 * residue path
 xlpf vdd vss out filtered vpre fb_t fb_b tau0_t tau0_b tau1_t tau1_b tau2_t tau2_b chiq_lpf
-xcds vdd vss filtered col vclamp vbp s1_t s1_b s2_t s2_b rst_t rst_b chiq_cds
+xcds vdd vss filtered col vbp s1_t s1_b s2_t s2_b rst_t rst_b chiq_cds
 
 * switch drivers
 xbuf_rst rst vss vss vdd vdd rst_t sky130_fd_sc_hd__buf_2

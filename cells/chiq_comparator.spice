@@ -46,10 +46,4 @@ xp_shape shaped second vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0
 xn_drive trip shaped vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ drives the and2 input
 xp_drive trip shaped vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ balanced edges
 
-* estimated wire loads
-cwire_vr vr vss 2f
-cwire_ith ith vss 1f
-cwire_first first vss 1f
-cwire_second second vss 1f
-cwire_trip trip vss 2f
 .ends chiq_comparator

@@ -13,7 +13,4 @@ xp_ground bottom q agnd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as
 xn_pump bottom q vpump vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ pairs the pfet
 xp_pump bottom q_b vpump vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ passes 1.2 V where the nfet cannot
 
-* estimated wire loads
-cwire_bottom bottom vss 3f
-cwire_in in vss 1f
 .ends chiq_pump

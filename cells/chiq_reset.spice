@@ -14,6 +14,4 @@ xp_pre plate pre_b vpre vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as
 xn_fb plate fb out vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ wider, its pole with Cf stays far above crossover
 xp_fb plate fb_b out vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ carries the upper half of the swing at ss_cold
 
-* estimated wire loads
-cwire_plate plate vss 2f
 .ends chiq_reset

@@ -39,18 +39,18 @@ vcode2 tau2 0 {{vdd*floor(code/4)}}
 ecode0 tau0_b 0 vdd tau0 1
 ecode1 tau1_b 0 vdd tau1 1
 ecode2 tau2_b 0 vdd tau2 1
-vclamp_on s1 0 {{vdd*clamp}}
-eclamp_off s1_b 0 vdd s1 1
+vclamp_switch s1 0 {{vdd*clamp}}
+eclamp_switch s1_b 0 vdd s1 1
 vhold_on s2 0 {{vdd*hold}}
 ehold_off s2_b 0 vdd s2 1
 
-xbias vdd 0 iref vsink vbn vbp vthreshold vcn vcp vpre vclamp chiq_bias
-xpreamp vdd 0 in out plate vsink vcn vcp low high chiq_preamp
+xbias vdd 0 iref vsink vbn vbp vthreshold vcp vpre chiq_bias
+xpreamp vdd 0 in out plate vsink vbp vcp low high chiq_preamp
 xreset vdd 0 in out plate vpre low high low high high low chiq_reset
 xpump vdd 0 in 0 0 low high chiq_pump
 xcomparator vdd 0 out vbn vthreshold low high low high trip chiq_comparator
 xlpf vdd 0 out filtered vpre high low tau0 tau0_b tau1 tau1_b tau2 tau2_b chiq_lpf
-xcds vdd 0 filtered col vclamp vbp s1 s1_b s2 s2_b low high chiq_cds
+xcds vdd 0 filtered col vbp s1 s1_b s2 s2_b low high chiq_cds
 csensor in 0 2p
 ccolumn col 0 2p
 iinput 0 in dc 0 ac 1
@@ -63,9 +63,11 @@ csense sensed 0 1
 bservo drive 0 v = max(0, min(v(vdd), 0.8 + 1e3*v(sensed)))
 lservo drive in 1e12
 
-* The held gates of the preamp sink and the column source float in acquisition, so inductors give them
+* The held gates of the preamp and the column source float in acquisition, so inductors give them
 * their sampled dc level without adding noise or bandwidth.
 lhold_sink xpreamp.sink_held vsink 1e12
+lhold_cascode xpreamp.pcascode_held vcp 1e12
+lhold_load xpreamp.load_held vbp 1e12
 lhold_source xcds.source_held vbp 1e12
 {held_output}
 xprobe_clamp probe_clamp 0 sky130_fd_pr__cap_mim_m3_1 w={clamp_w} l={clamp_l}
@@ -96,12 +98,12 @@ let hold_capacitance = abs(i(vprobe_hold)) / (2 * pi * {PROBE_FREQUENCY:g})
 echo "measured{''.join(f' {name}=$&{name}' for name in GAINS)}\""""
 
 # After s2 opens y holds its level on C2 alone, so an inductor gives it that level at dc.
-HELD_OUTPUT = "lhold_output xcds.y vclamp 1e12\n"
+HELD_OUTPUT = "lhold_output xcds.y 0 1e12\n"
 
 CAPACITOR = re.compile(r"^\s*(xc_clamp|xc_hold)\s.*?\bw\s*=\s*([\d.eE+-]+)\s+l\s*=\s*([\d.eE+-]+)", re.M)
 MEASURED = re.compile("measured" + "".join(rf" {name}=(\S+)" for name in GAINS))
 TERMS = ("acquisition at y, CDS-weighted", "hold kT/C2 at s2 opening", "clamp kT/C at s1 opening",
-         "vclamp sampled at s1 opening", "follower and column, y held", "leakage shot")
+         "follower and column, y held", "leakage shot")
 
 
 class NoiseError(RuntimeError):
@@ -166,7 +168,7 @@ def read_raw(path):
 
 def instance(vector):
     """Cell instance of a device's noise vector, such as xcds.xn_hold for
-    onoise.m.xcds.xn_hold.msky130_fd_pr__nfet_01v8 or xbias.xr_vclamp for onoise_r.xbias.xr_vclamp.x0.rbody."""
+    onoise.m.xcds.xn_hold.msky130_fd_pr__nfet_01v8 or xbias.xr_vpre for onoise_r.xbias.xr_vpre.x0.rbody."""
     path = re.sub(r"^onoise[._]", "", vector)
     path = re.sub(r"^[a-z]\.", "", path)
     parts = path.split(".")
@@ -217,12 +219,6 @@ def acquisition_devices(densities):
     # acquisition density it would be weighted as a difference of two samples, but at s1 opening the
     # clamp freezes the charge of x and y together, which the hold switch only moves between them.
     return select(densities, exclude=HOLD_SWITCH)
-
-
-def vclamp_devices(densities):
-    # The preamp and the filter reach y in the clamp phase through C1, but the acquisition term counts
-    # them already, so only the bias network behind vclamp is taken here.
-    return select(densities, prefixes=("xbias.",))
 
 
 def column_devices(densities):
@@ -277,7 +273,7 @@ def sweep(folder, name, pick, interval=None, **deck):
         stop *= 10
 
 
-def input_terms(acquisition, vclamp, column, gains, temperature, leakage, interval):
+def input_terms(acquisition, column, gains, temperature, leakage, interval):
     """Charge variance at the input, in C^2, of each term and of each device."""
     sampled, column_gain = gains["sampled_gain"], gains["column_gain"]
 
@@ -289,12 +285,11 @@ def input_terms(acquisition, vclamp, column, gains, temperature, leakage, interv
     hold = input_charge_variance(sampled_ktc(gains["hold_capacitance"], temperature), sampled)
 
     devices = {CLAMP_SWITCH[0]: clamp, " with ".join(HOLD_SWITCH): hold}
-    for variances, gain in ((acquisition, sampled), (vclamp, sampled), (column, column_gain)):
+    for variances, gain in ((acquisition, sampled), (column, column_gain)):
         for device, variance in variances.items():
             devices[device] = devices.get(device, 0) + input_charge_variance(variance, gain)
     terms = dict(zip(TERMS, (
         input_charge_variance(sum(acquisition.values()), sampled), hold, clamp,
-        input_charge_variance(sum(vclamp.values()), sampled),
         input_charge_variance(sum(column.values()), column_gain),
         shot_charge_variance(leakage, interval))))
     return terms, devices
@@ -306,14 +301,12 @@ def enc(folder, code, sizes, temperature, leakage):
     gains, acquisition, *acquisition_sweep = sweep(
         folder, f"acquisition{code}", acquisition_devices, interval,
         clamp=0, hold=1, node="xcds.y", measure=True, **deck)
-    _, vclamp, *vclamp_sweep = sweep(
-        folder, f"clamp{code}", vclamp_devices, clamp=1, hold=1, node="xcds.y", measure=False, **deck)
     _, column, *column_sweep = sweep(
         folder, f"column{code}", column_devices, clamp=0, hold=0, node="col", measure=False, **deck)
-    terms, devices = input_terms(acquisition, vclamp, column, gains, temperature, leakage, interval)
+    terms, devices = input_terms(acquisition, column, gains, temperature, leakage, interval)
 
     total = sum(terms.values())
-    swept = {TERMS[0]: acquisition_sweep, TERMS[3]: vclamp_sweep, TERMS[4]: column_sweep}
+    swept = {TERMS[0]: acquisition_sweep, TERMS[3]: column_sweep}
     for name, variance in terms.items():
         line = f"  code {code} {name}: {electrons(variance):.1f} e-"
         if name in swept:

@@ -2,6 +2,8 @@ import argparse
 import os
 import sys
 
+import numpy as np
+
 from chiq.slots import FULL_SCALE_FC, SlotError, parse_slots
 
 
@@ -33,6 +35,24 @@ def pump_height(slots, gain, offset):
     return slot["charge_fc"] - (slot["col_v"] - offset) / gain
 
 
+def residue_linearity(slots):
+    """Least-squares line through the unpumped line slots, and the worst slot's distance from it in fC."""
+    line = [slot for slot in slots if slot["role"] == "line"]
+    if len(line) < 3:
+        raise SlotError(f"{len(line)} line slots, at least three are needed")
+    if any(slot["msb"] for slot in line):
+        raise SlotError("a line slot pumped, so the residue was not held over its range")
+    charge = np.array([slot["charge_fc"] for slot in line])
+    column = np.array([slot["col_v"] for slot in line])
+    if np.ptp(charge) <= 0:
+        raise SlotError("line slots must span a range of charge")
+    gain, offset = np.polyfit(charge, column, 1)
+    if gain <= 0:
+        raise SlotError(f"residue gain {gain * 1e3:.3g} mV/fC is not positive")
+    deviation = (column - (offset + gain * charge)) / gain
+    return gain, float(np.max(np.abs(deviation)))
+
+
 def reconstruct(slots):
     gain, offset = residue_line(slots)
     height = pump_height(slots, gain, offset)
@@ -51,7 +71,7 @@ def reconstruct(slots):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="reconstructed charge of a run of slots")
-    parser.add_argument("bench", choices=["typ", "chain", "gain", "nearmiss"])
+    parser.add_argument("bench", choices=["typ", "chain", "gain", "nearmiss", "residue"])
     parser.add_argument("--log", help="run log, default $SIGNOFF_DIR/run.log")
     arguments = parser.parse_args(argv)
     path = arguments.log or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "run.log")
@@ -61,6 +81,11 @@ def main(argv=None):
         if arguments.bench == "gain":
             gain, _ = residue_line(slots)
             print(f"gain_mv_fc = {gain * 1e3:.5g}")
+            return 0
+        if arguments.bench == "residue":
+            gain, worst = residue_linearity(slots)
+            print(f"gain_mv_fc = {gain * 1e3:.5g}")
+            print(f"linearity_pct = {100 * worst / FULL_SCALE_FC:.4g}")
             return 0
         result = reconstruct(slots)
     except (OSError, SlotError) as error:

@@ -18,10 +18,12 @@ Blocks
      - Contents
      - Current at tt
    * - chiq_preamp
-     - pfet_01v8 input w=100 l=0.5 with its source at vdd, pmos cascode, nmos cascode, a sink of 16 long copies
-       of the bias reference over a 3 kOhm degeneration, and Cf, one 45 fF cap_mim_m3_1 unit. The sink gate
-       samples its bias while rst is high and holds it through the slot.
-     - 32 uA
+     - pfet_01v8 input w=160 l=0.6 with its source at vdd, a pmos cascode whose gate is held, an nmos
+       cascode regulated by a booster that holds the sink drain at the booster's Vgs, a sink of 40 long
+       reference units over 4.9 kOhm of degeneration, and Cf, one 45 fF cap_mim_m3_1 unit. The sink gate, the
+       pmos cascode gate and the booster load gate sample their bias while rst is high and hold it through the
+       slot.
+     - 41 uA
    * - chiq_reset
      - rst (input to output), pre (Cf plate to vpre) and fb (Cf plate to output), each a 0.15 um nfet with a
        0.35 um lvt pfet.
@@ -34,16 +36,18 @@ Blocks
      - Cp of 17.5 fF with its metal3 plate switched between agnd and vpump.
      - 0
    * - chiq_lpf
-     - A res_high_po string of 30, 130, 230 or 330 kOhm chosen by tau[1:0], and a 1.15 pF capacitor switched
-       in by tau[2]. The input rests on vpre while fb is open.
+     - Three res_high_po resistors (90, 110 and 130 kOhm) and three capacitors (0.2, 0.4 and 0.5 pF) chosen by
+       tau[2:0], so every code takes the longest time constant its settling window allows. Each capacitor's
+       metal3 plate is switched to vss. The input rests on vpre while fb is open.
      - 0
    * - chiq_cds
-     - C1 of 1.5 pF clamped to vclamp by s1, C2 of 0.3 pF taken by s2, and an lvt pfet follower in its own well
-       on an 8 uA source whose gate is held through the slot.
+     - C1 of 2.9 pF clamped to vss by s1, C2 of 0.25 pF taken by s2 and returned through C1 while rst is high,
+       and an lvt pfet follower in its own well on an 8 uA source whose gate is held through the slot.
      - 8 uA
    * - chiq_bias
-     - The degenerated 2 uA reference diode, mirror gates, a dedicated diode of seven I_th copies for the
-       threshold current, cascode replicas and the resistor string for vpre and vclamp.
+     - The degenerated 2 uA reference of two sink units, mirror gates, a dedicated diode of seven I_th copies
+       for the threshold current, the pmos cascode replica, and vpre a fixed step over a replica of the
+       booster.
      - 7 uA with iref
 
 Ports of chiq_channel

@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any circuit was designed, by reviewers who read only the specification and the
 plan and worked concrete cases through it with the kit's parameters. A second review of the plan added the
-cases R1 and R2. The table keeps each finding, its severity, the fix and the run that covers it. A run listed
+cases R1 and R2, and a review of the first cut, which read its netlists and reran its noise bench, added DR10
+to DR15. The table keeps each finding, its severity, the fix and the run that covers it. A run listed
 in signoff/pending has not met its limit yet.
 
 .. list-table::
@@ -85,3 +86,51 @@ in signoff/pending has not met its limit yet.
        carries no reset step into the filter. The filter has its own capacitor, so the clamp step decays within
        the clamp phase.
      - Bench settle, rows reference_baseline and clamp_baseline, every code at every corner.
+   * - DR10
+     - serious
+     - The filter capacitor's series switch leaves a flat floor at the filter output past 1 GHz, so the ENC
+       estimate depended on where the sweep stopped (117.7 e- to 1 GHz, 152.5 e- to 100 GHz at tt), and the
+       clamp-and-follower term counted the preamp and bias a second time.
+     - The noise is taken at the hold node with the hold switch counted once as kT/C2, the weighting is
+       integrated in closed form between points, each term counts only its own sources, and a sweep is
+       extended a decade at a time until its last decade holds under 1% of the term, or the bench fails.
+     - Bench noise at every corner. Known-answer tests of the weighting, the convergence check and the
+       device ranking.
+   * - DR11
+     - serious
+     - The cascode gates came straight from the bias string, and with 0.17 V across the input device and the
+       sink near triode their noise reached the output (about 77 e- of bias noise at ff_hot).
+     - The pmos cascode gate and the booster load gate sample their bias while rst is high and hold it on
+       capacitors of several times their gate, like the sink. The nmos cascode gate is driven by the booster.
+       The input device has 0.25 V across it.
+     - Bench noise at every corner, which prints the five largest devices.
+   * - DR12
+     - serious
+     - vpre was a current times a res_high_po string and rose to 0.83 V at ss_hot, where the threshold put
+       the output on the knee of the pmos cascode and the open-loop gain fell to 53 dB.
+     - A booster holds the sink drain at its own Vgs, and vpre is a fixed step over a replica of that
+       booster, so the stack's bottom follows the devices and vpre stays between 0.52 and 0.65 V.
+     - Bench residue, row residue_linearity (pump disarmed, -2 to 31 fC, every corner), and the loop bench's
+       gain with the output at 29 fC for the corner's Cf (row open_loop_gain_29fc).
+   * - DR13
+     - serious
+     - The sink was as noisy as the input device (62 against 80 e- at tt), and its degeneration resistor was
+       3.9 kOhm once the kit's contact term is counted, so the preamp drew 28.4 uA and not 32 uA.
+     - Every res_high_po is sized with its 590 Ohm contact term. The preamp draws 40 uA with 0.2 V of
+       degeneration, and the input gate grew from 0.22 to 0.41 pF.
+     - Benches power and noise at every corner.
+   * - DR14
+     - serious
+     - The short codes had no filter capacitor, and in 4 us slots the clamp step carried a fifth of the
+       previous residue (chain_code0 2.61%, settle 0.48%, reference drift 20.4 mV at ff_hot).
+     - Each code takes the longest time constant its window allows from three switched resistors and three
+       switched capacitors. C2 returns its charge through C1 while rst is high and x clamps to vss, so the
+       clamp carries no history. C1 grew to 2.9 pF, and C2 stays at 0.25 pF because code 0 cannot settle a
+       larger one.
+     - Benches settle, chain_code0 and threshold_code0, and the 8 us noise figure, at every corner.
+   * - DR15
+     - moderate
+     - The controller runs in d_cosim and draws no current, so the power row left it out without saying so.
+     - The power row, the README and the design notes state that the figure counts the channel's blocks,
+       latch and switch drivers, and that the shared phase generator is reported apart.
+     - Bench power at tt.

@@ -9,9 +9,9 @@ Preamplifier and bias
 
 Bias noise through the sink mirror
    The first noise estimate at tt was 751 e-. The preamp sink mirrored the 2 uA reference 16 to 1, so the
-   reference diode's noise and the 20 kOhm gate filter reached the output sixteen times over. The sink and
-   the pmos cascode gate now sample their bias while rst is high and hold it through the slot, so bias noise
-   freezes into an offset that the CDS removes. The estimate fell to 190 e-.
+   reference diode's noise and the 20 kOhm gate filter reached the output sixteen times over. The sink
+   gate now samples its bias while rst is high and holds it through the slot, so bias noise freezes into an
+   offset that the CDS removes. The estimate fell to 190 e-.
 
 Floating nmos cascode gate
    Holding the nmos cascode gate as well left it without an ac ground. It followed its source through Cgs,
@@ -35,9 +35,41 @@ Noise above 150 e- at the hot corners
    The remaining noise is the input device, the sink and the pmos cascode bias, and the row stays in
    signoff/pending.
 
+Bias noise through the cascode gates
+   The review of the first cut found about 77 e- of bias noise at ff_hot through vcp and vcn, because the
+   input device had 0.17 V across it and the sink sat near triode. Holding both cascode gates on capacitors
+   of five times their gate removed it, but the preamp then lost its gain at the bottom of the swing (see
+   below). The pmos cascode gate and the booster load gate are now held, and the nmos cascode gate is driven
+   by the booster, which leaves no bias device among the ten largest contributors.
+
+Stack levels from a resistor string
+   With vpre lowered to 0.55 V and the sink drain set by the floor of the bias string, the nmos cascode had
+   0.08 V across it at vpre - 50 mV and the open-loop gain there fell to 31 to 42 dB. A booster now holds
+   the sink drain, and vpre is a fixed step over a replica of the booster.
+
+Booster on the degeneration node
+   The first booster had its source on the sink's degeneration. Its 0.47 V of Vgs, body effect included,
+   stood on 0.19 V and put vpre at 0.8 V, so the gain at vpre + 0.85 V fell to 28 dB at tt. The booster's
+   source is now at vss, where its Vgs still leaves the sink 0.25 V over its degeneration.
+
+Large booster
+   A booster of w=16 l=4 for low flicker raised its own contribution from 25 to 55 e- at ff_hot, because its
+   gm fell and its noise reaches the output through the sink's output conductance. The booster is w=4 l=1,
+   and its load's gate is held so the bias diode's noise stays out.
+
+Threshold spread after the sink change
+   Halving the gate area of the reference and the threshold mirror for the new sink overdrive raised the
+   threshold spread to 4.5% over 29 mismatch samples against 2.67%. The reference is two sink units again,
+   and the threshold mirror has four times the area of a unit.
+
 Open-loop gain short of 85 dB
    The telescopic stack has about 0.2 V for each device at the ends of the swing, where the kit's devices give
-   gm/gds of 30 to 90. The loop bench printed 59 to 77 dB. This is open and listed in signoff/pending.
+   gm/gds of 30 to 90, and at 1.7 V vpre + 0.85 V leaves the two pmos devices under 0.25 V. Three attempts
+   are recorded, each from the loop bench on the schematic at the four locked corners. The first cut gave 51
+   to 74 dB at vpre - 50 mV and saturated at vpre + 0.85 V. Held cascode gates with a lower vpre gave 31 to
+   43 dB at vpre - 50 mV. The regulated nmos cascode gives 61 to 84 dB at vpre - 50 mV, 79 to 81 dB with the
+   output at 29 fC, and 38 to 76 dB at vpre + 0.85 V. The rows stay open in signoff/pending, and the residue
+   bench holds the linearity that the gain was asked for.
 
 Reset-loop margin
    Enlarging the cascodes put their gate-capacitance poles near 100 MHz, and the unity-feedback loop through
@@ -74,14 +106,68 @@ Slot history in the clamp
    7 and C1 is 1.5 pF, so the step decays within the clamp phase.
 
 Short slots remember the previous residue
-   In 4 us slots the chain errs by 2.2 to 2.6% of full scale, and the reference baseline drifts by up to
-   20 mV at ff_hot. The clamp step carries about a fifth of the previous residue and decays with
-   (R + Rout) C1, 0.2 us against a 0.7 us clamp phase, and the small R of the short codes lets the step reach
-   the preamplifier output. This is open and listed in signoff/pending.
+   In 4 us slots the chain erred by 2.2 to 2.6% of full scale, and the reference baseline drifted by up to
+   20 mV at ff_hot. The clamp step carried about a fifth of the previous residue, because C2's charge was
+   dumped through s1 into vclamp, which also took vpre's kicks. C2 now returns its charge through C1 while rst
+   is high, and x clamps to vss, so x starts each clamp within a few mV of vss whatever the last residue was.
+   vclamp and its bias branch are gone.
+
+Hold capacitor too large for code 0
+   With C2 at 0.9 pF, three times the old value for its kT/C, code 0 left 4.6% of the signal unsettled at
+   s2 at ss_hot. Code 0 needs the CDS load under about 0.26 pF, so C2 is 0.25 pF and only C1 grew, to
+   2.9 pF. A C1 of 4.4 pF gave the long codes a 2.3 us clamp time constant through 330 kOhm and 11 mV of
+   clamp drift at ss_hot.
+
+Code 0 baseline after the fb step
+   At fb the preamplifier output falls from its reset level, near vdd - Vsg of the input device, to vpre,
+   about 0.5 V at ff_hot, and at code 0 it drags C1 through the filter's switches. refclr comes one cycle
+   later, so the reference takes an unsettled baseline (37.9 mV of drift at ff_hot). C1 of 1.5, 2.9 and
+   4.4 pF, a join delayed by 50 to 250 ns and a 30 kOhm base resistor were tried, and the best gave 12.4 mV.
+   This stays open in signoff/pending.
 
 Filter too slow at codes 0 and 1
    The first string with a 44 kOhm base settled 504 ns at ss_hot for code 0 against a 400 ns window. The
    base was cut and the short codes drop the filter capacitor.
+
+Layout
+------
+
+Device generators draw at the origin
+   The kit's draw procedures paint at the cell origin and return nothing, whatever the box. Each device is
+   drawn in a cell of its own and placed.
+
+Magic exits 0 after a script error
+   A failed draw left a partial layout and a clean exit status. The script catches every error and exits 1.
+
+Contacts out of step on shared guard rings
+   Abutted rings in separate cells cut their contacts on the shared side out of step, which broke licon.2 in
+   both decks. Only the right-hand device draws contacts on that side.
+
+Small metal around unused poly contacts
+   The generator's unused poly contact leaves 0.29 by 0.23 um of metal1, under m1.6's minimum area. A pad is
+   added.
+
+Nwell notches and metal3 notches
+   pmos rings of different heights left nwell notches (nwell.2a), and via2 and via3 pads wider than the
+   0.3 um tracks left metal3 notches (m3.2). One nwell covers each pmos row, and the tracks are 0.34 um wide.
+
+MIM spacing to tracks
+   A MIM bottom plate needs 1.2 um from other metal3, and the capm edge 1.34 um, so tracks that ended under
+   an array broke capm.2b and capm.11. Arrays are placed from the true edge of the tracks, 1.6 um clear.
+
+Via1 enclosure off grid
+   The sink's 3.195 um ring put its pins half a grid step off, so the via1 cut and its pads rounded apart and
+   left 0.025 um of enclosure (met2.5, via.5a). The via procedure snaps its centre to the grid first.
+
+Wire loads in LVS
+   The schematics' estimated wire capacitors failed LVS as ideal elements. Drawn leaves have none, and their
+   extraction gives the real loads.
+
+Threshold low on the drawn comparator
+   The extracted vr node carries 18 fF against the 2 fF estimated, 4.5 fF of it the MIM units' own fringe,
+   and the pump threshold fell from about 27 to 23.4 to 25.1 fC. Moving the reference switches beside the vr
+   column cut the wiring from 30 to 18 fF. The drawn Cf gains 2.7 fF of fringe as well, and I_th is raised by
+   8% to centre the threshold again.
 
 Simulation and benches
 ----------------------
@@ -90,6 +176,32 @@ Flip-flop missing its clock edge
    With a 20 ns output step the latch missed the comparator edge, because the edge crossed in one step. The
    truncation tolerance is tightened with trtol=1 for every run, which resolves the edge at a third of the
    cost of a 2 ns step.
+
+Flip-flop missing its clock edge in one mismatch sample
+   One sample of the threshold bench read 31.5 fC against 27 to 29 fC for the rest, and the spread rose to
+   4.5%. Probing showed a clean clock edge at the latch and no change at q, and a 5 ns or 10 ns maximum step
+   caught the edge. The result also depended on the sign-off's ngspice compatibility mode, which a rerun
+   without its spiceinit did not reproduce. The threshold and near-miss benches, whose figure is the latch's
+   decision, now limit the step to 10 ns at about 15% more run time. The same limit on the long slot runs
+   tripled the chain bench's time, so those keep the default step, and a missed pump there would show as a
+   slot in error.
+
+Settle bench judged on the first slot after power-up
+   Codes 4 to 7 were judged on the first slot, where x starts wherever the leakage puts it, which gave 17 to
+   30 mV of clamp drift with the larger C1. Every code now gets one empty lead slot.
+
+Bias not settled after power-up
+   With a 1 us idle before the first slot, chain_code0 erred by 6.2% at tt. The reference charges the 5 pF
+   sink gate at 2 uA and then settles through about 180 kOhm, and in 4 us slots rst closes the hold for only
+   a tenth of the time, so vsink and vcp were still moving 20 us later. The controller now idles with rst
+   high for 12 us before the first slot, and the phase-driven benches start from an operating point with rst
+   high.
+
+res_high_po below its stated resistance
+   The signoff notes give res_high_po_0p35 as 1112 Ohm for each um plus 590 Ohm. A dc run of l=10 and l=100
+   at tt gives 995 Ohm for each um plus 963 Ohm, so the bias resistors sized by the first figure were up to
+   10% low and the reference's degeneration did not match the sink's. Every resistor is sized by the second
+   figure, and the comment beside it says so.
 
 Loop bench voided at ss_cold
    At vpre + 0.85 V the stack saturates at 1.7 V and the loop has no crossover, so the measure failed and the

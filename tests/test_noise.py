@@ -5,7 +5,7 @@ import pytest
 
 import chiq.noise as noise
 from chiq.noise import (NoiseError, acquisition_devices, cds_capacitor_sizes, column_devices, device_densities,
-                        input_terms, instance, main, read_raw, sweep, vclamp_devices)
+                        input_terms, instance, main, read_raw, sweep)
 from chiq.weighting import BOLTZMANN, ELECTRON, converged_variances
 
 CASES = Path(__file__).parent / "cases"
@@ -98,7 +98,6 @@ def test_each_term_takes_its_own_devices():
         "xcds.xn_hold", "xcds.xp_hold", "xcds.xn_clamp", "xcds.xp_follow", "xcds.xp_source",
         "xbias.xr_vclamp", "xpreamp.xm_input", "rsense")}
     assert set(acquisition_devices(densities)) == set(densities) - {"xcds.xn_hold", "xcds.xp_hold"}
-    assert set(vclamp_devices(densities)) == {"xbias.xr_vclamp"}
     assert set(column_devices(densities)) == {"xcds.xp_follow", "xcds.xp_source"}
 
     del densities["xcds.xp_hold"]
@@ -116,7 +115,7 @@ def test_hold_switch_is_counted_once_as_ktc():
 
     gains = {"filtered_gain": 2.4e13, "sampled_gain": 2e13, "column_gain": 1e13,
              "clamp_capacitance": 1.5e-12, "hold_capacitance": 0.3e-12}
-    terms, devices = input_terms(acquisition, {}, {}, gains, 27, 0.0, interval)
+    terms, devices = input_terms(acquisition, {}, gains, 27, 0.0, interval)
     kt = BOLTZMANN * 300.15
     closed_form = 2 * white / (4 * tau) * (1 - np.exp(-interval / tau))
     assert terms["acquisition at y, CDS-weighted"] == pytest.approx(closed_form / 2e13**2, rel=2e-3)
@@ -129,14 +128,12 @@ def test_terms_are_referred_by_their_own_gain():
     gains = {"filtered_gain": 2.4e13, "sampled_gain": 2e13, "column_gain": 1e13,
              "clamp_capacitance": 1.5e-12, "hold_capacitance": 0.3e-12}
     acquisition = {"xpreamp.xm_input": 4e-8, "xcds.xp_follow": 1e-10}
-    vclamp = {"xbias.xr_vclamp": 9e-10}
     column = {"xcds.xp_follow": 4e-10}
-    terms, devices = input_terms(acquisition, vclamp, column, gains, 27, 10e-12, 6.4e-6)
+    terms, devices = input_terms(acquisition, column, gains, 27, 10e-12, 6.4e-6)
     kt = BOLTZMANN * 300.15
 
     assert terms["acquisition at y, CDS-weighted"] == pytest.approx(4.01e-8 / 2e13**2)
     assert terms["clamp kT/C at s1 opening"] == pytest.approx(kt / 1.8e-12 / 2e13**2)
-    assert terms["vclamp sampled at s1 opening"] == pytest.approx(9e-10 / 2e13**2)
     assert terms["follower and column, y held"] == pytest.approx(4e-10 / 1e13**2)
     assert terms["leakage shot"] == pytest.approx(ELECTRON * 10e-12 * 6.4e-6)
     assert devices["xcds.xp_follow"] == pytest.approx(1e-10 / 2e13**2 + 4e-10 / 1e13**2)

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from chiq.reconstruct import main, reconstruct, residue_line
+from chiq.reconstruct import main, reconstruct, residue_line, residue_linearity
 from chiq.slots import SlotError, parse_slots
 
 CASES = Path(__file__).parent / "cases"
@@ -97,3 +97,42 @@ def test_only_lead_slots_fail_for_want_of_gain_slots():
     slots = [slot(0, "lead", 0, 0)]
     with pytest.raises(SlotError, match="role gain_low"):
         reconstruct(slots)
+
+
+def line(charges, bends=None):
+    bends = bends or {}
+    return [slot(index, "line", charge, 0, error_fc=bends.get(charge, 0.0)) for index, charge in enumerate(charges)]
+
+
+def test_straight_residue_has_no_deviation():
+    gain, worst = residue_linearity(line([-2, 1, 5, 10, 15, 20, 25, 29, 31]))
+    assert gain == pytest.approx(GAIN)
+    assert worst == pytest.approx(0.0, abs=1e-9)
+
+
+def test_bent_top_is_seen_in_either_order():
+    charges = [-2, 1, 5, 10, 15, 20, 25, 29, 31]
+    _, forward = residue_linearity(line(charges, {31: -0.3}))
+    _, backward = residue_linearity(line(charges[::-1], {31: -0.3}))
+    assert forward == pytest.approx(backward)
+    # a least-squares line takes part of a lone bend, so the deviation lies between half and all of it
+    assert 0.15 < forward < 0.3
+    _, doubled = residue_linearity(line(charges, {31: -0.6}))
+    assert doubled == pytest.approx(2 * forward, rel=0.01)
+
+
+def test_pumped_or_short_line_fails():
+    slots = line([-2, 10, 31])
+    slots[1]["msb"] = 1
+    with pytest.raises(SlotError, match="pumped"):
+        residue_linearity(slots)
+    with pytest.raises(SlotError, match="at least three"):
+        residue_linearity(line([0, 31]))
+
+
+def test_falling_line_fails():
+    slots = line([-2, 10, 31])
+    for item in slots:
+        item["col_v"] = 2 * OFFSET - item["col_v"]
+    with pytest.raises(SlotError, match="not positive"):
+        residue_linearity(slots)
