@@ -8,6 +8,8 @@ supply current at power-up, reset, then one idle 32 us slot
 .csparam t0 = {t0}
 .csparam slot = {slot}
 
+* The controller runs in d_cosim and draws nothing here, so the figure counts the channel's blocks, its
+* pump latch, its arm gate and its switch drivers.
 vsupply vdd 0 pwl(0 0 {ramp} {vdd})
 vground vss 0 0
 vagnd agnd 0 0

@@ -89,41 +89,64 @@ Operation in a slot
 -------------------
 
 The controller drives the phases of the architecture's slot table, with u = code + 1 cycles of 100 ns.
-During rst the preamplifier sits in unity feedback, its sink gate and the column source gate take their bias,
-and pre holds the plate of Cf on vpre. The filter input rests on vpre. When fb closes the output settles at vpre
-plus a few mV of injected charge, and the filter joins it without a step. The clamp s1 sets C1's far plate to
-vclamp, refclr then copies the preamplifier baseline onto C_r, and refchg charges C_r with I_th for four
-cycles, so the reference stands a charge of I_th T_ref Cf / C_r above the baseline.
+During rst the preamplifier sits in unity feedback. Its sink gate, pmos cascode gate and booster load gate,
+and the column source gate, sample their bias and then hold it through the slot, so the bias network's noise
+freezes into an offset that the CDS removes. pre holds the plate of Cf on vpre, the filter input rests on
+vpre, and C2 returns its charge through C1, so x carries nothing from the previous slot. When fb closes the
+output settles at vpre plus a few mV of injected charge. The clamp s1 holds C1's far plate on vss, refclr
+then copies the preamplifier baseline onto C_r, and refchg charges C_r with I_th for four cycles, so the
+reference stands a charge of I_th T_ref Cf / C_r above the baseline.
 
 xfer starts the sensor current at cycle 12u+1. arm passes the comparator's edge to the pump latch until cycle
 13u+3. A pump moves Cp's plate to vpump, which cancels 21 fC at the input. The filter then settles within the
 window up to the fall of s2 at half the slot, where C2 takes the residue. The controller latches the
 synchronised pump bit as msb at the same edge, and the column carries the residue until the slot ends.
 
+After power-up the controller idles with rst high. The reference charges the 5 pF sink gate at its own 2 uA
+and then settles with a time constant near 1 us at ss_cold, so the benches let it idle for 12 us before the
+first slot.
+
 Bias levels
 -----------
 
-The sink needs 0.1 V for its degeneration and about 0.3 V to saturate, so the bias floor under the nmos
-cascode sits near 0.55 V and vpre near 0.73 V at tt (0.67 V at ff_hot, 0.78 V at ss_cold, from the operating
-point of the noise bench in the sign-off run of commit c2d1c07, schematic). vpre therefore lies above the plan's 0.45 V. The residue needs about 0.6 V above
-vpre at the slow corners and 0.8 V at ff_hot, where vdd is 1.9 V, so the stack keeps its headroom over the
-residue range, but not to vpre + 0.85 V at 1.7 V. vclamp sits near 0.25 V so the column follower stays linear
-at 1.7 V.
+The booster holds the sink drain at its own Vgs, near 0.45 V, which leaves the sink 0.25 V over its 0.2 V of
+degeneration. The nmos cascode keeps its gain down to about 0.1 V across it, and vpre stands 0.17 V over a
+replica of the booster, so the bottom of the stack follows the devices. The loop bench's operating point in
+the run of the Results table puts vpre at 0.66 V at tt, 0.72 V at ss_cold, 0.67 V at ss_hot and 0.58 V at
+ff_hot. The pmos cascode replica stands 0.27 V under vdd, which is the drain voltage of the input device.
+The residue needs 0.6 V over vpre at the slow corners and 0.81 V at ff_hot, where vdd is 1.9 V, so the stack
+keeps its headroom over the residue range but not to vpre + 0.85 V at 1.7 V.
 
 Threshold
 ---------
 
-Cf, C_r and Cp are MIM capacitors, so the threshold follows the MIM corner. The threshold bench of the
-sign-off run of commit c2d1c07 puts it between 26.6 and 27.0 fC over the four corners, on the schematic. The preamplifier's closed-loop output
-resistance of about 100 kOhm drives the filter, so the preamplifier output reaches three quarters of a charge
-step at once and the rest with the filter's time constant. The threshold bench therefore runs the whole
-channel, and I_th is set with that creep included. The filter resistance of the long codes must stay at least
-three times that output resistance (330 kOhm at code 7), so that the creep left when arm falls stays under a
-tenth of the threshold window at every corner.
+Cf, C_r and Cp are MIM capacitors, so the threshold follows the MIM corner. The preamplifier's closed-loop
+output resistance, 63 to 108 kOhm, drives the filter, so the preamplifier output reaches most of a charge step
+at once and the rest with the filter's time constant. The threshold bench therefore runs the whole channel,
+and I_th is set with that creep included. The filter resistance of the long codes stays at 330 kOhm, at least
+three times that output resistance, so that the creep left when arm falls stays small at every corner. The
+drawn comparator carries 18 fF on vr against 2 fF estimated, and the drawn Cf gains 2.7 fF of fringe, so I_th
+is 8% over a unit mirror to centre the threshold on the extracted core.
+
+Crossed corners
+---------------
+
+The locked corners pair slow devices with high passives and the low supply, and fast devices with low
+passives and the high supply. benches/crossed.toml adds eight crossings of the specification's ranges (slow
+and cold at 1.9 V, fast and hot at 1.7 V, fast and cold at 1.9 V, passives against transistors at both
+temperatures, and the skewed sf and fs corners at 1.7 V), which are run by hand with ``signoff sim
+benches/crossed.toml BENCH --corner NAME``. The loop, reset, comparator, pump, threshold, gain, power and noise
+benches ran at all eight on the extracted core. Every locked row held there, with ENC at most 134.4 e- (at
+sf_hot_low), the threshold between 25.2 and 26.8 fC, the residue gain between 14.6 and 20.4 mV/fC, and the
+phase margin at least 90.4 deg. The exception is the low supply with low MIM capacitance, where 29 fC needs
+0.75 V over vpre at 1.7 V. There the open-loop gain at 29 fC falls to 51 dB (ss_cold_passives_low), 53 dB
+(ss_hot_passives_low) and 60 dB (ff_hot_low), and the residue bench at ss_cold_passives_low puts 31 fC
+0.13 fC under its line, 0.31% of full scale against 0.25%. This case stands in signoff/pending.
 
 Simulation settings
 -------------------
 
 Every run uses trtol=1 and chgtol=1e-16 with a 20 ns output step. With ngspice's defaults the comparator's
 edge crossed in one time step and the pump latch missed it, because the flip-flop's internal charges lie below
-the default charge tolerance.
+the default charge tolerance. The threshold and near-miss benches, whose figure is the latch's decision,
+also cap the step at 10 ns.

@@ -109,7 +109,7 @@ in signoff/pending has not met its limit yet.
      - vpre was a current times a res_high_po string and rose to 0.83 V at ss_hot, where the threshold put
        the output on the knee of the pmos cascode and the open-loop gain fell to 53 dB.
      - A booster holds the sink drain at its own Vgs, and vpre is a fixed step over a replica of that
-       booster, so the stack's bottom follows the devices and vpre stays between 0.52 and 0.65 V.
+       booster, so the stack's bottom follows the devices and vpre stays between 0.58 and 0.72 V.
      - Bench residue, row residue_linearity (pump disarmed, -2 to 31 fC, every corner), and the loop bench's
        gain with the output at 29 fC for the corner's Cf (row open_loop_gain_29fc).
    * - DR13

@@ -2,84 +2,110 @@
 
 chiq is a charge-integrating readout channel for one column of a rolling-shutter X-ray pixel sensor, on SKY130
 at 1.8 V. A PMOS-input telescopic cascode preamplifier integrates the pixel charge on a 45 fF MIM feedback
-capacitor. When its output crosses a charge-referred threshold near 26 fC, an asynchronous pump moves a 17.5 fF
-capacitor from agnd to vpump and removes 21 fC at the input, and a flip-flop keeps that decision as the MSB. The
-residue passes a switched res_high_po low-pass filter and a clamp CDS, and a source follower drives it onto the
-column. A bias block mirrors every current from the 2 uA reference, and a SystemVerilog controller times each
-slot of 4 to 32 us.
+capacitor. Its sink and pmos cascode gates hold the bias they sampled during reset, and a booster regulates the
+nmos cascode. When the output crosses a charge-referred threshold near 26 fC, an asynchronous pump moves a
+17.5 fF capacitor from agnd to vpump and removes 21 fC at the input, and a flip-flop keeps that decision as the
+MSB. The residue passes a switched res_high_po low-pass filter and a clamp CDS, and a source follower drives it
+onto the column. A bias block mirrors every current from the 2 uA reference, and a SystemVerilog controller
+times each slot of 4 to 32 us.
 
 ```
             vpump   agnd
               |      |
             [pump: Cp, gates] <----------------------------------+
               |                                                  | q
- sensor ------+--[preamp, Cf]--+--[lpf: R(tau), Cl]--[cds: C1, C2, follower]--> col
+ sensor ------+--[preamp, Cf]--+--[lpf: R, C by tau]--[cds: C1, C2, follower]--> col
  2 pF, ileak  |                |                                 |
            [reset: rst pre fb] +--[comparator, C_r, I_th]--[and2 arm]--[dfrtp latch]--> pump_bit
- iref --> [bias] --> vsink vbn vbp vthreshold vcn vcp vpre vclamp
+ iref --> [bias] --> vsink vbn vbp vthreshold vcp vpre
  controller (d_cosim) --> kit buffers --> rst pre fb clr arm refclr refchg s1 s2 tau[2:0]
 ```
 
 ## Results
 
-The table holds the figures of the whole sign-off run `signoff run signoff/chiq.toml`, as `make check` calls
-it, on commit c2d1c07. Later commits keep its circuits, and the CI run of the final commit gave the same figures. Every figure comes from the schematic with estimated wire loads, since no block is drawn
-yet. The noise figures are estimates from ngspice's .noise weighted by the filter and the CDS, with kT/C and
-leakage terms added. A row marked pending stands in signoff/pending with its figure, and the two stretch rows
-are printed by the run and gate nothing. With the pending list of the same commit the run ends in SIGNOFF
-OPEN, because rows and parts of the specification still stand open, so the channel is not signed off.
+The table holds the figures of the sign-off run `signoff run signoff/chiq.toml`, as `make check` calls it,
+in a CI run of commit 2ae3c07 on a clean clone. That machine was also running the crossed corners, and the
+chain bench at ff_hot hit the bench's 30-minute time-out, so that row's ff_hot figure (0.15%) comes from an
+earlier whole run of the same circuits with vpre 20 mV lower, and the chain bench now has 60 minutes. The preamp, reset, pump cell and comparator are simulated
+from their extracted layouts, and the filter, CDS, bias, latch and drivers from their schematics with
+estimated wire loads. The noise figures are estimates from ngspice's .noise weighted by the filter and the
+CDS, with kT/C and leakage terms added. The supply current counts the channel's blocks, its pump latch, arm
+gate and switch drivers at tt. The controller runs in d_cosim and draws nothing there, and because its phase
+generator is shared by the columns of the array its current comes apart from its routed flow. A row marked
+pending stands in signoff/pending with its figure, and the two stretch rows are printed and gate nothing.
+The run ends in SIGNOFF OPEN, because rows and parts of the specification still stand open, so the channel
+is not signed off.
 
 | Row | Limit | Worst figure | At | Status |
 |---|---|---|---|---|
-| ENC, 2 pF, 32 us slot (estimate) | at most 150 e- | 155.5 e- (130 to 155.5) | ff_hot | pending |
-| ENC at tt, stretch (estimate) | at most 100 e- | 131.8 e- | tt | missed, stretch |
-| ENC, 8 us slot, stretch (estimate) | at most 200 e- | 266.2 e- | ss_hot | missed, stretch |
-| reconstructed charge, 32 us slots | at most 1% of 42 fC | 0.50% | ss_hot | met |
-| reconstructed charge at tt (function_typical) | at most 1% of 42 fC | 0.10% | tt | met |
-| residue gain at col | 12 to 25 mV/fC | 14.6 to 19.9 mV/fC | ss_cold, ff_hot | met |
-| pump threshold | 23 to 29 fC | 26.6 to 27.0 fC | ff_hot, ss_hot | met |
-| threshold spread, one sigma over the mean, 30 samples | at most 2.67% | 1.78% | tt | met |
-| preamp phase margin | at least 55 deg | 94.4 deg | ff_hot | met |
-| supply current at 1.8 V | at most 64 uA | 47.6 uA | tt | met |
+| ENC, 2 pF, 32 us slot (estimate) | at most 150 e- | 130.1 e- (96.4 to 130.1) | ff_hot | met |
+| ENC at tt, stretch (estimate) | at most 100 e- | 109.9 e- | tt | missed, stretch |
+| ENC, 8 us slot, stretch (estimate) | at most 200 e- | 208 e- (167 to 208) | ss_hot | missed, stretch |
+| reconstructed charge, 32 us slots | at most 1% of 42 fC | 0.15% (0.07 to 0.15) | ff_hot | met |
+| reconstructed charge at tt (function_typical) | at most 1% of 42 fC | 0.07% | tt | met |
+| residue gain at col | 12 to 25 mV/fC | 14.7 to 20.4 mV/fC | ss_cold, ff_hot | met |
+| pump threshold | 23 to 29 fC | 25.4 to 27.2 fC | ff_hot, ss_hot | met |
+| threshold spread, one sigma over the mean, 30 samples | at most 2.67% | 2.22% | tt | met |
+| preamp phase margin | at least 55 deg | 91.0 deg | ff_hot | met |
+| supply current at 1.8 V | at most 64 uA | 58.9 uA | tt | met |
 | model against transistors | at most 1% of 42 fC | not built | | pending |
 | controller bench, reset test, route and slack | 0 failures, 0 violations, slack at least 0 | not built | | pending |
-| reconstructed charge, 4 us slots | at most 1% of 42 fC | 2.61% (1.97 to 2.61) | ff_hot | pending |
-| pump threshold, 4 us slot | 23 to 29 fC | 25.5 to 27.5 fC | ss_cold, ff_hot | met |
-| whole slots 0.05 fC about the threshold (DR1) | at most 1% of 42 fC | 0.14% | ff_hot | met |
-| step left to settle at s2, worst code (DR6) | at most 0.2% | 0.48% (0.07 to 0.48) | ff_hot | pending |
-| baseline drift under the threshold reference, worst code (R2) | at most 10 mV | 20.4 mV (7.1 to 20.4) | ff_hot | pending |
-| baseline drift under the clamp, worst code (R2) | at most 10 mV | 6.7 mV | ss_cold | met |
-| input error when rst falls (DR2) | within 1 mV | -0.17 mV | ss_hot | met |
-| reset loop phase margin (DR2) | at least 55 deg | 56.5 deg | ss_hot | met |
-| open-loop gain at vpre - 50 mV (DR7) | at least 85 dB | 51.4 dB (51.4 to 73.8) | ff_hot | pending |
-| open-loop gain at vpre + 0.85 V (DR7) | at least 85 dB | saturated at 1.7 V, 66.6 dB at best | ss_hot | pending |
-| fb gate pole (DR9) | at least 50 MHz | 256 MHz | ss_cold | met |
-| comparator delay at 10 mV overdrive | at most 50 ns | 15.7 ns | ss_cold | met |
+| reconstructed charge, 4 us slots | at most 1% of 42 fC | 1.39% (0.82 to 1.39) | ss_cold | pending |
+| pump threshold, 4 us slot | 23 to 29 fC | 25.9 to 27.5 fC | ss_hot | met |
+| pump height spread, one sigma over the mean, 30 samples | at most 0.67% | 0.16% | tt | met |
+| whole slots 0.05 fC about the threshold (DR1) | at most 1% of 42 fC | 0.13% | ff_hot | met |
+| step left to settle at s2, worst code (DR6) | at most 0.2% | 0.15% | ss_hot | met |
+| baseline drift under the threshold reference, worst code (R2) | at most 10 mV | 31.2 mV at code 0 | ff_hot | pending |
+| baseline drift under the clamp, worst code (R2) | at most 10 mV | 12.0 mV at code 0 | ff_hot | pending |
+| residue off its line, -2 to 31 fC, pump disarmed (DR12) | at most 0.25% of 42 fC | 0.24% | ff_hot | met |
+| input error when rst falls (DR2) | within 1 mV | 0.11 mV | ff_hot | met |
+| reset loop phase margin (DR2) | at least 55 deg | 60.5 deg | ss_hot | met |
+| open-loop gain at vpre - 50 mV (DR7) | at least 85 dB | 72.8 dB (72.8 to 85.8) | ff_hot | pending |
+| open-loop gain at vpre + 0.85 V (DR7) | at least 85 dB | 23.6 dB (23.6 to 73.3) | ss_cold | pending |
+| open-loop gain at 29 fC (DR12) | at least 85 dB | 73.7 dB (73.7 to 78.6) | ss_hot | pending |
+| fb gate pole (DR9) | at least 50 MHz | 408 MHz | ss_cold | met |
+| comparator delay at 10 mV overdrive | at most 50 ns | 39.3 ns | ss_cold | met |
 | controller edges off the slot table | 0 | 0 | tt, ss_cold | met |
+
+The drawn core has its own configuration, signoff/core.toml, whose run checks each leaf's DRC in the kit's
+KLayout deck and Magic's rules, its LVS against the schematic, and one row on each block alone at tt, ss_cold
+and ff_hot. It ends in SIGNOFF PASS in the same CI run.
+
+| Cell | Area | Core row | Limit | Worst figure |
+|---|---|---|---|---|
+| chiq_preamp | 10,592 um² | loop phase margin with the sensor and Cf | at least 55 deg | 91.0 deg |
+| chiq_comparator | 2,539 um² | delay at 10 mV overdrive | at most 50 ns | 39.3 ns |
+| chiq_pump | 429 um² | charge moved into the held input | 16 to 28 fC | 19.1 to 26.6 fC |
+| chiq_reset | 132 um² | input error when rst falls | within 1 mV | 0.11 mV |
+
+doc/core.png shows the four cells, drawn by layout/plot.py.
 
 ## Setting up and running
 
-chiq needs ngspice 45 with d_cosim, Icarus Verilog, the sky130A kit under `$PDK_ROOT`, Python 3 with numpy,
-scipy and pytest, and `signoff`, the project's sign-off command, which is installed on the machine and is not
-part of this repository. Only a run whose last line reads SIGNOFF PASS is signed off.
+chiq needs ngspice 45 with d_cosim, Icarus Verilog, Magic, Netgen and KLayout, the sky130A kit under
+`$PDK_ROOT`, Python 3 with venv, and `signoff`, the project's sign-off command, which is installed on the
+machine and is not part of this repository. Only a run whose last line reads SIGNOFF PASS is signed off. The
+Makefile makes its own Python environment in build/venv with numpy, scipy, pytest and matplotlib.
 
 | Command | What it does |
 |---|---|
-| `make typ` | builds the controller and runs the whole channel at tt through nine 32 us slots of 0 to 42 fC |
+| `make typ` | builds the controller and the core and runs the whole channel at tt through nine 32 us slots of 0 to 42 fC |
 | `make check` | the tests of the measurement code and the controller, then `signoff run` on each configuration in signoff/ |
-| `make mc` | the threshold bench over 30 fixed-seed mismatch samples at tt |
+| `make mc` | the threshold and pump benches over 30 fixed-seed mismatch samples at tt, with both spreads |
+| `make core` | draws the four core leaves with Magic into build/layout |
+| `make pex` | extracts them into build/extracted with `signoff extract` |
 
-`.ci/run` installs the Python packages into a virtual environment in build/, runs `make check` and prints
-signoff/pending.
+`.ci/run` checks that the tools are there, runs `make check` and prints signoff/pending.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | cells | one SPICE subcircuit for each block, and chiq_channel, which the benches include |
+| layout | the Magic script that draws the core and the script that plots it |
 | rtl | the slot controller and its d_cosim wrapper |
-| benches | ngspice decks, one for each bench of signoff/chiq.toml |
-| chiq | measurement code: reconstruction, threshold bisection, noise weighting |
-| tests | pytest cases, the controller testbench, and the planted fault |
-| signoff | the locked limits, the configuration and the pending list |
-| doc | design review table and design failures |
+| benches | ngspice decks, one for each bench of the configurations, and the corners run by hand |
+| chiq | measurement code: reconstruction, residue line, threshold bisection, noise weighting |
+| tests | pytest cases, the controller testbench, and the planted faults |
+| signoff | the locked limits, the two configurations and the pending list |
+| doc | design notes, design review table, design failures and the core plot |
