@@ -203,6 +203,12 @@ res_high_po below its stated resistance
    10% low and the reference's degeneration did not match the sink's. Every resistor is sized by the second
    figure, and the comment beside it says so.
 
+Chain bench past its time-out
+   On the extracted core the chain bench's twenty-three 32 us slots took about 28 minutes a corner on a
+   loaded machine, against 8 minutes on the first schematic, and the ff_hot run hit the 30-minute bench
+   time-out in CI. The bench now has 60 minutes. The whole CI run then takes about an hour on 8 cores, over
+   the 30 minutes aimed at.
+
 Loop bench voided at ss_cold
    At vpre + 0.85 V the stack saturates at 1.7 V and the loop has no crossover, so the measure failed and the
    whole run gave no value. The two fixtures at that level now give the open-loop gain only.

@@ -25,36 +25,37 @@ times each slot of 4 to 32 us.
 
 The table holds the figures of the sign-off run `signoff run signoff/chiq.toml`, as `make check` calls it,
 in a CI run of commit 2ae3c07 on a clean clone. That machine was also running the crossed corners, and the
-chain bench at ff_hot hit the bench's 30-minute time-out, so that row's ff_hot figure (0.15%) comes from an
-earlier whole run of the same circuits with vpre 20 mV lower, and the chain bench now has 60 minutes. The preamp, reset, pump cell and comparator are simulated
+chain bench at ff_hot hit the bench's 30-minute time-out, so the run ended in SIGNOFF FAIL. That row's ff_hot
+figure (0.15%) comes from an earlier whole run of the same circuits with vpre 20 mV lower, and the chain
+bench now has 60 minutes. The other three corners of that row read 0.08 to 0.14% in the CI run. The preamp, reset, pump cell and comparator are simulated
 from their extracted layouts, and the filter, CDS, bias, latch and drivers from their schematics with
 estimated wire loads. The noise figures are estimates from ngspice's .noise weighted by the filter and the
 CDS, with kT/C and leakage terms added. The supply current counts the channel's blocks, its pump latch, arm
 gate and switch drivers at tt. The controller runs in d_cosim and draws nothing there, and because its phase
 generator is shared by the columns of the array its current comes apart from its routed flow. A row marked
 pending stands in signoff/pending with its figure, and the two stretch rows are printed and gate nothing.
-The run ends in SIGNOFF OPEN, because rows and parts of the specification still stand open, so the channel
-is not signed off.
+With that row in hand the run would end in SIGNOFF OPEN, because rows and parts of the specification still
+stand open, so the channel is not signed off.
 
 | Row | Limit | Worst figure | At | Status |
 |---|---|---|---|---|
-| ENC, 2 pF, 32 us slot (estimate) | at most 150 e- | 130.1 e- (96.4 to 130.1) | ff_hot | met |
-| ENC at tt, stretch (estimate) | at most 100 e- | 109.9 e- | tt | missed, stretch |
-| ENC, 8 us slot, stretch (estimate) | at most 200 e- | 208 e- (167 to 208) | ss_hot | missed, stretch |
-| reconstructed charge, 32 us slots | at most 1% of 42 fC | 0.15% (0.07 to 0.15) | ff_hot | met |
+| ENC, 2 pF, 32 us slot (estimate) | at most 150 e- | 131.9 e- (96.5 to 131.9) | ff_hot | met |
+| ENC at tt, stretch (estimate) | at most 100 e- | 110.3 e- | tt | missed, stretch |
+| ENC, 8 us slot, stretch (estimate) | at most 200 e- | 213.7 e- (167.8 to 213.7) | ss_hot | missed, stretch |
+| reconstructed charge, 32 us slots | at most 1% of 42 fC | 0.15% (0.08 to 0.15) | ff_hot | met |
 | reconstructed charge at tt (function_typical) | at most 1% of 42 fC | 0.07% | tt | met |
 | residue gain at col | 12 to 25 mV/fC | 14.7 to 20.4 mV/fC | ss_cold, ff_hot | met |
 | pump threshold | 23 to 29 fC | 25.4 to 27.2 fC | ff_hot, ss_hot | met |
 | threshold spread, one sigma over the mean, 30 samples | at most 2.67% | 2.22% | tt | met |
-| preamp phase margin | at least 55 deg | 91.0 deg | ff_hot | met |
+| preamp phase margin | at least 55 deg | 91.1 deg | ff_hot | met |
 | supply current at 1.8 V | at most 64 uA | 58.9 uA | tt | met |
 | model against transistors | at most 1% of 42 fC | not built | | pending |
 | controller bench, reset test, route and slack | 0 failures, 0 violations, slack at least 0 | not built | | pending |
 | reconstructed charge, 4 us slots | at most 1% of 42 fC | 1.39% (0.82 to 1.39) | ss_cold | pending |
-| pump threshold, 4 us slot | 23 to 29 fC | 25.9 to 27.5 fC | ss_hot | met |
+| pump threshold, 4 us slot | 23 to 29 fC | 25.8 to 27.4 fC | ss_hot | met |
 | pump height spread, one sigma over the mean, 30 samples | at most 0.67% | 0.16% | tt | met |
 | whole slots 0.05 fC about the threshold (DR1) | at most 1% of 42 fC | 0.13% | ff_hot | met |
-| step left to settle at s2, worst code (DR6) | at most 0.2% | 0.15% | ss_hot | met |
+| step left to settle at s2, worst code (DR6) | at most 0.2% | 0.14% | ss_hot | met |
 | baseline drift under the threshold reference, worst code (R2) | at most 10 mV | 31.2 mV at code 0 | ff_hot | pending |
 | baseline drift under the clamp, worst code (R2) | at most 10 mV | 12.0 mV at code 0 | ff_hot | pending |
 | residue off its line, -2 to 31 fC, pump disarmed (DR12) | at most 0.25% of 42 fC | 0.24% | ff_hot | met |
@@ -69,7 +70,9 @@ is not signed off.
 
 The drawn core has its own configuration, signoff/core.toml, whose run checks each leaf's DRC in the kit's
 KLayout deck and Magic's rules, its LVS against the schematic, and one row on each block alone at tt, ss_cold
-and ff_hot. It ends in SIGNOFF PASS in the same CI run.
+and ff_hot. The CI run above stopped before it, after the failed chiq run. A whole run by hand on the same
+layouts ended in SIGNOFF PASS while its preamp row still used a deck of its own, and the row was then rerun
+alone at tt on benches/loop.sp (91.1 deg).
 
 | Cell | Area | Core row | Limit | Worst figure |
 |---|---|---|---|---|
