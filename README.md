@@ -23,19 +23,19 @@ times each slot of 4 to 32 us.
 
 ## Results
 
-The table holds the figures of the sign-off run `signoff run signoff/chiq.toml`, as `make check` calls it,
-in a CI run of commit 2ae3c07 on a clean clone. That machine was also running the crossed corners, and the
-chain bench at ff_hot hit the bench's 30-minute time-out, so the run ended in SIGNOFF FAIL. That row's ff_hot
-figure (0.15%) comes from an earlier whole run of the same circuits with vpre 20 mV lower, and the chain
-bench now has 60 minutes. The other three corners of that row read 0.08 to 0.14% in the CI run. The preamp, reset, pump cell and comparator are simulated
-from their extracted layouts, and the filter, CDS, bias, latch and drivers from their schematics with
-estimated wire loads. The noise figures are estimates from ngspice's .noise weighted by the filter and the
-CDS, with kT/C and leakage terms added. The supply current counts the channel's blocks, its pump latch, arm
-gate and switch drivers at tt. The controller runs in d_cosim and draws nothing there, and because its phase
-generator is shared by the columns of the array its current comes apart from its routed flow. A row marked
-pending stands in signoff/pending with its figure, and the two stretch rows are printed and gate nothing.
-With that row in hand the run would end in SIGNOFF OPEN, because rows and parts of the specification still
-stand open, so the channel is not signed off.
+The table holds the figures of the sign-off run `signoff run signoff/chiq.toml`, as `make check` calls it, in
+a CI run of commit 2ae3c07 on a clean clone. That machine was also running the crossed corners, and the chain
+bench at ff_hot hit the bench's 30-minute time-out, so the run ended in SIGNOFF FAIL. That row's ff_hot figure
+(0.15%) comes from an earlier whole run of the same circuits with vpre 20 mV lower, and the chain bench now
+has 60 minutes. The other three corners of that row read 0.08 to 0.14% in the CI run. The preamp, reset, pump
+cell and comparator are simulated from their extracted layouts, and the filter, CDS, bias, latch and drivers
+from their schematics with estimated wire loads. The noise figures are estimates from ngspice's .noise
+weighted by the filter and the CDS, with kT/C and leakage terms added. The supply current counts the channel's
+blocks, its pump latch, arm gate and switch drivers at tt. The controller runs in d_cosim and draws nothing
+there, and because its phase generator is shared by the columns of the array its current comes apart from its
+routed flow. A row marked pending stands in signoff/pending with its figure, and the two stretch rows are
+printed and gate nothing. With that row in hand the run would end in SIGNOFF OPEN, because rows and parts of
+the specification still stand open, so the channel is not signed off.
 
 | Row | Limit | Worst figure | At | Status |
 |---|---|---|---|---|
