@@ -121,9 +121,11 @@ Hold capacitor too large for code 0
 Code 0 baseline after the fb step
    At fb the preamplifier output falls from its reset level, near vdd - Vsg of the input device, to vpre,
    about 0.5 V at ff_hot, and at code 0 it drags C1 through the filter's switches. refclr comes one cycle
-   later, so the reference takes an unsettled baseline (37.9 mV of drift at ff_hot). C1 of 1.5, 2.9 and
-   4.4 pF, a join delayed by 50 to 250 ns and a 30 kOhm base resistor were tried, and the best gave 12.4 mV.
-   This stays open in signoff/pending.
+   later, so the reference takes an unsettled baseline (37.9 mV of drift at ff_hot). Three attempts were
+   run on the schematic at the four locked corners. C1 of 1.5, 2.9 and 4.4 pF was the first, a join of the
+   filter delayed by 50 to 250 ns the second, and a 30 kOhm base resistor in the filter the third. The best
+   gave 12.4 mV of reference drift. The reference drift, the clamp drift and the 4 us reconstruction stay
+   open in signoff/pending, and the threshold row in 4 us slots holds what the drift does to the pump.
 
 Filter too slow at codes 0 and 1
    The first string with a 44 kOhm base settled 504 ns at ss_hot for code 0 against a 400 ns window. The
@@ -206,8 +208,8 @@ res_high_po below its stated resistance
 Chain bench past its time-out
    On the extracted core the chain bench's twenty-three 32 us slots took about 28 minutes a corner on a
    loaded machine, against 8 minutes on the first schematic, and the ff_hot run hit the 30-minute bench
-   time-out in CI. The bench now has 60 minutes. The whole CI run then takes about an hour on 8 cores, over
-   the 30 minutes aimed at.
+   time-out in CI, and the whole CI run took about an hour on 8 cores. The chain now runs thirteen slots,
+   the lead, two gain slots, the pump slot and nine checks, five of them between 24.5 and 29.5 fC.
 
 Loop bench voided at ss_cold
    At vpre + 0.85 V the stack saturates at 1.7 V and the loop has no crossover, so the measure failed and the
