@@ -1,16 +1,15 @@
 SIGNOFF ?= signoff
 IVERILOG ?= iverilog
-VVP ?= vvp
 IVERILOG_FLAGS = -g2012 -Wall
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # the benches' scripts call python3, so the environment leads the path
 VENV = build/venv
 PYTHON = $(VENV)/bin/python3
-PYTHON_PACKAGES = numpy scipy pytest matplotlib
+PYTHON_PACKAGES = numpy scipy pytest matplotlib cocotb~=2.1
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv rtl typ mc ctrl-test test check clean
+.PHONY: all venv rtl typ mc ctrl ctrl-bench ctrl-flow enc photons linearity datasheet test check clean
 
 all: rtl
 
@@ -27,13 +26,14 @@ build/rtl/chiq_ctrl_cosim.vvp: rtl/chiq_ctrl_cosim.sv rtl/chiq_ctrl.sv
 	mkdir -p $(@D)
 	$(IVERILOG) $(IVERILOG_FLAGS) -s chiq_ctrl_cosim -o $@ $^
 
-build/tests/tb_chiq_ctrl.vvp: tests/ctrl/tb_chiq_ctrl.sv rtl/chiq_ctrl.sv
-	mkdir -p $(@D)
-	$(IVERILOG) $(IVERILOG_FLAGS) -s tb_chiq_ctrl -o $@ $^
+# prints the bench's failures, checks and unknown outputs, which sign-off judges
+ctrl-bench: venv
+	python3 -m chiq.logic
 
-# vvp exits non-zero through $$fatal when a check fails
-ctrl-test: build/tests/tb_chiq_ctrl.vvp
-	$(VVP) -n $<
+ctrl-flow: venv
+	python3 flow/run.py
+
+ctrl: ctrl-bench ctrl-flow
 
 typ: rtl venv core
 	$(SIGNOFF) sim signoff/chiq.toml typ --corner tt
@@ -41,7 +41,21 @@ typ: rtl venv core
 mc: rtl venv core
 	$(SIGNOFF) sim signoff/chiq.toml threshold pump --corner tt --samples 30
 
-test: rtl venv ctrl-test
+# model records
+enc: venv rtl core
+	$(PYTHON) -m chiq.enc --signoff $(SIGNOFF)
+
+photons: venv
+	$(PYTHON) -m chiq.photons
+
+linearity: venv
+	$(PYTHON) -m chiq.linearity
+
+# from the last sign-off run of signoff/chiq.toml and the model records
+datasheet: venv
+	$(PYTHON) -m chiq.datasheet
+
+test: rtl venv
 	$(PYTHON) -m pytest -q tests
 
 check: test core

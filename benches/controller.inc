@@ -1,9 +1,18 @@
 * slot controller in Icarus through d_cosim, its outputs on the channel's control pins
 .param tc = 100n
-vclock clk 0 pulse(0 {vdd} 50n 1n 1n 49n {tc})
 
-ainputs [clk rst_n run slot_sel2 slot_sel1 slot_sel0 pump_bit]
-+ [d_clk d_rst_n d_run d_slot_sel2 d_slot_sel1 d_slot_sel0 d_pump_bit] controller_inputs
+* digital clock, rising at 50 ns and every cycle after
+* An analog clock source cost about twenty time points an edge. The digital clock has none, and the
+* triangle below puts an analog time point on each of its edges, so that no step Icarus has already taken
+* is rejected afterwards.
+vclock_control clock_control 0 1
+aclock clock_control d_clk clock_oscillator
+.model clock_oscillator d_osc(cntl_array=[0 2] freq_array=[{1/tc} {1/tc}] duty_cycle=0.5 init_phase=0)
+vclock_edges clock_edges 0 pwl(0 0 {tc/2} 1 {tc} 0 r=0)
+rclock_edges clock_edges 0 1meg
+
+ainputs [rst_n run slot_sel2 slot_sel1 slot_sel0 pump_bit]
++ [d_rst_n d_run d_slot_sel2 d_slot_sel1 d_slot_sel0 d_pump_bit] controller_inputs
 .model controller_inputs adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1n fall_delay=1n)
 
 acontroller [d_clk d_rst_n d_run d_slot_sel2 d_slot_sel1 d_slot_sel0 d_pump_bit]

@@ -1,6 +1,6 @@
 * pump threshold by bisection on the charge of the xfer pulse in a slot of code u-1 after lead empty slots
 .param tc = 100n
-.param tfirst = 4u
+.param tfirst = 1u
 .param t0 = {tfirst + lead*40*u*tc}
 .param qin = 26
 .param txfer = {t0+(12*u+1)*tc+2n}
@@ -16,21 +16,9 @@ save pump_bit
 let low = 4
 let high = 48
 
-* bracket
-foreach charge 4 48
-  alterparam qin = $charge
-  reset
-  run
-  let bit = v(pump_bit)[length(v(pump_bit)) - 1]
-  if bit gt 0.9
-    echo "trial charge_fc=$charge pumped=1"
-  else
-    echo "trial charge_fc=$charge pumped=0"
-  end
-  destroy all
-end
-
 * bisection to 0.05 fC
+* The ends are not simulated. A threshold outside them leaves every trial on one side, which the threshold
+* script refuses.
 while high - low > 0.05
   let middle = (low + high) / 2
   alterparam qin = $&middle

@@ -17,6 +17,7 @@ FIRST_STOP = 1e9
 LAST_STOP = 1e13
 CONVERGED_SHARE = 0.01
 PROBE_FREQUENCY = 1e3
+SENSOR_PF = 2.0
 
 GAINS = ("filtered_gain", "sampled_gain", "column_gain", "clamp_capacitance", "hold_capacitance")
 HOLD_SWITCH = ("xcds.xn_hold", "xcds.xp_hold")
@@ -51,7 +52,7 @@ xpump vdd 0 in 0 0 low high chiq_pump
 xcomparator vdd 0 out vbn vthreshold low high low high trip chiq_comparator
 xlpf vdd 0 out filtered vpre high low tau0 tau0_b tau1 tau1_b tau2 tau2_b chiq_lpf
 xcds vdd 0 filtered col vbp s1 s1_b s2 s2_b low high chiq_cds
-csensor in 0 2p
+csensor in 0 {sensor:g}p
 ccolumn col 0 2p
 iinput 0 in dc 0 ac 1
 
@@ -225,13 +226,13 @@ def column_devices(densities):
     return select(densities, prefixes=("xcds.",), exclude=HOLD_SWITCH + CLAMP_SWITCH)
 
 
-def simulate(folder, name, stop, code, clamp, hold, node, sizes, measure):
+def simulate(folder, name, stop, code, clamp, hold, node, sizes, measure, sensor=SENSOR_PF):
     deck = folder / f"{name}.sp"
     raw = folder / f"{name}.raw"
     log = folder / f"{name}.log"
     deck.write_text(DECK.format(
         title=f"noise {name}", header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
-        code=code, clamp=clamp, hold=hold, node=node, stop=stop, points=POINTS_PER_DECADE, raw=raw,
+        code=code, clamp=clamp, hold=hold, node=node, stop=stop, points=POINTS_PER_DECADE, raw=raw, sensor=sensor,
         held_output="" if hold else HELD_OUTPUT, measure=MEASURE if measure else "",
         clamp_w=sizes["xc_clamp"][0], clamp_l=sizes["xc_clamp"][1],
         hold_w=sizes["xc_hold"][0], hold_l=sizes["xc_hold"][1]))
@@ -295,9 +296,9 @@ def input_terms(acquisition, column, gains, temperature, leakage, interval):
     return terms, devices
 
 
-def enc(folder, code, sizes, temperature, leakage):
+def enc(folder, code, sizes, temperature, leakage, sensor=SENSOR_PF):
     interval = 8 * (code + 1) * CYCLE
-    deck = dict(code=code, sizes=sizes)
+    deck = dict(code=code, sizes=sizes, sensor=sensor)
     gains, acquisition, *acquisition_sweep = sweep(
         folder, f"acquisition{code}", acquisition_devices, interval,
         clamp=0, hold=1, node="xcds.y", measure=True, **deck)
@@ -318,13 +319,27 @@ def enc(folder, code, sizes, temperature, leakage):
     return electrons(total)
 
 
+def sensor_pf(text):
+    """Sensor capacitance of the run, in pF, from CHIQ_SENSOR_PF."""
+    sensor = float(text)
+    if not np.isfinite(sensor) or sensor <= 0:
+        raise NoiseError(f"CHIQ_SENSOR_PF must be a positive capacitance in pF, not {text}")
+    return sensor
+
+
 def main():
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         temperature = float(os.environ["SIGNOFF_TEMP"])
         leakage = float(os.environ["SIGNOFF_ILEAK"])
+        sensor = sensor_pf(os.environ.get("CHIQ_SENSOR_PF", SENSOR_PF))
         sizes = cds_capacitor_sizes(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
-        figures = {name: enc(folder, code, sizes, temperature, leakage) for name, code in CODES.items()}
+
+        # The sign-off rows hold the 2 pF sensor, so only another sensor is announced, and the bench's
+        # output at 2 pF stays as it was.
+        if sensor != SENSOR_PF:
+            print(f"sensor {sensor:g} pF in place of {SENSOR_PF:g} pF")
+        figures = {name: enc(folder, code, sizes, temperature, leakage, sensor) for name, code in CODES.items()}
     except (KeyError, OSError, ValueError, NoiseError, subprocess.TimeoutExpired) as error:
         print(f"noise: {error}", file=sys.stderr)
         return 1

@@ -104,7 +104,9 @@ synchronised pump bit as msb at the same edge, and the column carries the residu
 
 After power-up the controller idles with rst high. The reference charges the 5 pF sink gate at its own 2 uA
 and then settles with a time constant near 1 us at ss_cold, so the benches let it idle for 12 us before the
-first slot.
+first slot. The first slot after that idle reads about 11 mV high at col at tt (0.6 fC), because the filter and
+the CDS start from the idle state rather than from a previous slot. An array discards it, and every slot
+run of the benches begins with a lead slot that is printed and not judged.
 
 Bias levels
 -----------
@@ -150,3 +152,64 @@ Every run uses trtol=1 and chgtol=1e-16 with a 20 ns output step. With ngspice's
 edge crossed in one time step and the pump latch missed it, because the flip-flop's internal charges lie below
 the default charge tolerance. The threshold and near-miss benches, whose figure is the latch's decision,
 also cap the step at 10 ns.
+
+The controller's clock is a digital oscillator in the benches that run it through d_cosim. An analog clock
+source put about twenty time points on each edge, which was most of a slot's run time on the extracted core.
+A triangle source with a corner on each clock edge keeps an analog time point there, because Icarus cannot
+step back when ngspice rejects a time point after the clock has moved. The chain bench at tt gave the same
+figures both ways (0.067% against 0.066%, gain 17.791 mV/fC, pump 22.63 fC) in a quarter of the time.
+
+Model
+-----
+
+chiq/model.py describes one corner's channel by the parameters below, and the model bench measures each of
+them at every corner from short block runs on the same netlists as the other benches.
+
+============================  ===========================================================  ==================
+Parameter                     Meaning                                                      Block run
+============================  ===========================================================  ==================
+feedback_ff                   Cf, from the charge gain less the finite-gain term          noise deck, 10 Hz
+open_loop_gain_db             open-loop gain with out at vpre                              noise deck, 10 Hz
+open_loop_gain_29fc_db        open-loop gain with out at 29 fC over vpre                   noise deck, 10 Hz
+amplifier_pf                  input capacitance beside the sensor                          .noise at 2, 4 pF
+series_white_nv               series white density at the input, nV/sqrt(Hz)             .noise at 2 pF
+series_flicker_nv             series 1/f density at 1 Hz, nV/sqrt(Hz)                      .noise at 2 pF
+sampled_e                     kT/C2 and the clamp's kT/C referred to the input, e- rms     MIM probes, gain
+filter_tau_ns                 filter time constant of each code                            ac, filtered/out
+column_gain, column_offset_v  col against the preamplifier output                          three slots
+threshold_fc                  pump threshold                                               bisection
+pump_fc                       pump height                                                  pump deck
+comparator_delay_ns           comparator delay at 10 mV overdrive                          comparator deck
+leakage_pa                    sensor leakage                                               the corner
+============================  ===========================================================  ==================
+
+The preamplifier's output for a charge Q is Q / (Cf (1 + Ctot / (A Cf))), with 1/A taken as linear in the
+output level between the two loop points. A slot pumps when the charge pulse of 100 ns and the leakage reach
+the threshold, plus the comparator's delay, within the arm window of u + 2 cycles. The column level is the
+offset plus the column gain times the preamplifier output of the residue. Reconstruction uses the line
+through the slots at 2 and 20 fC and the pump height, as the transistor benches do. The ENC is the quadrature
+sum of the series terms, weighted by the filter's single pole and the CDS difference over 8u cycles and
+scaled by the whole input capacitance, the leakage's shot noise over the same interval, and the sampled term.
+
+The model bench then runs the whole channel under its controller through eight slots of 16 us over 0 to 42 fC
+and compares the reconstructed charge of each slot with the model's on the same charge. The 16 us slot takes
+half the run time of the 32 us slot and exercises the same blocks. chiq/model.py holds the typical parameters
+that the bench printed at tt, which the records of ``make enc``, ``make photons`` and ``make linearity`` use.
+
+Controller
+----------
+
+rtl/chiq_ctrl.sv is the slot controller of the architecture's table. Its bench (tests/ctrl/controller_bench.py,
+cocotb on Icarus) runs 37 slots at 10 MHz, every code three times with random charges, and checks every output
+at every cycle against the table. The model answers each slot with its comparator edge, and a bench gate sets
+pump_bit only while arm is high. The bench also changes the slot select twice in every slot, drops run in mid
+slot, sends comparator edges outside arm, and asserts rst_n at power-up and between edges, after which every
+output must be known and idle. ``python3 -m chiq.logic`` runs it and prints the failures, the checks and the
+outputs found unknown.
+
+flow/run.py takes the controller through the kit's stock OpenROAD flow for sky130hd at 10 MHz to detailed
+routing, then times the routed design with OpenSTA at the slow (ss, 100 C, 1.60 V, high RC) and fast (ff,
+-40 C, 1.95 V, low RC) Liberty corners, one at a time, with a 5% derate. Outputs must settle within a tenth of
+the cycle, the tolerance of the phase edges at the switches, so their budget is 10 ns. The power comes from
+the routed netlist simulated in Icarus through one 32 us slot at the typical corner.
+

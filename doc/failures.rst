@@ -239,3 +239,33 @@ Controller build
    within and until are SystemVerilog keywords, a comment starting with the word Verilator was read as a
    pragma, and Icarus 13 gave false hits for $isunknown on a concatenation holding a function call. Each was
    renamed, reworded or copied into a variable first.
+
+Gain bench on the first slot after the idle
+   The first slot after the controller's idle reads about 11 mV high at col at tt. The gain bench ran its two
+   slots straight after the idle, so it gave 17.17 mV/fC where the chain's own slots give 17.79 mV/fC. The
+   gain bench now starts with a lead slot, like every other slot run.
+
+Threshold bench time
+   On the extracted core one threshold bisection took about 2.7 minutes of CPU at tt, and the mismatch run
+   holds thirty of them. The bench no longer simulates the two ends of its bracket, and its first slot starts
+   1 us after the operating point instead of 4 us, which gave the same bisection at tt. A 50 ns step limit
+   also gave the same bisection at tt, but it is not used, since the one mismatch sample above needed 10 ns.
+
+Model
+-----
+
+Model bench on a gain run without a lead slot
+   The first model bench took its residue line from two slots straight after the idle, the same fault as the
+   gain bench's, and disagreed with the transistors by 1.52% of 42 fC at tt. Its gain run now starts with a
+   lead slot.
+
+Open-loop gain from the loop deck
+   The model bench first ran the loop bench's deck for the open-loop gains. Its fixtures each need gmin
+   stepping, and the deck took 8 minutes at tt on the loaded machine. The model bench now reads the charge
+   gain and the open-loop gain from in and out at 10 Hz in its own noise deck, where out is held at vpre, and
+   then at 29 fC over vpre.
+
+Noise spectrum not found after ac runs
+   With the eight filter sweeps run first, ``setplot noise1`` found no plot after the noise analysis. The noise
+   analyses now run straight after the operating point, ahead of every ac sweep.
+

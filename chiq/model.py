@@ -1,0 +1,230 @@
+import math
+from dataclasses import dataclass, fields, replace
+
+import numpy as np
+from scipy import integrate
+
+ELECTRON = 1.602176634e-19
+BOLTZMANN = 1.380649e-23
+FULL_SCALE_FC = 42.0
+CYCLE_NS = 100.0
+PULSE_NS = 100.0
+CODES = range(8)
+
+# the two slots below the threshold that set the residue line, as on the transistors
+GAIN_CHARGES_FC = (2.0, 20.0)
+
+
+class ModelError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Parameters:
+    """One corner's channel, each figure in the unit its name ends with."""
+
+    sensor_pf: float
+    amplifier_pf: float
+    feedback_ff: float
+    open_loop_gain_db: float
+    open_loop_gain_29fc_db: float
+    column_gain: float
+    column_offset_v: float
+    threshold_fc: float
+    pump_fc: float
+    comparator_delay_ns: float
+    leakage_pa: float
+    series_white_nv: float
+    series_flicker_nv: float
+    sampled_e: float
+    filter_tau_ns: tuple
+    temperature_c: float = 27.0
+
+    def __post_init__(self):
+        for field in fields(self):
+            value = getattr(self, field.name)
+            if field.name == "filter_tau_ns":
+                if len(value) != len(CODES) or not all(math.isfinite(tau) and tau > 0 for tau in value):
+                    raise ModelError("filter_tau_ns needs one positive time constant for each of the eight codes")
+            elif value is None or not math.isfinite(value):
+                raise ModelError(f"{field.name} is not a number")
+        positive = ("sensor_pf", "amplifier_pf", "feedback_ff", "column_gain", "threshold_fc", "pump_fc")
+        for name in positive:
+            if getattr(self, name) <= 0:
+                raise ModelError(f"{name} must be positive")
+        for name in ("comparator_delay_ns", "leakage_pa", "series_white_nv", "series_flicker_nv", "sampled_e"):
+            if getattr(self, name) < 0:
+                raise ModelError(f"{name} must not be negative")
+
+    @classmethod
+    def from_mapping(cls, values):
+        names = {field.name for field in fields(cls)}
+        missing = sorted(name for name in names if name not in values and name != "temperature_c")
+        if missing:
+            raise ModelError(f"missing parameters: {', '.join(missing)}")
+        unknown = sorted(set(values) - names)
+        if unknown:
+            raise ModelError(f"unknown parameters: {', '.join(unknown)}")
+        values = dict(values)
+        values["filter_tau_ns"] = tuple(values["filter_tau_ns"])
+        return cls(**values)
+
+    @classmethod
+    def typical(cls):
+        return cls(**TYPICAL)
+
+    def with_sensor(self, sensor_pf):
+        return replace(self, sensor_pf=sensor_pf)
+
+
+# The typical channel, as the model bench printed it at tt on the extracted core (signoff sim signoff/chiq.toml
+# model --corner tt).
+TYPICAL = dict(
+    sensor_pf=2.0,
+    amplifier_pf=0.5514,
+    feedback_ff=48.857,
+    open_loop_gain_db=84.964,
+    open_loop_gain_29fc_db=81.072,
+    column_gain=0.87053,
+    column_offset_v=0.45828,
+    threshold_fc=26.043,
+    pump_fc=22.622,
+    comparator_delay_ns=30.208,
+    leakage_pa=10.0,
+    series_white_nv=5.6712,
+    series_flicker_nv=1228.5,
+    sampled_e=45.256,
+    filter_tau_ns=(2.371, 52.87, 83.04, 187.9, 265.5, 329.9, 395.7, 460.1),
+)
+
+
+class Channel:
+    """The channel in one slot code, from charge at the input to the column level and the pump bit."""
+
+    def __init__(self, parameters, code=7):
+        if code not in CODES:
+            raise ModelError(f"slot code {code} is not 0 to 7")
+        self.parameters = parameters
+        self.code = code
+        self.u = code + 1
+
+    # slot timing
+    @property
+    def arm_window_ns(self):
+        return (self.u + 2) * CYCLE_NS
+
+    @property
+    def cds_interval_ns(self):
+        return 8 * self.u * CYCLE_NS
+
+    @property
+    def total_input_pf(self):
+        return self.parameters.sensor_pf + self.parameters.amplifier_pf
+
+    # preamplifier
+    def open_loop_gain(self, output_v):
+        """Gain at an output level above vpre, 1/A taken as linear in the swing between the two loop points."""
+        p = self.parameters
+        level_29fc = 29.0 / p.feedback_ff
+        inverse_rest = 10 ** (-p.open_loop_gain_db / 20)
+        inverse_29fc = 10 ** (-p.open_loop_gain_29fc_db / 20)
+        inverse = inverse_rest + (inverse_29fc - inverse_rest) * output_v / level_29fc
+        return 1 / max(inverse, 1e-12)
+
+    def preamp_output_v(self, charge_fc):
+        """Output step for a charge held on the input, with the charge-gain error Ctot/(A Cf)."""
+        p = self.parameters
+        ideal = charge_fc / p.feedback_ff
+        output = ideal
+        noise_gain = 1e3 * self.total_input_pf / p.feedback_ff
+
+        # the gain depends on the level it sets, so iterate to the fixed point
+        for _ in range(4):
+            output = ideal / (1 + noise_gain / self.open_loop_gain(output))
+        return output
+
+    # pump decision
+    def crossing_ns(self, charge_fc):
+        """Time from the start of xfer to the comparator's edge, for a 100 ns pulse and the leakage."""
+        p = self.parameters
+        leakage_fc_ns = p.leakage_pa * 1e-6
+        threshold = p.threshold_fc
+        if charge_fc + leakage_fc_ns * PULSE_NS >= threshold:
+            slope = charge_fc / PULSE_NS + leakage_fc_ns
+            return threshold / slope + p.comparator_delay_ns
+        if leakage_fc_ns <= 0:
+            return math.inf
+        crossing = PULSE_NS + (threshold - charge_fc - leakage_fc_ns * PULSE_NS) / leakage_fc_ns
+        if crossing > 40 * self.u * CYCLE_NS:
+            return math.inf
+        return crossing + p.comparator_delay_ns
+
+    def pump_bit(self, charge_fc):
+        return self.crossing_ns(charge_fc) < self.arm_window_ns
+
+    # residue and reconstruction
+    def column_v(self, residue_fc):
+        p = self.parameters
+        return p.column_offset_v + p.column_gain * self.preamp_output_v(residue_fc)
+
+    def slot(self, charge_fc):
+        """Column level and pump bit of one slot."""
+        bit = self.pump_bit(charge_fc)
+        return self.column_v(charge_fc - bit * self.parameters.pump_fc), int(bit)
+
+    @property
+    def residue_line(self):
+        """Gain in V/fC and offset in V of the line through the two gain slots."""
+        low, high = GAIN_CHARGES_FC
+        gain = (self.column_v(high) - self.column_v(low)) / (high - low)
+        return gain, self.column_v(low) - gain * low
+
+    def reconstruct(self, column_v, msb):
+        """Charge from the column level and the pump bit, with the residue line and the pump height."""
+        gain, offset = self.residue_line
+        return (np.asarray(column_v) - offset) / gain + np.asarray(msb) * self.parameters.pump_fc
+
+    # noise
+    def white_weight(self):
+        """Integral over f of the filter's |H|^2 times the CDS weight 4 sin^2(pi f T), in 1/s."""
+        tau = self.parameters.filter_tau_ns[self.code] * 1e-9
+        interval = self.cds_interval_ns * 1e-9
+        return (1 - math.exp(-interval / tau)) / (2 * tau)
+
+    def flicker_weight(self):
+        """The same weighting for a 1/f density, dimensionless, integrated in x = 2 pi f tau."""
+        ratio = self.cds_interval_ns / self.parameters.filter_tau_ns[self.code]
+
+        def weight(x):
+            return 4 * math.sin(x * ratio / 2) ** 2 / (x * (1 + x * x)) if x > 0 else 0.0
+
+        # between the zeros of the CDS weight up to x = 100, then the tail with sin^2 at its mean of 1/2
+        top = 100.0
+        zeros = [2 * math.pi * k / ratio for k in range(int(top * ratio / (2 * math.pi)) + 1)]
+        zeros.append(top)
+        body = sum(integrate.quad(weight, low, high)[0] for low, high in zip(zeros[:-1], zeros[1:]) if high > low)
+        return body + math.log(1 + 1 / top**2)
+
+    def noise_terms_e(self):
+        """Input-referred noise of the slot, each term in e- rms."""
+        p = self.parameters
+        total_f = self.total_input_pf * 1e-12
+        white = (p.series_white_nv * 1e-9) ** 2 * self.white_weight()
+        flicker = (p.series_flicker_nv * 1e-9) ** 2 * self.flicker_weight()
+        leakage = ELECTRON * p.leakage_pa * 1e-12 * self.cds_interval_ns * 1e-9
+        return {
+            "series white": total_f * math.sqrt(white) / ELECTRON,
+            "series flicker": total_f * math.sqrt(flicker) / ELECTRON,
+            "parallel leakage": math.sqrt(leakage) / ELECTRON,
+            "sampling kT/C": p.sampled_e,
+        }
+
+    def enc_e(self):
+        return math.sqrt(sum(term**2 for term in self.noise_terms_e().values()))
+
+
+def enc_fit(parameters, sensors_pf, code):
+    """ENC over the sensor capacitances at one code, and its straight line a + b C in e- and e- per pF."""
+    values = np.array([Channel(parameters.with_sensor(sensor), code).enc_e() for sensor in sensors_pf])
+    slope, intercept = np.polyfit(np.asarray(sensors_pf, dtype=float), values, 1)
+    return values, intercept, slope

@@ -1,0 +1,407 @@
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from chiq.model import CODES, FULL_SCALE_FC, GAIN_CHARGES_FC, Channel, ModelError, Parameters
+from chiq.noise import cds_capacitor_sizes
+from chiq.slots import SlotError, parse_slots
+from chiq.threshold import TrialError, parse_trials, threshold
+from chiq.weighting import BOLTZMANN, ELECTRON
+
+ROOT = Path(__file__).resolve().parents[1]
+STANDARD_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+LEAVES = ("chiq_preamp", "chiq_reset", "chiq_comparator", "chiq_pump", "chiq_lpf", "chiq_cds", "chiq_bias")
+INCLUDE = re.compile(r"^\s*\.include\s+\$ROOT/(\S+)\s*$", re.I)
+FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
+
+# The model is compared in 16 us slots, which take half the time of 32 us slots on the extracted core.
+CODE = 3
+AGREEMENT_CHARGES = (0, 3, 12, 21, 25, 27.5, 33, 41)
+NOISE_SENSORS_PF = (2, 4)
+NOISE_BAND_HZ = (1e3, 1e6)
+THRESHOLD_RESOLUTION_FC = 0.05
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def inline(path):
+    """A project deck's lines with its includes of project files written out, leaves left to the netlist."""
+    lines = []
+    for line in Path(path).read_text().splitlines():
+        match = INCLUDE.match(line)
+        if not match:
+            lines.append(line.replace("$ROOT", str(ROOT)))
+            continue
+        target = match.group(1)
+        if target.startswith("cells/") and Path(target).stem in LEAVES:
+            continue
+        lines.extend(inline(ROOT / target))
+    return lines
+
+
+def deck(title, body_lines):
+    """A whole deck for this corner, title first, then the run's header and netlist and the kit cells."""
+    header = [f"* {title}",
+              f".include {os.environ['SIGNOFF_HEADER']}",
+              f".include {os.environ['SIGNOFF_NETLIST']}",
+              f".include {Path(os.environ['PDK_ROOT']) / STANDARD_CELLS}"]
+    body = [line for line in body_lines if line.strip().lower() != ".end"]
+    return "\n".join(header + body + [".end", ""])
+
+
+def project_deck(name):
+    """One of the project's block benches, its title line dropped."""
+    lines = inline(ROOT / "benches" / f"{name}.sp")
+    return deck(f"model bench, {lines[0]}", lines[1:])
+
+
+def threshold_deck():
+    """The threshold bisection of the project's threshold bench, in a slot of the compared code."""
+    lines = [f".param u = {CODE + 1}", ".param lead = 0", *inline(ROOT / "benches" / "threshold_slot.inc")]
+    return deck(f"model bench, pump threshold in a slot of code {CODE}", lines)
+
+
+def start(folder, name, text):
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    log = open(folder / f"{name}.log", "w")
+    return subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+
+
+def finish(folder, name, process):
+    status = process.wait()
+    text = (folder / f"{name}.log").read_text()
+    if status != 0 or re.search(r"^\s*error", text, re.M | re.I):
+        raise BenchError(f"ngspice failed on {name}.sp, see {folder / name}.log")
+    return text
+
+
+def run(folder, name, text):
+    return finish(folder, name, start(folder, name, text))
+
+
+def figures(text, names):
+    """Named figures printed as 'name = value', each exactly once and finite."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match and match.group(1) in names:
+            if match.group(1) in found:
+                raise BenchError(f"{match.group(1)} is printed twice")
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise BenchError(f"cannot read {line.strip()!r}") from None
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise BenchError(f"not printed: {', '.join(missing)}")
+    bad = [name for name, value in found.items() if not math.isfinite(value)]
+    if bad:
+        raise BenchError(f"not a number: {', '.join(bad)}")
+    return found
+
+
+def slot_deck(charges, roles, extra_saves=""):
+    """The whole channel under its controller, read out as the chain bench reads it."""
+    pulses = [f"xpulse{n} in sensor_pulse q={charge:g} n={n}" for n, charge in enumerate(charges)]
+    lines = [f".param code = {CODE}", *inline(ROOT / "benches" / "channel.inc"), *pulses,
+             f".tran 20n {{t0+{len(charges)}*slot}}",
+             ".control", "set num_threads=1", f"save col msb {extra_saves}".strip(), "run",
+             "compose charges values " + " ".join(f"({charge:g})" for charge in charges),
+             "set roles = ( " + " ".join(roles) + " )",
+             *inline(ROOT / "benches" / "slot_readout.inc")]
+    return lines
+
+
+def gain_deck():
+    """Two slots below the threshold after a lead slot, with the hold node read beside the column."""
+    charges = (0.0, *GAIN_CHARGES_FC)
+    lines = slot_deck(charges, ("lead", "gain_low", "gain_high"), "xchannel.xcds.y")
+    lines += ["let index = 0",
+              "foreach charge " + " ".join(f"{charge:g}" for charge in charges),
+              "  let at = t0 + index*slot + 36*u*cycle",
+              "  meas tran held find v(xchannel.xcds.y) at=$&at",
+              "  echo \"held index=$&index y_v=$&held\"",
+              "  let index = index + 1",
+              "end", ".endc"]
+    return deck("model bench, residue gain, offset and follower gain", lines)
+
+
+HELD = re.compile(r"^held index=(\d+) y_v=(\S+)\s*$", re.M)
+
+
+def residue_line(text):
+    slots = {slot["role"]: slot for slot in parse_slots(text)}
+    held = {int(index): float(value) for index, value in HELD.findall(text)}
+    if set(slots) != {"lead", "gain_low", "gain_high"} or set(held) != {0, 1, 2}:
+        raise BenchError("the gain run did not read its three slots")
+    if slots["gain_low"]["msb"] or slots["gain_high"]["msb"]:
+        raise BenchError("a gain slot pumped")
+    low, high = slots["gain_low"], slots["gain_high"]
+    span = high["charge_fc"] - low["charge_fc"]
+    gain = (high["col_v"] - low["col_v"]) / span
+    follower = (high["col_v"] - low["col_v"]) / (held[2] - held[1])
+    if not gain > 0 or not 0 < follower <= 1.05:
+        raise BenchError(f"residue gain {gain:.4g} V/fC or follower gain {follower:.4g} is out of range")
+    return low, high, gain, follower
+
+
+NOISE_DECK = """\
+.param code = 7
+vsupply vdd 0 {{vdd}}
+iiref vdd iref {{iref}}
+vhigh high 0 {{vdd}}
+vlow low 0 0
+vcode0 tau0 0 {{vdd}}
+vcode1 tau1 0 {{vdd}}
+vcode2 tau2 0 {{vdd}}
+ecode0 tau0_b 0 vdd tau0 1
+ecode1 tau1_b 0 vdd tau1 1
+ecode2 tau2_b 0 vdd tau2 1
+
+xbias vdd 0 iref vsink vbn vbp vthreshold vcp vpre chiq_bias
+xpreamp vdd 0 in out plate vsink vbp vcp low high chiq_preamp
+xreset vdd 0 in out plate vpre low high low high high low chiq_reset
+xpump vdd 0 in 0 0 low high chiq_pump
+xcomparator vdd 0 out vbn vthreshold low high low high trip chiq_comparator
+xlpf vdd 0 out filtered vpre high low tau0 tau0_b tau1 tau1_b tau2 tau2_b chiq_lpf
+xcds vdd 0 filtered col vbp low high high low low high chiq_cds
+csensor in 0 {sensor}p
+ccolumn col 0 2p
+iinput 0 in dc 0 ac 1
+
+* The input has no dc path while Cf holds its charge. This bench-only servo holds out at vpre + target at
+* dc through an inductor that is open at every frequency of interest.
+vtarget target 0 0
+bsense error 0 v = v(out) - v(vpre) - v(target)
+rsense error sensed 1e9
+csense sensed 0 1
+bservo drive 0 v = max(0, min(v(vdd), 0.8 + 1e3*v(sensed)))
+lservo drive in 1e12
+
+* held gates of the preamp, given their sampled level at dc
+lhold_sink xpreamp.sink_held vsink 1e12
+lhold_cascode xpreamp.pcascode_held vcp 1e12
+lhold_load xpreamp.load_held vbp 1e12
+lhold_source xcds.source_held vbp 1e12
+
+* clamp and hold capacitors at this corner
+xprobe_clamp probe_clamp 0 sky130_fd_pr__cap_mim_m3_1 w={clamp_w} l={clamp_l}
+xprobe_hold probe_hold 0 sky130_fd_pr__cap_mim_m3_1 w={hold_w} l={hold_l}
+vprobe_clamp probe_clamp 0 dc 0 ac 1
+vprobe_hold probe_hold 0 dc 0 ac 1
+
+.control
+set num_threads=1
+op
+
+* series noise referred to the input as a current, for the two sensors
+noise v(out) iinput dec 20 {band_low:g} {band_high:g}
+setplot noise1
+wrdata {folder}/input_noise_first inoise_spectrum
+alter csensor = {second}p
+noise v(out) iinput dec 20 {band_low:g} {band_high:g}
+setplot noise3
+wrdata {folder}/input_noise_second inoise_spectrum
+alter csensor = {sensor}p
+
+* charge gain and open-loop gain at rest, out and in at 10 Hz
+ac lin 1 10 10
+let cf_effective_ff = 1e15 / (abs(v(out)) * 2 * pi * 10)
+let gain_rest_db = db(v(out) / v(in))
+echo "cf_effective_ff = $&cf_effective_ff"
+echo "gain_rest_db = $&gain_rest_db"
+let level_29fc = 29 / cf_effective_ff
+set level_29fc = $&level_29fc
+
+* clamp and hold capacitance
+ac lin 1 1e3 1e3
+let clamp_pf = abs(i(vprobe_clamp)) / (2 * pi * 1e3) * 1e12
+let hold_pf = abs(i(vprobe_hold)) / (2 * pi * 1e3) * 1e12
+echo "clamp_pf = $&clamp_pf"
+echo "hold_pf = $&hold_pf"
+
+* filter time constant of each code, from the 3 dB point of filtered against out
+{codes}
+* open-loop gain with out at 29 fC over vpre
+alter vtarget dc = $level_29fc
+op
+ac lin 1 10 10
+let gain_29fc_db = db(v(out) / v(in))
+echo "gain_29fc_db = $&gain_29fc_db"
+.endc
+"""
+
+CODE_LINES = """\
+alter vcode0 dc = {level0:g}
+alter vcode1 dc = {level1:g}
+alter vcode2 dc = {level2:g}"""
+
+TAU_LINES = """\
+ac dec 100 1e3 1e9
+let ratio = abs(v(filtered) / v(out))
+let corner_level = ratio[0] / sqrt(2)
+meas ac corner when ratio=$&corner_level fall=1
+let tau_ns = 1e9 / (2 * pi * corner)
+echo "tau code={code} tau_ns=$&tau_ns"
+"""
+
+
+def code_lines(code, supply):
+    bits = [(code >> bit) & 1 for bit in range(3)]
+    return CODE_LINES.format(**{f"level{bit}": supply * bits[bit] for bit in range(3)})
+
+
+def noise_deck(folder, sizes, supply):
+    codes = "\n".join(code_lines(code, supply) + "\n" + TAU_LINES.format(code=code) for code in CODES)
+    return deck("model bench, input noise, filter and CDS capacitors", NOISE_DECK.format(
+        sensor=NOISE_SENSORS_PF[0], second=NOISE_SENSORS_PF[1], folder=folder,
+        band_low=NOISE_BAND_HZ[0], band_high=NOISE_BAND_HZ[1], codes=codes, code7=code_lines(7, supply),
+        clamp_w=sizes["xc_clamp"][0], clamp_l=sizes["xc_clamp"][1],
+        hold_w=sizes["xc_hold"][0], hold_l=sizes["xc_hold"][1]).splitlines())
+
+
+TAU = re.compile(r"^tau code=(\S+) tau_ns=(\S+)\s*$", re.M)
+
+
+def filter_taus(text):
+    taus = {int(float(code)): float(value) for code, value in TAU.findall(text)}
+    if sorted(taus) != list(CODES) or not all(math.isfinite(tau) and tau > 0 for tau in taus.values()):
+        raise BenchError(f"filter time constants not read for every code: {taus}")
+    return tuple(taus[code] for code in CODES)
+
+
+def read_density(path):
+    """Frequency and input-referred current density from an ngspice wrdata file."""
+    try:
+        table = np.loadtxt(path)
+    except (OSError, ValueError) as error:
+        raise BenchError(f"cannot read {path}: {error}") from None
+    if table.ndim != 2 or table.shape[1] < 2 or table.shape[0] < 10:
+        raise BenchError(f"{path} holds no noise spectrum")
+    frequency, density = table[:, 0], table[:, 1]
+    if not np.all(np.isfinite(density)) or np.any(density <= 0):
+        raise BenchError(f"{path} holds a density that is not positive")
+    return frequency, density
+
+
+def series_fit(frequency, current_density):
+    """White and flicker parts of the input charge density, S(f) = white + flicker / f, in C^2/Hz."""
+    charge = (current_density / (2 * np.pi * frequency)) ** 2
+    design = np.column_stack([np.ones_like(frequency), 1 / frequency]) / charge[:, None]
+    (white, flicker), *_ = np.linalg.lstsq(design, np.ones_like(frequency), rcond=None)
+    if not white > 0 or flicker < 0:
+        raise BenchError(f"the input noise does not fit white plus 1/f: {white:.3g}, {flicker:.3g}")
+    return white, flicker
+
+
+def amplifier_capacitance(white_first, white_second, first_pf, second_pf):
+    """Input capacitance beside the sensor, from the series white charge noise at two sensors."""
+    ratio = math.sqrt(white_second / white_first)
+    if not ratio > 1:
+        raise BenchError("the larger sensor did not raise the series noise")
+    amplifier = (second_pf - ratio * first_pf) / (ratio - 1)
+    if not amplifier > 0:
+        raise BenchError(f"amplifier input capacitance {amplifier:.3g} pF is not positive")
+    return amplifier
+
+
+def measure(folder):
+    """Every parameter of the model at this corner, from the block runs."""
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    temperature = float(os.environ["SIGNOFF_TEMP"])
+    leakage_pa = float(os.environ["SIGNOFF_ILEAK"]) * 1e12
+    sizes = cds_capacitor_sizes(netlist)
+
+    # the slots take longest, so they run beside the block runs
+    roles = ["lead"] + ["check"] * (len(AGREEMENT_CHARGES) - 1)
+    slots = start(folder, "slots", deck("model bench, whole channel", slot_deck(AGREEMENT_CHARGES, roles) + [".endc"]))
+    gain = start(folder, "gain", gain_deck())
+
+    pump = figures(run(folder, "pump", project_deck("pump")), ("pump_fc",))
+    comparator = figures(run(folder, "comparator", project_deck("comparator")), ("trip_delay_ns",))
+    trials = parse_trials(run(folder, "threshold", threshold_deck()))
+    noise_text = run(folder, "noise", noise_deck(folder, sizes, float(os.environ["SIGNOFF_VDD"])))
+    preamp = figures(noise_text, ("cf_effective_ff", "gain_rest_db", "gain_29fc_db", "clamp_pf", "hold_pf"))
+    white_first, flicker_first = series_fit(*read_density(folder / "input_noise_first"))
+    white_second, _ = series_fit(*read_density(folder / "input_noise_second"))
+    amplifier_pf = amplifier_capacitance(white_first, white_second, *NOISE_SENSORS_PF)
+    low, high, residue_gain, follower = residue_line(finish(folder, "gain", gain))
+
+    # series densities referred back to a voltage at the input through the total capacitance
+    total_f = (NOISE_SENSORS_PF[0] + amplifier_pf) * 1e-12
+
+    # 1/G = Cf + Ctot/A for a charge gain G, so Cf follows from the measured gain
+    open_loop = 10 ** (preamp["gain_rest_db"] / 20)
+    feedback_ff = preamp["cf_effective_ff"] - total_f * 1e15 / open_loop
+    kelvin = temperature + 273.15
+    sampled_v2 = BOLTZMANN * kelvin * (1 / (preamp["hold_pf"] * 1e-12)
+                                       + 1 / ((preamp["clamp_pf"] + preamp["hold_pf"]) * 1e-12))
+    sampled_e = math.sqrt(sampled_v2) * follower / (residue_gain * 1e15) / ELECTRON
+
+    values = dict(
+        sensor_pf=float(NOISE_SENSORS_PF[0]), amplifier_pf=amplifier_pf, feedback_ff=feedback_ff,
+        open_loop_gain_db=preamp["gain_rest_db"], open_loop_gain_29fc_db=preamp["gain_29fc_db"],
+        column_gain=1.0, column_offset_v=0.0, threshold_fc=threshold(trials, THRESHOLD_RESOLUTION_FC),
+        pump_fc=pump["pump_fc"], comparator_delay_ns=comparator["trip_delay_ns"], leakage_pa=leakage_pa,
+        series_white_nv=math.sqrt(white_first) / total_f * 1e9,
+        series_flicker_nv=math.sqrt(flicker_first) / total_f * 1e9, sampled_e=sampled_e,
+        filter_tau_ns=filter_taus(noise_text), temperature_c=temperature)
+
+    # the column gain and offset carry the measured residue line through the model's preamp
+    preamp = Channel(Parameters.from_mapping(values), CODE)
+    rise = preamp.preamp_output_v(high["charge_fc"]) - preamp.preamp_output_v(low["charge_fc"])
+    values["column_gain"] = (high["col_v"] - low["col_v"]) / rise
+    values["column_offset_v"] = low["col_v"] - values["column_gain"] * preamp.preamp_output_v(low["charge_fc"])
+    parameters = Parameters.from_mapping(values)
+    return parameters, finish(folder, "slots", slots)
+
+
+def agreement(parameters, slots, code=CODE):
+    """Worst difference between the transistors' and the model's reconstructed charge, in fC, and each slot."""
+    channel = Channel(parameters, code)
+    rows = []
+    for slot in slots:
+        if slot["role"] == "lead":
+            continue
+        transistors = float(channel.reconstruct(slot["col_v"], slot["msb"]))
+        column, msb = channel.slot(slot["charge_fc"])
+        model = float(channel.reconstruct(column, msb))
+        rows.append(dict(slot, model_col_v=column, model_msb=msb, transistors_fc=transistors, model_fc=model,
+                         difference_fc=transistors - model))
+    if not rows:
+        raise BenchError("no slot to compare")
+    return max(abs(row["difference_fc"]) for row in rows), rows
+
+
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        parameters, slot_text = measure(folder)
+        worst, rows = agreement(parameters, parse_slots(slot_text))
+    except (KeyError, OSError, ValueError, BenchError, ModelError, SlotError, TrialError) as error:
+        print(f"model bench: {error}", file=sys.stderr)
+        return 1
+
+    print("model parameters from this corner's block runs")
+    for name, value in vars(parameters).items():
+        shown = ", ".join(f"{tau:.4g}" for tau in value) if name == "filter_tau_ns" else f"{value:.5g}"
+        print(f"  {name}: {shown}")
+    for row in rows:
+        print(f"  slot {row['index']} {row['charge_fc']:6.2f} fC: transistors col {row['col_v']:.5f} V msb "
+              f"{row['msb']} gives {row['transistors_fc']:.3f} fC, model col {row['model_col_v']:.5f} V msb "
+              f"{row['model_msb']} gives {row['model_fc']:.3f} fC")
+    print(f"enc_model_e = {Channel(parameters, 7).enc_e():.4g}")
+    print(f"agreement_pct = {100 * worst / FULL_SCALE_FC:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

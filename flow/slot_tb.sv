@@ -1,0 +1,49 @@
+`timescale 1ns / 1ps
+
+module slot_tb;
+
+    logic       clk = 1'b0;
+    logic       rst_n = 1'b0;
+    logic       run = 1'b0;
+    logic [2:0] slot_sel = 3'd7;
+    logic       pump_bit = 1'b0;
+    logic       rst, pre, fb, clr, arm, refclr, refchg, s1, s2, xfer, msb, valid;
+    logic [2:0] tau;
+    string      vcd;
+
+    chiq_ctrl controller (.*);
+
+    always #50 clk = !clk;
+
+    // the pump latch trips in the arm window and is cleared as the next slot starts
+    always @(posedge arm) begin
+        repeat (2) @(posedge clk);
+        pump_bit <= 1'b1;
+    end
+
+    always @(posedge clr) pump_bit <= 1'b0;
+
+    // two slots of 320 cycles and the reset take 650 cycles
+    initial begin
+        repeat (1000) @(posedge clk);
+        $fatal(1, "no second slot within 1000 cycles");
+    end
+
+    initial begin
+        if (!$value$plusargs("vcd=%s", vcd)) $fatal(1, "no +vcd= given");
+        repeat (2) @(negedge clk);
+        rst_n = 1'b1;
+        @(negedge clk);
+        run = 1'b1;
+
+        // record the second slot
+        @(negedge valid);
+        $dumpfile(vcd);
+        $dumpvars(0, controller);
+        @(posedge valid);
+        if (msb !== 1'b1) $fatal(1, "msb is %b after a pumped slot", msb);
+        @(negedge valid);
+        $finish;
+    end
+
+endmodule
