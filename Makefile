@@ -58,11 +58,21 @@ datasheet: venv
 test: rtl venv
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run side by side, and each log is printed once all have ended.
 check: test core
+	@mkdir -p build/check && rm -f build/check/*.status
 	@for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		( $(SIGNOFF) run $$config > build/check/$$name.log 2>&1; echo $$? > build/check/$$name.status ) & \
+	done; wait; \
+	status=0; \
+	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
 		echo "signoff run $$config"; \
-		$(SIGNOFF) run $$config || exit 1; \
-	done
+		cat build/check/$$name.log; \
+		[ "$$(cat build/check/$$name.status 2>/dev/null)" = 0 ] || status=1; \
+	done; \
+	exit $$status
 
 clean:
 	rm -rf build spec

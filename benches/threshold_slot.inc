@@ -13,12 +13,14 @@
 .control
 set num_threads=1
 save pump_bit
-let low = 4
-let high = 48
+let low = 20
+let high = 32
+let fired = 0
+let held = 0
 
-* bisection to 0.05 fC
-* The ends are not simulated. A threshold outside them leaves every trial on one side, which the threshold
-* script refuses.
+* bisection to 0.05 fC from a bracket about the expected threshold
+* The ends are not simulated. A bracket that every trial leaves on one side widens to 4 or 48 fC, and a
+* threshold outside those leaves every trial on one side, which the threshold script refuses.
 while high - low > 0.05
   let middle = (low + high) / 2
   alterparam qin = $&middle
@@ -27,11 +29,22 @@ while high - low > 0.05
   let bit = v(pump_bit)[length(v(pump_bit)) - 1]
   if bit gt 0.9
     let high = middle
+    let fired = 1
     echo "trial charge_fc=$&middle pumped=1"
   else
     let low = middle
+    let held = 1
     echo "trial charge_fc=$&middle pumped=0"
   end
   destroy all
+  let width = high - low
+  if width le 0.05
+    if fired eq 0
+      let high = 48
+    end
+    if held eq 0
+      let low = 4
+    end
+  end
 end
 .endc

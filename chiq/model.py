@@ -36,6 +36,7 @@ class Parameters:
     leakage_pa: float
     series_white_nv: float
     series_flicker_nv: float
+    preamp_tau_ns_per_pf: float
     sampled_e: float
     filter_tau_ns: tuple
     temperature_c: float = 27.0
@@ -52,7 +53,8 @@ class Parameters:
         for name in positive:
             if getattr(self, name) <= 0:
                 raise ModelError(f"{name} must be positive")
-        for name in ("comparator_delay_ns", "leakage_pa", "series_white_nv", "series_flicker_nv", "sampled_e"):
+        for name in ("comparator_delay_ns", "leakage_pa", "series_white_nv", "series_flicker_nv",
+                     "preamp_tau_ns_per_pf", "sampled_e"):
             if getattr(self, name) < 0:
                 raise ModelError(f"{name} must not be negative")
 
@@ -93,6 +95,7 @@ TYPICAL = dict(
     leakage_pa=10.0,
     series_white_nv=5.6712,
     series_flicker_nv=1228.5,
+    preamp_tau_ns_per_pf=24.534,
     sampled_e=45.256,
     filter_tau_ns=(2.371, 52.87, 83.04, 187.9, 265.5, 329.9, 395.7, 460.1),
 )
@@ -185,18 +188,35 @@ class Channel:
         return (np.asarray(column_v) - offset) / gain + np.asarray(msb) * self.parameters.pump_fc
 
     # noise
+    @property
+    def poles_s(self):
+        """Time constants of the filter and of the closed preamplifier loop, the longer first."""
+        p = self.parameters
+        filter_s = p.filter_tau_ns[self.code] * 1e-9
+        preamp_s = p.preamp_tau_ns_per_pf * self.total_input_pf * 1e-9
+        return max(filter_s, preamp_s), min(filter_s, preamp_s)
+
     def white_weight(self):
-        """Integral over f of the filter's |H|^2 times the CDS weight 4 sin^2(pi f T), in 1/s."""
-        tau = self.parameters.filter_tau_ns[self.code] * 1e-9
+        """Integral over f of |H|^2 of the two poles times the CDS weight 4 sin^2(pi f T), in 1/s."""
+        slow, fast = self.poles_s
         interval = self.cds_interval_ns * 1e-9
-        return (1 - math.exp(-interval / tau)) / (2 * tau)
+
+        # equal poles make the closed form 0/0, and a part in a million apart changes nothing else
+        fast = min(fast, slow * (1 - 1e-6))
+        fast_part = fast * math.exp(-interval / fast) if fast > 0 else 0.0
+        return (1 / (2 * (slow + fast))
+                - (slow * math.exp(-interval / slow) - fast_part) / (2 * (slow**2 - fast**2)))
 
     def flicker_weight(self):
-        """The same weighting for a 1/f density, dimensionless, integrated in x = 2 pi f tau."""
-        ratio = self.cds_interval_ns / self.parameters.filter_tau_ns[self.code]
+        """The same weighting for a 1/f density, dimensionless, integrated in x = 2 pi f tau of the slow pole."""
+        slow, fast = self.poles_s
+        ratio = self.cds_interval_ns * 1e-9 / slow
+        poles = fast / slow
 
         def weight(x):
-            return 4 * math.sin(x * ratio / 2) ** 2 / (x * (1 + x * x)) if x > 0 else 0.0
+            if x <= 0:
+                return 0.0
+            return 4 * math.sin(x * ratio / 2) ** 2 / (x * (1 + x * x) * (1 + (x * poles) ** 2))
 
         # between the zeros of the CDS weight up to x = 100, then the tail with sin^2 at its mean of 1/2
         top = 100.0

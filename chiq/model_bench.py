@@ -1,6 +1,7 @@
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -16,6 +17,10 @@ from chiq.weighting import BOLTZMANN, ELECTRON
 ROOT = Path(__file__).resolve().parents[1]
 STANDARD_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 LEAVES = ("chiq_preamp", "chiq_reset", "chiq_comparator", "chiq_pump", "chiq_lpf", "chiq_cds", "chiq_bias")
+# ngspice lowers the case of a netlist's paths, so the controller is copied beside the decks
+CONTROLLER = "build/rtl/chiq_ctrl_cosim.vvp"
+CONTROLLER_COPY = "controller.vvp"
+FAILED_RUN = re.compile(r"^\s*error|unable to open|mismatched xspice", re.M | re.I)
 INCLUDE = re.compile(r"^\s*\.include\s+\$ROOT/(\S+)\s*$", re.I)
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 
@@ -37,7 +42,7 @@ def inline(path):
     for line in Path(path).read_text().splitlines():
         match = INCLUDE.match(line)
         if not match:
-            lines.append(line.replace("$ROOT", str(ROOT)))
+            lines.append(line.replace(f"$ROOT/{CONTROLLER}", f"./{CONTROLLER_COPY}").replace("$ROOT", str(ROOT)))
             continue
         target = match.group(1)
         if target.startswith("cells/") and Path(target).stem in LEAVES:
@@ -78,7 +83,7 @@ def start(folder, name, text):
 def finish(folder, name, process):
     status = process.wait()
     text = (folder / f"{name}.log").read_text()
-    if status != 0 or re.search(r"^\s*error", text, re.M | re.I):
+    if status != 0 or FAILED_RUN.search(text):
         raise BenchError(f"ngspice failed on {name}.sp, see {folder / name}.log")
     return text
 
@@ -147,6 +152,8 @@ def residue_line(text):
     low, high = slots["gain_low"], slots["gain_high"]
     span = high["charge_fc"] - low["charge_fc"]
     gain = (high["col_v"] - low["col_v"]) / span
+    if held[2] == held[1]:
+        raise BenchError("the hold node did not move between the gain slots")
     follower = (high["col_v"] - low["col_v"]) / (held[2] - held[1])
     if not gain > 0 or not 0 < follower <= 1.05:
         raise BenchError(f"residue gain {gain:.4g} V/fC or follower gain {follower:.4g} is out of range")
@@ -220,6 +227,14 @@ echo "cf_effective_ff = $&cf_effective_ff"
 echo "gain_rest_db = $&gain_rest_db"
 let level_29fc = 29 / cf_effective_ff
 set level_29fc = $&level_29fc
+
+* closed-loop pole of the charge amplifier with the sensor
+ac dec 50 1e3 1e10
+let charge_gain = abs(v(out)) * real(frequency)
+let preamp_level = charge_gain[0] / sqrt(2)
+meas ac preamp_corner when charge_gain=$&preamp_level fall=1
+let preamp_tau_ns = 1e9 / (2 * pi * preamp_corner)
+echo "preamp_tau_ns = $&preamp_tau_ns"
 
 * clamp and hold capacitance
 ac lin 1 1e3 1e3
@@ -319,6 +334,7 @@ def measure(folder):
     temperature = float(os.environ["SIGNOFF_TEMP"])
     leakage_pa = float(os.environ["SIGNOFF_ILEAK"]) * 1e12
     sizes = cds_capacitor_sizes(netlist)
+    shutil.copyfile(ROOT / CONTROLLER, folder / CONTROLLER_COPY)
 
     # the slots take longest, so they run beside the block runs
     roles = ["lead"] + ["check"] * (len(AGREEMENT_CHARGES) - 1)
@@ -329,7 +345,8 @@ def measure(folder):
     comparator = figures(run(folder, "comparator", project_deck("comparator")), ("trip_delay_ns",))
     trials = parse_trials(run(folder, "threshold", threshold_deck()))
     noise_text = run(folder, "noise", noise_deck(folder, sizes, float(os.environ["SIGNOFF_VDD"])))
-    preamp = figures(noise_text, ("cf_effective_ff", "gain_rest_db", "gain_29fc_db", "clamp_pf", "hold_pf"))
+    preamp = figures(noise_text, ("cf_effective_ff", "gain_rest_db", "gain_29fc_db", "preamp_tau_ns", "clamp_pf",
+                                  "hold_pf"))
     white_first, flicker_first = series_fit(*read_density(folder / "input_noise_first"))
     white_second, _ = series_fit(*read_density(folder / "input_noise_second"))
     amplifier_pf = amplifier_capacitance(white_first, white_second, *NOISE_SENSORS_PF)
@@ -352,7 +369,8 @@ def measure(folder):
         column_gain=1.0, column_offset_v=0.0, threshold_fc=threshold(trials, THRESHOLD_RESOLUTION_FC),
         pump_fc=pump["pump_fc"], comparator_delay_ns=comparator["trip_delay_ns"], leakage_pa=leakage_pa,
         series_white_nv=math.sqrt(white_first) / total_f * 1e9,
-        series_flicker_nv=math.sqrt(flicker_first) / total_f * 1e9, sampled_e=sampled_e,
+        series_flicker_nv=math.sqrt(flicker_first) / total_f * 1e9,
+        preamp_tau_ns_per_pf=preamp["preamp_tau_ns"] / (total_f * 1e12), sampled_e=sampled_e,
         filter_tau_ns=filter_taus(noise_text), temperature_c=temperature)
 
     # the column gain and offset carry the measured residue line through the model's preamp

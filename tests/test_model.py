@@ -1,6 +1,7 @@
 import math
 from dataclasses import replace
 
+import numpy as np
 import pytest
 
 from chiq.model import TYPICAL, Channel, ModelError, Parameters, enc_fit
@@ -119,3 +120,22 @@ def test_unknown_or_bad_parameter_fails():
 def test_replace_keeps_checks():
     with pytest.raises(ModelError, match="pump_fc"):
         replace(Parameters.typical(), pump_fc=-1.0)
+
+
+def test_two_pole_white_weight_against_a_numeric_integral():
+    parameters = ideal(filter_tau_ns=(300.0,) * 8, preamp_tau_ns_per_pf=40.0)
+    channel = Channel(parameters, code=1)
+    slow, fast = channel.poles_s
+    assert slow == pytest.approx(300e-9)
+    assert fast == pytest.approx(40e-9 * channel.total_input_pf)
+    frequency = np.linspace(0, 2e9, 4_000_001)
+    omega = 2 * np.pi * frequency
+    weight = 4 * np.sin(np.pi * frequency * 1.6e-6) ** 2 / ((1 + (omega * slow) ** 2) * (1 + (omega * fast) ** 2))
+    assert channel.white_weight() == pytest.approx(np.trapezoid(weight, frequency), rel=2e-3)
+
+
+def test_a_preamp_pole_lowers_the_noise():
+    single = Channel(ideal(series_flicker_nv=700.0), code=1)
+    double = Channel(ideal(series_flicker_nv=700.0, preamp_tau_ns_per_pf=40.0), code=1)
+    assert double.white_weight() < single.white_weight()
+    assert double.flicker_weight() < single.flicker_weight()

@@ -144,3 +144,16 @@ def test_inline_writes_out_project_includes_and_drops_leaves():
 def test_typical_parameters_are_complete():
     assert Parameters.from_mapping(TYPICAL).threshold_fc > 0
     assert math.isfinite(Channel(Parameters.typical(), 3).enc_e())
+
+
+def test_a_dead_controller_fails_the_run():
+    from chiq.model_bench import FAILED_RUN
+    assert FAILED_RUN.search("/tmp/x/controller.vvp: Unable to open input file.")
+    assert FAILED_RUN.search("Instance: acontroller   Message: Warning: mismatched XSPICE/co-simulator input counts: 7/0.")
+    assert FAILED_RUN.search("Error: measure  column  find(AT) : out of interval")
+    assert not FAILED_RUN.search("Note: Starting dynamic gmin stepping\nNo. of Data Rows : 601")
+
+
+def test_the_controller_is_read_beside_the_deck():
+    lines = inline(Path(__file__).parents[1] / "benches" / "controller.inc")
+    assert any('sim_args=["./controller.vvp"]' in line for line in lines)

@@ -10,17 +10,17 @@ three points. These figures are estimates from the model, none from the schemati
 
 | Code | Slot (us) | a (e-) | b (e-/pF) | ENC at 1 pF (e-) | ENC at 2 pF (e-) | ENC at 4 pF (e-) | Line off its points (e-) |
 |---|---|---|---|---|---|---|---|
-| 1 | 8 | 68.1 | 109.7 | 178.3 | 286.9 | 507.3 | 0.7 |
-| 3 | 16 | 46.4 | 58.8 | 106.0 | 163.0 | 282.2 | 1.1 |
-| 7 | 32 | 42.0 | 38.4 | 81.4 | 117.3 | 196.1 | 1.5 |
+| 1 | 8 | 92.0 | 51.7 | 140.6 | 200.2 | 297.3 | 4.7 |
+| 3 | 16 | 56.5 | 43.6 | 99.3 | 145.0 | 230.6 | 1.2 |
+| 7 | 32 | 45.7 | 33.8 | 79.9 | 112.6 | 180.9 | 0.6 |
 
 The terms at the 2 pF sensor are as follows.
 
 | Slot (us) | series white (e-) | series flicker (e-) | parallel leakage (e-) | sampling kT/C (e-) |
 |---|---|---|---|---|
-| 8 | 277.7 | 55.2 | 10.0 | 45.3 |
-| 16 | 147.3 | 51.1 | 14.1 | 45.3 |
-| 32 | 94.1 | 49.5 | 20.0 | 45.3 |
+| 8 | 187.9 | 51.0 | 10.0 | 45.3 |
+| 16 | 127.6 | 50.0 | 14.1 | 45.3 |
+| 32 | 88.3 | 49.2 | 20.0 | 45.3 |
 
 ## Against the transistors
 
@@ -33,7 +33,7 @@ transistors' figure.
 
 | Sensor (pF) | Model (e-) | Transistors (e-) | Model less transistors |
 |---|---|---|---|
-| 1 | 81.4 | 82.9 | -1.7% |
-| 4 | 196.1 | 166.5 | +17.8% |
+| 1 | 79.9 | 82.9 | -3.6% |
+| 4 | 180.9 | 166.5 | +8.7% |
 
 ![ENC against sensor capacitance](enc.png)

@@ -6,7 +6,7 @@ Each line is 20000 events drawn with seed 8 and passed through the model channel
 (tt), with the 2 pF sensor in 32 us slots (code 7). Every figure here comes from the model, none from the
 schematic or an extracted layout. An event's pair count has a mean of the line's energy over 3.6 eV per pair
 and a Gaussian spread of variance 0.115 times the mean, silicon's Fano factor. The channel's noise is added to
-it as a Gaussian in charge of 117.3 e- rms, the model's ENC at 2 pF and 32 us. The event then takes one slot,
+it as a Gaussian in charge of 112.6 e- rms, the model's ENC at 2 pF and 32 us. The event then takes one slot,
 pump decision included, and is reconstructed from its column level and pump bit.
 
 The FWHM is measured between the outermost half-maximum crossings of the histogram of the reconstructed
@@ -16,12 +16,12 @@ the ENC give in quadrature. Energies are taken at 3.6 eV per pair.
 
 | Line | Mean charge (fC) | Energy (keV) | Pumped | FWHM (e-) | FWHM (eV) | Gaussian fit (e-) | Fano and ENC (e-) |
 |---|---|---|---|---|---|---|---|
-| 8 keV line | 0.356 | 8.0 | 0.0% | 269.4 | 970 | 274.3 | 278.8 |
-| line at the threshold | 26.043 | 585.2 | 62.7% | 492.7 | 1774 | 189.5 | 424.2 |
+| 8 keV line | 0.356 | 8.0 | 0.0% | 259.2 | 933 | 263.5 | 267.8 |
+| line at the threshold | 26.043 | 585.2 | 63.0% | 486.5 | 1751 | 186.7 | 417.1 |
 
 The second line is centred on the model's pump threshold (26.043 fC). Leakage keeps charging the input through
-the arm window, so the lowest charge that pumps is 26.0333 fC and 62.7% of the events pump. At that charge the
-reconstruction error steps by +60 e-, against a sigma of 180 e- from the Fano spread and the ENC, because the
+the arm window, so the lowest charge that pumps is 26.0333 fC and 63.0% of the events pump. At that charge the
+reconstruction error steps by +60 e-, against a sigma of 177 e- from the Fano spread and the ENC, because the
 residue line is a chord of the preamplifier's transfer, whose open-loop gain changes over its swing.
 
 ![Histograms of the two lines](photons.png)
