@@ -51,8 +51,9 @@ photons: venv
 linearity: venv
 	$(PYTHON) -m chiq.linearity
 
-# from the last sign-off run of signoff/chiq.toml and the model records
-datasheet: venv
+# from the last sign-off run of signoff/chiq.toml, which a fresh clone makes first, and the model records
+datasheet: venv rtl core
+	test -f build/signoff/chiq/report.json || $(SIGNOFF) run signoff/chiq.toml
 	$(PYTHON) -m chiq.datasheet
 
 test: rtl venv

@@ -85,10 +85,13 @@ x14 vdd vt it vdd 0 fixture offset=0.8
 xprobe_feedback probe_feedback 0 sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
 vprobe_feedback probe_feedback 0 dc 0 ac 1
 
+* Direct Newton fails on the fourteen servoed fixtures and gmin stepping took a minute and a half an
+* operating point, so source stepping takes over, which is a fifth quicker. Each ac sweep finds its own
+* operating point, so none is run apart.
+.options gminsteps=0
+
 .control
 set num_threads=1
-op
-print v(x1.in) v(x1.vpre) v(x1.vcp)
 
 * voltage injection
 ac dec 20 1 10g

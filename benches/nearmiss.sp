@@ -1,7 +1,7 @@
 charge 0.05 fC under the pump threshold through a whole 32 us slot with the sensor leakage
 .param u = 8
 .param tc = 100n
-.param t0 = 4u
+.param t0 = 1u
 .param tfirst = {t0}
 .param qin = 26
 .param txfer = {t0+(12*u+1)*tc+2n}
@@ -11,28 +11,12 @@ charge 0.05 fC under the pump threshold through a whole 32 us slot with the sens
 
 .include $ROOT/benches/phased_channel.inc
 
-.tran 20n {t0+(13*u+3)*tc+1u} 0 10n
+.tran 20n {t0+(13*u+3)*tc+300n} 0 10n
 
 .control
 set num_threads=1
 save pump_bit col
-let low = 4
-let high = 48
-
-* threshold by bisection up to the fall of arm
-while high - low > 0.05
-  let middle = (low + high) / 2
-  alterparam qin = $&middle
-  reset
-  run
-  let bit = v(pump_bit)[length(v(pump_bit)) - 1]
-  if bit gt 0.9
-    let high = middle
-  else
-    let low = middle
-  end
-  destroy all
-end
+.include $ROOT/benches/bisection.inc
 let below = high - 0.05
 let above = high + 0.05
 echo "threshold found at $&high fC"

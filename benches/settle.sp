@@ -1,7 +1,7 @@
 baseline and signal settling of every slot code, each after one empty lead slot
 .param u = 8
 .param tc = 100n
-.param tfirst = 4u
+.param tfirst = 1u
 .param t0 = {tfirst + 40*u*tc}
 .param qin = 0
 .param txfer = {t0+(12*u+1)*tc+2n}
@@ -19,7 +19,7 @@ set worst_signal = 0
 foreach code 0 1 2 3 4 5 6 7
   let u = $code + 1
   set u = "$&u"
-  let t0 = 4u + 40*u*100n
+  let t0 = 1u + 40*u*100n
   set t0 = "$&t0"
 
   * baseline drift seen by the threshold reference and by the clamp, no charge

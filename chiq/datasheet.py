@@ -4,7 +4,6 @@ import json
 import re
 import subprocess
 import sys
-import textwrap
 from pathlib import Path
 
 import matplotlib
@@ -13,6 +12,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
+from chiq.document import markdown
 from chiq.model import FULL_SCALE_FC, Channel, Parameters
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -216,8 +216,7 @@ def write(run, output):
         "The transfer plot is drawn by chiq/datasheet.py, the record plots by the record scripts in chiq, and the "
         "core by layout/plot.py.",
     ]
-    text = "\n\n".join(section if section.startswith(("#", "|", "!", "```")) or "\n|" in section
-                       else textwrap.fill(section, 110) for section in sections) + "\n"
+    text = markdown(sections)
     output.write_text(text)
 
 

@@ -4,7 +4,6 @@ import os
 import re
 import subprocess
 import sys
-import textwrap
 import tomllib
 from pathlib import Path
 
@@ -14,6 +13,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
+from chiq.document import markdown
 from chiq.model import Channel, ModelError, Parameters
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -212,8 +212,7 @@ def record(rows, checks):
         check_table(checks),
         "![ENC against sensor capacitance](enc.png)",
     ]
-    return "\n\n".join(block if block.startswith(("#", "|", "!")) else textwrap.fill(block, 110)
-                       for block in blocks) + "\n"
+    return markdown(blocks)
 
 
 def main(argv=None):

@@ -1,5 +1,4 @@
 import sys
-import textwrap
 from pathlib import Path
 
 import matplotlib
@@ -9,6 +8,7 @@ import matplotlib.pyplot as plt
 import matplotlib.ticker
 import numpy as np
 
+from chiq.document import markdown
 from chiq.model import ELECTRON, FULL_SCALE_FC, Channel, ModelError, Parameters
 
 LEVELS = 1024
@@ -122,8 +122,7 @@ def record(parameters, channel, charges, bits, dnl, rows, slope, intercept):
         "level.",
         "![INL and DNL against input charge](linearity.png)",
     ]
-    return "\n\n".join(block if block.startswith(("#", "|", "!")) else textwrap.fill(block, 110)
-                       for block in blocks) + "\n"
+    return markdown(blocks)
 
 
 def main():

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from chiq.model import CODES, FULL_SCALE_FC, GAIN_CHARGES_FC, Channel, ModelError, Parameters
-from chiq.noise import cds_capacitor_sizes
+from chiq.noise import ACQUISITION, cds_capacitor_sizes
 from chiq.slots import SlotError, parse_slots
 from chiq.threshold import TrialError, parse_trials, threshold
 from chiq.weighting import BOLTZMANN, ELECTRON
@@ -160,54 +160,13 @@ def residue_line(text):
     return low, high, gain, follower
 
 
-NOISE_DECK = """\
-.param code = 7
-vsupply vdd 0 {{vdd}}
-iiref vdd iref {{iref}}
-vhigh high 0 {{vdd}}
-vlow low 0 0
-vcode0 tau0 0 {{vdd}}
-vcode1 tau1 0 {{vdd}}
-vcode2 tau2 0 {{vdd}}
-ecode0 tau0_b 0 vdd tau0 1
-ecode1 tau1_b 0 vdd tau1 1
-ecode2 tau2_b 0 vdd tau2 1
-
-xbias vdd 0 iref vsink vbn vbp vthreshold vcp vpre chiq_bias
-xpreamp vdd 0 in out plate vsink vbp vcp low high chiq_preamp
-xreset vdd 0 in out plate vpre low high low high high low chiq_reset
-xpump vdd 0 in 0 0 low high chiq_pump
-xcomparator vdd 0 out vbn vthreshold low high low high trip chiq_comparator
-xlpf vdd 0 out filtered vpre high low tau0 tau0_b tau1 tau1_b tau2 tau2_b chiq_lpf
-xcds vdd 0 filtered col vbp low high high low low high chiq_cds
-csensor in 0 {sensor}p
-ccolumn col 0 2p
-iinput 0 in dc 0 ac 1
-
-* The input has no dc path while Cf holds its charge. This bench-only servo holds out at vpre + target at
-* dc through an inductor that is open at every frequency of interest.
-vtarget target 0 0
-bsense error 0 v = v(out) - v(vpre) - v(target)
-rsense error sensed 1e9
-csense sensed 0 1
-bservo drive 0 v = max(0, min(v(vdd), 0.8 + 1e3*v(sensed)))
-lservo drive in 1e12
-
-* held gates of the preamp, given their sampled level at dc
-lhold_sink xpreamp.sink_held vsink 1e12
-lhold_cascode xpreamp.pcascode_held vcp 1e12
-lhold_load xpreamp.load_held vbp 1e12
-lhold_source xcds.source_held vbp 1e12
-
-* clamp and hold capacitors at this corner
-xprobe_clamp probe_clamp 0 sky130_fd_pr__cap_mim_m3_1 w={clamp_w} l={clamp_l}
-xprobe_hold probe_hold 0 sky130_fd_pr__cap_mim_m3_1 w={hold_w} l={hold_l}
-vprobe_clamp probe_clamp 0 dc 0 ac 1
-vprobe_hold probe_hold 0 dc 0 ac 1
-
+NOISE_CONTROL = """\
 .control
 set num_threads=1
 op
+let vpre_level = v(vpre)
+let input_level = v(in)
+echo "operating point with out at vpre: vpre $&vpre_level V, input $&input_level V"
 
 * series noise referred to the input as a current, for the two sensors
 noise v(out) iinput dec 20 {band_low:g} {band_high:g}
@@ -276,11 +235,12 @@ def code_lines(code, supply):
 
 def noise_deck(folder, sizes, supply):
     codes = "\n".join(code_lines(code, supply) + "\n" + TAU_LINES.format(code=code) for code in CODES)
-    return deck("model bench, input noise, filter and CDS capacitors", NOISE_DECK.format(
-        sensor=NOISE_SENSORS_PF[0], second=NOISE_SENSORS_PF[1], folder=folder,
-        band_low=NOISE_BAND_HZ[0], band_high=NOISE_BAND_HZ[1], codes=codes, code7=code_lines(7, supply),
-        clamp_w=sizes["xc_clamp"][0], clamp_l=sizes["xc_clamp"][1],
-        hold_w=sizes["xc_hold"][0], hold_l=sizes["xc_hold"][1]).splitlines())
+    circuit = ACQUISITION.format(code=7, clamp=0, hold=1, sensor=NOISE_SENSORS_PF[0], held_output="",
+                                 clamp_w=sizes["xc_clamp"][0], clamp_l=sizes["xc_clamp"][1],
+                                 hold_w=sizes["xc_hold"][0], hold_l=sizes["xc_hold"][1])
+    control = NOISE_CONTROL.format(sensor=NOISE_SENSORS_PF[0], second=NOISE_SENSORS_PF[1], folder=folder,
+                                   band_low=NOISE_BAND_HZ[0], band_high=NOISE_BAND_HZ[1], codes=codes)
+    return deck("model bench, input noise, filter and CDS capacitors", (circuit + control).splitlines())
 
 
 TAU = re.compile(r"^tau code=(\S+) tau_ns=(\S+)\s*$", re.M)

@@ -23,10 +23,8 @@ GAINS = ("filtered_gain", "sampled_gain", "column_gain", "clamp_capacitance", "h
 HOLD_SWITCH = ("xcds.xn_hold", "xcds.xp_hold")
 CLAMP_SWITCH = ("xcds.xn_clamp",)
 
-DECK = """\
-* {title}
-.include {header}
-.include {netlist}
+# the channel in acquisition, shared with the model bench
+ACQUISITION = """\
 .param code = {code}
 .param clamp = {clamp}
 .param hold = {hold}
@@ -56,9 +54,10 @@ csensor in 0 {sensor:g}p
 ccolumn col 0 2p
 iinput 0 in dc 0 ac 1
 
-* The input has no dc path while Cf holds its charge. This bench-only servo holds out at vpre at dc
-* through an inductor that is open at every frequency of interest.
-esense error 0 out vpre 1
+* The input has no dc path while Cf holds its charge. This bench-only servo holds out at vpre + target at
+* dc through an inductor that is open at every frequency of interest.
+vtarget target 0 0
+bsense error 0 v = v(out) - v(vpre) - v(target)
 rsense error sensed 1e9
 csense sensed 0 1
 bservo drive 0 v = max(0, min(v(vdd), 0.8 + 1e3*v(sensed)))
@@ -75,7 +74,13 @@ xprobe_clamp probe_clamp 0 sky130_fd_pr__cap_mim_m3_1 w={clamp_w} l={clamp_l}
 xprobe_hold probe_hold 0 sky130_fd_pr__cap_mim_m3_1 w={hold_w} l={hold_l}
 vprobe_clamp probe_clamp 0 dc 0 ac 1
 vprobe_hold probe_hold 0 dc 0 ac 1
+"""
 
+DECK = """\
+* {title}
+.include {header}
+.include {netlist}
+""" + ACQUISITION + """
 .control
 set num_threads=1
 op

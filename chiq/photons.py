@@ -1,6 +1,5 @@
 import math
 import sys
-import textwrap
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -11,6 +10,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 from scipy.optimize import curve_fit
 
+from chiq.document import markdown
 from chiq.model import ELECTRON, FULL_SCALE_FC, Channel, ModelError, Parameters
 
 EVENTS = 20_000
@@ -216,8 +216,7 @@ def record(parameters, channel, noise_e, lines):
         "changes over its swing.",
         "![Histograms of the two lines](photons.png)",
     ]
-    return "\n\n".join(block if block.startswith(("#", "|", "!")) else textwrap.fill(block, 110)
-                       for block in blocks) + "\n"
+    return markdown(blocks)
 
 
 def main():

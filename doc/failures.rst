@@ -217,7 +217,8 @@ Loop bench voided at ss_cold
 
 Planted fault taken as a crash
    With one C_r unit the threshold fell near 13 fC, under the bisection's lower bracket of 18 fC, so the
-   threshold bench gave no value instead of a failing one. The bracket now runs from 4 to 48 fC.
+   threshold bench gave no value instead of a failing one. The bracket then ran from 4 to 48 fC, and it now
+   widens to those ends whenever every trial falls on one side of it.
 
 Redirection in ngspice
    ``let pumped = bit > 0.85`` wrote a file named 0.85 and kept the raw level. The benches compare with gt.
@@ -247,9 +248,18 @@ Gain bench on the first slot after the idle
 
 Threshold bench time
    On the extracted core one threshold bisection took about 2.7 minutes of CPU at tt, and the mismatch run
-   holds thirty of them. The bench no longer simulates the two ends of its bracket, and its first slot starts
-   1 us after the operating point instead of 4 us, which gave the same bisection at tt. A 50 ns step limit
-   also gave the same bisection at tt, but it is not used, since the one mismatch sample above needed 10 ns.
+   holds thirty of them. The bench no longer simulates the ends of its bracket, which now spans the
+   threshold's limits (23 to 29.35 fC, seven trials to 0.05 fC) and widens to 4 or 48 fC when every trial
+   falls on one side. Its first slot starts 1 us after the operating point instead of 4 us, and each trial
+   stops 300 ns after arm falls. The mismatch run gave the same 2.22% spread after the first two changes. A
+   50 ns step limit gave the same bisection at tt as 10 ns, but it is not used, since the one mismatch sample
+   above needed 10 ns. The near-miss bench shares the bisection.
+
+CI run time
+   The whole CI run took 73 minutes on a loaded machine and 37 minutes alone. The slot benches now run the
+   controller from a digital clock (see the design notes), the chain has thirteen slots, the loop bench
+   leaves gmin stepping for source stepping and runs no operating point of its own, the settle bench starts
+   1 us after its operating point, and the two configurations run side by side.
 
 Model
 -----

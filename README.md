@@ -83,20 +83,36 @@ alone at tt on benches/loop.sp (91.1 deg).
 
 doc/core.png shows the four cells, drawn by layout/plot.py.
 
+## Model and controller
+
+chiq/model.py carries each corner's measured gain, pump height, threshold and noise. The model bench measures
+them at every corner from short block runs, runs the whole channel through eight 16 us slots over 0 to 42 fC,
+and holds the two reconstructions to 1% of 42 fC. The records that only the model can make are in doc/records
+(ENC against sensor capacitance and slot, the 8 keV line, and a 1024-level linearity scan), and
+doc/datasheet.md gathers them with the sign-off table. The controller has its own self-checking cocotb bench
+around the model, which also holds the reset test, and flow/run.py takes it through the kit's stock OpenROAD
+flow to a routed design timed at the slow and fast corners. doc/design.rst describes both.
+
 ## Setting up and running
 
-chiq needs ngspice 45 with d_cosim, Icarus Verilog, Magic, Netgen and KLayout, the sky130A kit under
-`$PDK_ROOT`, Python 3 with venv, and `signoff`, the project's sign-off command, which is installed on the
-machine and is not part of this repository. Only a run whose last line reads SIGNOFF PASS is signed off. The
-Makefile makes its own Python environment in build/venv with numpy, scipy, pytest and matplotlib.
+chiq needs ngspice 45 with d_cosim, Icarus Verilog, Magic, Netgen, KLayout, OpenROAD with OpenSTA and Yosys,
+the OpenROAD flow scripts under `$FLOW_HOME`, the sky130A kit under `$PDK_ROOT`, Python 3 with venv, and
+`signoff`, the project's sign-off command, which is installed on the machine and is not part of this
+repository. Only a run whose last line reads SIGNOFF PASS is signed off. The Makefile makes its own Python
+environment in build/venv with numpy, scipy, pytest, matplotlib and cocotb.
 
 | Command | What it does |
 |---|---|
 | `make typ` | builds the controller and the core and runs the whole channel at tt through nine 32 us slots of 0 to 42 fC |
-| `make check` | the tests of the measurement code and the controller, then `signoff run` on each configuration in signoff/ |
+| `make check` | the tests of the measurement code, then `signoff run` on each configuration in signoff/, side by side |
 | `make mc` | the threshold and pump benches over 30 fixed-seed mismatch samples at tt, with both spreads |
 | `make core` | draws the four core leaves with Magic into build/layout |
 | `make pex` | extracts them into build/extracted with `signoff extract` |
+| `make enc` | fits the model's ENC as a + b per pF over 1, 2 and 4 pF and 8, 16 and 32 us slots, and checks 1 and 4 pF against .noise at tt |
+| `make photons` | draws 20,000 events of the 8 keV line and of a line at the threshold through the model, with their FWHM |
+| `make linearity` | scans 0 to 42 fC in 1024 levels on the model, with INL and DNL |
+| `make ctrl` | the controller's bench and reset test in Icarus, then its OpenROAD flow and timing |
+| `make datasheet` | writes doc/datasheet.md from the last `signoff run signoff/chiq.toml` and the model's records |
 
 `.ci/run` checks that the tools are there, runs `make check` and prints signoff/pending.
 
@@ -107,8 +123,9 @@ Makefile makes its own Python environment in build/venv with numpy, scipy, pytes
 | cells | one SPICE subcircuit for each block, and chiq_channel, which the benches include |
 | layout | the Magic script that draws the core and the script that plots it |
 | rtl | the slot controller and its d_cosim wrapper |
+| flow | the controller's OpenROAD flow configuration, constraints and script |
 | benches | ngspice decks, one for each bench of the configurations, and the corners run by hand |
-| chiq | measurement code: reconstruction, residue line, threshold bisection, noise weighting |
-| tests | pytest cases, the controller testbench, and the planted faults |
+| chiq | the model, its bench and records, and the measurement code: reconstruction, threshold bisection, noise weighting |
+| tests | pytest cases, the controller's cocotb bench, and the planted faults |
 | signoff | the locked limits, the two configurations and the pending list |
-| doc | design notes, design review table, design failures and the core plot |
+| doc | design notes, design review table, design failures, the datasheet, the model's records and the core plot |
