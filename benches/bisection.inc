@@ -4,8 +4,9 @@ let fired = 0
 let held = 0
 
 * bisection to 0.05 fC from a bracket over the threshold's limits, leaving the last bracket in low and high
-* The ends are not simulated. A bracket that every trial leaves on one side widens to 4 or 48 fC, and a
-* threshold outside those leaves every trial on one side, which the threshold script refuses.
+* The ends are not simulated. A bracket that every trial leaves on one side moves on by its own width, up
+* to 48 fC or down to 4 fC, and a threshold beyond those leaves every trial on one side, which the
+* threshold script refuses.
 while high - low > 0.05
   let middle = (low + high) / 2
   alterparam qin = $&middle
@@ -25,10 +26,16 @@ while high - low > 0.05
   let width = high - low
   if width le 0.05
     if fired eq 0
-      let high = 48
+      let high = low + 6.35
+      if high gt 48
+        let high = 48
+      end
     end
     if held eq 0
-      let low = 4
+      let low = high - 6.35
+      if low lt 4
+        let low = 4
+      end
     end
   end
 end

@@ -27,8 +27,8 @@ DESCRIPTION = """\
 chiq is a charge-integrating readout channel for one column of a rolling-shutter X-ray pixel sensor with 2 pF
 of sensor capacitance, on SKY130 at 1.8 V. A PMOS-input telescopic cascode preamplifier integrates the charge on
 a 45 fF MIM feedback capacitor. When its output crosses a charge-referred threshold near 26 fC, an asynchronous
-pump removes 21 fC at the input and a flip-flop keeps the decision as the MSB, so the full scale of 42 fC fits
-the preamplifier's swing. The residue passes a switched res_high_po low-pass filter and a clamp CDS, and a source
+pump removes about half the full scale at the input and a flip-flop keeps the decision as the MSB, so the full
+scale of 42 fC fits the preamplifier's swing. The residue passes a switched res_high_po low-pass filter and a clamp CDS, and a source
 follower drives it onto the column. A SystemVerilog controller times slots of 4 to 32 us."""
 
 DIAGRAM = """\
@@ -187,15 +187,18 @@ def write(run, output):
         CONDITIONS,
         "## Results",
         f"The table below is the sign-off run's own, whose verdict was {verdict}. Each row holds the worst of its "
-        "corners, and its status says whether the figure came from the extracted layout of the drawn leaves "
-        "(preamplifier, reset, pump cell and comparator) or from schematics. The noise figures are estimates from "
-        "ngspice's .noise weighted by the filter and the CDS. A row that is not met stands in signoff/pending "
-        "with its reason.",
+        "corners. The sign-off command words every status of this configuration as on the schematic, but the "
+        "drawn leaves (preamplifier, reset, pump cell and comparator) are simulated from their extracted layouts "
+        "in every bench that holds them, and the filter, CDS, bias, latch and drivers from their schematics with "
+        "estimated wire loads. The model row compares the model, with the parameters that its bench measured at "
+        "that corner, against the same transistors. The controller rows come from the RTL in Icarus and from the "
+        "routed controller. The noise figures are estimates from ngspice's .noise weighted by the filter and the "
+        "CDS. A row that is not met stands in signoff/pending with its reason.",
         "\n".join(table),
         "## Supply current",
         f"The channel draws {supply_ua:.1f} uA at 1.8 V and tt, counting its six blocks, the pump latch, the arm "
         "gate and the switch drivers (power bench, transistors). The controller's phase generator is shared by "
-        f"the columns of an array and is given apart: the routed controller draws {controller_uw:.1f} uW at 10 MHz "
+        f"the columns of an array and is given apart. The routed controller draws {controller_uw:.1f} uW at 10 MHz "
         f"in the kit's typical Liberty corner, {controller_uw / SUPPLY_V:.1f} uA at 1.8 V (flow bench).",
         "## Model records",
         "The model carries each corner's measured gain, pump height, threshold and noise, and the model bench "

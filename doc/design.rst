@@ -113,9 +113,9 @@ Bias levels
 
 The booster holds the sink drain at its own Vgs, near 0.45 V, which leaves the sink 0.25 V over its 0.2 V of
 degeneration. The nmos cascode keeps its gain down to about 0.1 V across it, and vpre stands 0.17 V over a
-replica of the booster, so the bottom of the stack follows the devices. The loop bench's operating point in
-the run of the Results table puts vpre at 0.66 V at tt, 0.72 V at ss_cold, 0.67 V at ss_hot and 0.58 V at
-ff_hot. The pmos cascode replica stands 0.27 V under vdd, which is the drain voltage of the input device.
+replica of the booster, so the bottom of the stack follows the devices. The operating point of the model
+bench's noise deck in the CI run of commit a2333e2 puts vpre at 0.66 V at tt, 0.72 V at ss_cold, 0.67 V at
+ss_hot and 0.58 V at ff_hot, with the input at 0.79, 0.59, 0.78 and 1.01 V. The pmos cascode replica stands 0.27 V under vdd, which is the drain voltage of the input device.
 The residue needs 0.6 V over vpre at the slow corners and 0.81 V at ff_hot, where vdd is 1.9 V, so the stack
 keeps its headroom over the residue range but not to vpre + 0.85 V at 1.7 V.
 

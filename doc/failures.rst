@@ -256,10 +256,14 @@ Threshold bench time
    above needed 10 ns. The near-miss bench shares the bisection.
 
 CI run time
-   The whole CI run took 73 minutes on a loaded machine and 37 minutes alone. The slot benches now run the
-   controller from a digital clock (see the design notes), the chain has thirteen slots, the loop bench
-   leaves gmin stepping for source stepping and runs no operating point of its own, the settle bench starts
-   1 us after its operating point, and the two configurations run side by side.
+   A CI run of commit baa00d8 took 73 minutes beside other runs on the same machine. The slot benches now run
+   the controller from a digital clock (see the design notes), the threshold and near-miss benches share a
+   bisection of seven trials, the loop bench leaves gmin stepping for source stepping and runs no operating
+   point of its own, the phased benches start 1 us after their operating point, and the two configurations
+   run side by side. The CI run of commit a2333e2 took 34 minutes alone on 8 cores, 27 of them in the
+   channel's benches and 6 in the reruns of its three planted faults, against the 30 minutes aimed at. A
+   bracket that moves by its own width instead of jumping to 4 or 48 fC now shortens the planted threshold
+   fault's runs from sixteen trials to fourteen.
 
 Model
 -----

@@ -24,34 +24,36 @@ times each slot of 4 to 32 us.
 ## Results
 
 The table holds the figures of the sign-off run `signoff run signoff/chiq.toml`, as `make check` calls it, in
-a CI run of commit 2ae3c07 on a clean clone. That machine was also running the crossed corners, and the chain
-bench at ff_hot hit the bench's 30-minute time-out, so the run ended in SIGNOFF FAIL. That row's ff_hot figure
-(0.15%) comes from an earlier whole run of the same circuits with vpre 20 mV lower, and the chain bench now
-has 60 minutes. The other three corners of that row read 0.08 to 0.14% in the CI run. The preamp, reset, pump
-cell and comparator are simulated from their extracted layouts, and the filter, CDS, bias, latch and drivers
-from their schematics with estimated wire loads. The noise figures are estimates from ngspice's .noise
-weighted by the filter and the CDS, with kT/C and leakage terms added. The supply current counts the channel's
-blocks, its pump latch, arm gate and switch drivers at tt. The controller runs in d_cosim and draws nothing
-there, and because its phase generator is shared by the columns of the array its current comes apart from its
-routed flow. A row marked pending stands in signoff/pending with its figure, and the two stretch rows are
-printed and gate nothing. With that row in hand the run would end in SIGNOFF OPEN, because rows and parts of
-the specification still stand open, so the channel is not signed off.
+a CI run of commit a2333e2 on a clean clone. That run ended in SIGNOFF OPEN, because rows of the specification
+still stand open in signoff/pending, so the channel is not signed off. The preamp, reset, pump cell and
+comparator are simulated from their extracted layouts, and the filter, CDS, bias, latch and drivers from their
+schematics with estimated wire loads. The noise figures are estimates from ngspice's .noise weighted by the
+filter and the CDS, with kT/C and leakage terms added. The model row compares the model, with the parameters
+that its bench measured at each corner, against the transistors. The supply current counts the channel's
+blocks, its pump latch, arm gate and switch drivers at tt. The controller's phase generator is shared by the
+columns of the array, so its power comes apart from its routed flow, 25.6 uW at 10 MHz (14.2 uA at 1.8 V).
+A row marked pending stands in signoff/pending with its figure, and the two stretch rows are printed and gate
+nothing.
 
 | Row | Limit | Worst figure | At | Status |
 |---|---|---|---|---|
 | ENC, 2 pF, 32 us slot (estimate) | at most 150 e- | 131.9 e- (96.5 to 131.9) | ff_hot | met |
 | ENC at tt, stretch (estimate) | at most 100 e- | 110.3 e- | tt | missed, stretch |
 | ENC, 8 us slot, stretch (estimate) | at most 200 e- | 213.7 e- (167.8 to 213.7) | ss_hot | missed, stretch |
-| reconstructed charge, 32 us slots | at most 1% of 42 fC | 0.15% (0.08 to 0.15) | ff_hot | met |
+| reconstructed charge, 32 us slots | at most 1% of 42 fC | 0.15% (0.07 to 0.15) | ff_hot | met |
 | reconstructed charge at tt (function_typical) | at most 1% of 42 fC | 0.07% | tt | met |
-| residue gain at col | 12 to 25 mV/fC | 14.7 to 20.4 mV/fC | ss_cold, ff_hot | met |
+| residue gain at col | 12 to 25 mV/fC | 15.5 to 20.4 mV/fC | ss_hot, ff_hot | met |
 | pump threshold | 23 to 29 fC | 25.4 to 27.2 fC | ff_hot, ss_hot | met |
 | threshold spread, one sigma over the mean, 30 samples | at most 2.67% | 2.22% | tt | met |
 | preamp phase margin | at least 55 deg | 91.1 deg | ff_hot | met |
 | supply current at 1.8 V | at most 64 uA | 58.9 uA | tt | met |
-| model against transistors | at most 1% of 42 fC | not built | | pending |
-| controller bench, reset test, route and slack | 0 failures, 0 violations, slack at least 0 | not built | | pending |
-| reconstructed charge, 4 us slots | at most 1% of 42 fC | 1.39% (0.82 to 1.39) | ss_cold | pending |
+| model against transistors | at most 1% of 42 fC | 0.66% (0.12 to 0.66) | ss_cold | met |
+| controller bench, failed checks of 89,610 | 0 | 0 | RTL | met |
+| controller outputs unknown after reset | 0 | 0 | RTL | met |
+| violations after detailed routing | 0 | 0 | routed | met |
+| setup and hold slack, slow corner, 5% derate | at least 0 ns | 7.71 ns and 0.56 ns | routed | met |
+| setup and hold slack, fast corner, 5% derate | at least 0 ns | 9.08 ns and 0.16 ns | routed | met |
+| reconstructed charge, 4 us slots | at most 1% of 42 fC | 1.006% (0.47 to 1.006) | ss_cold | pending |
 | pump threshold, 4 us slot | 23 to 29 fC | 25.8 to 27.4 fC | ss_hot | met |
 | pump height spread, one sigma over the mean, 30 samples | at most 0.67% | 0.16% | tt | met |
 | whole slots 0.05 fC about the threshold (DR1) | at most 1% of 42 fC | 0.13% | ff_hot | met |
@@ -68,15 +70,18 @@ the specification still stand open, so the channel is not signed off.
 | comparator delay at 10 mV overdrive | at most 50 ns | 39.3 ns | ss_cold | met |
 | controller edges off the slot table | 0 | 0 | tt, ss_cold | met |
 
-The drawn core has its own configuration, signoff/core.toml, whose run checks each leaf's DRC in the kit's
-KLayout deck and Magic's rules, its LVS against the schematic, and one row on each block alone at tt, ss_cold
-and ff_hot. The CI run above stopped before it, after the failed chiq run. A whole run by hand on the same
-layouts ended in SIGNOFF PASS while its preamp row still used a deck of its own, and the row was then rerun
-alone at tt on benches/loop.sp (91.1 deg).
+The three planted faults of this configuration (a threshold diode copy left out, a decimal point slipped in the
+clamp capacitor's width, and arm closing a cycle early) each failed their row in that run. The whole CI run
+took 34 minutes on 8 cores, over the 30 minutes aimed at, and stands in signoff/pending.
+
+The drawn core has its own configuration, signoff/core.toml, which `make check` runs beside the channel's. Its
+run in the same CI run ended in SIGNOFF PASS: DRC in the kit's KLayout deck and Magic's rules, LVS against
+the schematic, one row on each block alone at tt, ss_cold and ff_hot, and its planted layout fault (a dummy MIM
+unit wired into C_r), which LVS caught.
 
 | Cell | Area | Core row | Limit | Worst figure |
 |---|---|---|---|---|
-| chiq_preamp | 10,592 um² | loop phase margin with the sensor and Cf | at least 55 deg | 91.0 deg |
+| chiq_preamp | 10,592 um² | loop phase margin with the sensor and Cf | at least 55 deg | 91.1 deg |
 | chiq_comparator | 2,539 um² | delay at 10 mV overdrive | at most 50 ns | 39.3 ns |
 | chiq_pump | 429 um² | charge moved into the held input | 16 to 28 fC | 19.1 to 26.6 fC |
 | chiq_reset | 132 um² | input error when rst falls | within 1 mV | 0.11 mV |
