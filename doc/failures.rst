@@ -262,8 +262,10 @@ CI run time
    point of its own, the phased benches start 1 us after their operating point, and the two configurations
    run side by side. The CI run of commit a2333e2 took 34 minutes alone on 8 cores, 27 of them in the
    channel's benches and 6 in the reruns of its three planted faults, against the 30 minutes aimed at. A
-   bracket that moves by its own width instead of jumping to 4 or 48 fC now shortens the planted threshold
-   fault's runs from sixteen trials to fourteen.
+   bracket that moves by its own width instead of jumping to 4 or 48 fC shortens the planted threshold
+   fault's runs from sixteen trials to fourteen, but the CI run of commit add6f33 still took 37 minutes, 30
+   of them in the channel's benches. A 50 ns step cap with a breakpoint every 10 ns over the arm window
+   saved only 6% of a threshold bisection and was dropped. The aim stays open in signoff/pending.
 
 Model
 -----
@@ -278,6 +280,20 @@ Open-loop gain from the loop deck
    stepping, and the deck took 8 minutes at tt on the loaded machine. The model bench now reads the charge
    gain and the open-loop gain from in and out at 10 Hz in its own noise deck, where out is held at vpre, and
    then at 29 fC over vpre.
+
+Model ENC without the preamplifier's pole
+   The first model weighted its series noise by the filter's pole alone. Its ENC at tt was 1.7% under the
+   transistors' .noise at 1 pF but 18% over at 4 pF, and 53% over in the 8 us slot, whose filter pole at
+   53 ns is shorter than the closed loop's own 63 ns. The model now carries the closed-loop time constant
+   for each pF of input capacitance, which the model bench reads from the charge gain's 3 dB point, and
+   weights by both poles. The 4 pF point is then 8.7% over, the 1 pF point 3.6% under and the 8 us slot at
+   2 pF 7% over.
+
+Controller path in lower case
+   In a clone under a folder whose name held capitals, ngspice lowered the case of the controller's path in
+   the model bench's decks, found no file, and ran the channel without phases. The bench now copies the
+   controller beside its decks and fails a run whose log reports an unopened file or a co-simulator with
+   no ports.
 
 Noise spectrum not found after ac runs
    With the eight filter sweeps run first, ``setplot noise1`` found no plot after the noise analysis. The noise

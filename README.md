@@ -72,7 +72,8 @@ nothing.
 
 The three planted faults of this configuration (a threshold diode copy left out, a decimal point slipped in the
 clamp capacitor's width, and arm closing a cycle early) each failed their row in that run. The whole CI run
-took 34 minutes on 8 cores, over the 30 minutes aimed at, and stands in signoff/pending.
+took 34 minutes on 8 cores, and that of the next commit 37 minutes, over the 30 minutes aimed at, and the aim
+stands in signoff/pending.
 
 The drawn core has its own configuration, signoff/core.toml, which `make check` runs beside the channel's. Its
 run in the same CI run ended in SIGNOFF PASS: DRC in the kit's KLayout deck and Magic's rules, LVS against
