@@ -74,7 +74,7 @@ xgate1 vdd gate offset=0
 xgate2 vdd gate offset=0.45
 xgate3 vdd gate offset=0.85
 
-* out levels about 29 fC over vpre, which lies at 0.55 to 0.75 V for the corners' Cf
+* out levels about 29 and 31 fC over vpre, which lie at 0.55 to 0.81 V for the corners' Cf, with x5 at 0.85 V
 x8 vdd vt it vdd 0 fixture offset=0.5
 x9 vdd vt it vdd 0 fixture offset=0.55
 x10 vdd vt it vdd 0 fixture offset=0.6
@@ -209,24 +209,31 @@ echo "gain_low_db = $&gain_low"
 echo "gain_high_db = $&gain_high"
 echo "rout_kohm = $&rout_kohm"
 
-* gain at the output of 29 fC, between the two fixtures around that level
+* gain at the outputs of 29 and 31 fC for the corner's Cf, between the two fixtures around each level
+* A level outside the ladder prints no figure, so its row fails rather than reads a gain from the wrong place.
 let feedback = abs(ac1.i(vprobe_feedback)[0]) / (2 * pi * real(ac1.frequency[0]))
-let level29 = 29e-15 / feedback
 let cf_ff = feedback * 1e15
 echo "cf_ff = $&cf_ff"
-echo "level29_v = $&level29"
-let gain_29fc = 0
-let previous = real(ac1.gain8[0])
-foreach fixture 9 10 11 12 13 14
-  let level = 0.5 + 0.05 * ($fixture - 8)
-  let gain = real(ac1.gain{$fixture}[0])
-  let start = level - 0.05
-  let inside = (level ge level29) and (level29 gt start)
+let ladder = vector(8)
+let ladder[0] = real(ac1.gain8[0])
+let ladder[1] = real(ac1.gain9[0])
+let ladder[2] = real(ac1.gain10[0])
+let ladder[3] = real(ac1.gain11[0])
+let ladder[4] = real(ac1.gain12[0])
+let ladder[5] = real(ac1.gain13[0])
+let ladder[6] = real(ac1.gain14[0])
+let ladder[7] = real(ac1.gain5[0])
+foreach charge 29 31
+  let level = $charge * 1e-15 / feedback
+  echo "level{$charge}_v = $&level"
+  let step = floor((level - 0.5) / 0.05)
+  let inside = (step ge 0) and (step lt 7)
   if inside
-    let gain_29fc = previous + (level29 - start) / 0.05 * (gain - previous)
+    let below = ladder[step]
+    let above = ladder[step + 1]
+    let gain_level = below + (level - 0.5 - 0.05 * step) / 0.05 * (above - below)
+    echo "gain_{$charge}fc_db = $&gain_level"
   end
-  let previous = gain
 end
-echo "gain_29fc_db = $&gain_29fc"
 .endc
 .end

@@ -41,8 +41,8 @@ xr_preplica_source preplica_source vss vss sky130_fd_pr__res_high_po_0p35 l=196.
 * vpre sits a fixed step over a replica of the regulated sink drain, so it follows the booster's Vgs at
 * every corner.
 xm_string_source vpre vthreshold vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=10.75 m=7 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ seven I_th copies, 1 uA from long quiet devices
-xr_vpre vpre replica_drain vss sky130_fd_pr__res_high_po_0p35 l=156.8 $ 157 kOhm with the contact term, vpre 0.17 V over the sink drain at 1.08 uA leaves the nmos cascode 0.12 V at vpre - 50 mV
-xm_boost_replica replica_drain replica_drain vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the preamp booster at its current
+xr_vpre vpre replica_drain vss sky130_fd_pr__res_high_po_0p35 l=135.0 $ 135 kOhm with the contact term, vpre 0.16 V over the sink drain at 1.08 uA, as low as the nmos cascode allows at vpre - 50 mV so the top of the swing keeps its gain at 1.7 V
+xm_boost_replica replica_drain replica_drain vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ the preamp booster at its current
 xc_vpre vpre vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF absorbs the plate and filter charge at reset
 
 

@@ -502,13 +502,13 @@ proc chiq_preamp {} {
         {xn_sink_sample nfet_01v8 0.42 0.15 {vsink sink_held} {rst}} \
         {xn_pcascode_sample nfet_01v8 0.42 0.15 {vcp pcascode_held} {rst}} \
         {xn_load_sample nfet_01v8 0.42 0.15 {vbp load_held} {rst}} \
-        {xm_boost nfet_01v8_lvt 4 1 {ncascode_gate vss} {source}} \
-        [list xm_ncascode nfet_01v8 5 2 [stripes source out 16] [lrepeat 16 ncascode_gate]]]
+        {xm_boost nfet_01v8_lvt 8 2 {ncascode_gate vss} {source}} \
+        [list xm_ncascode nfet_01v8 10 2 [stripes source out 16] [lrepeat 16 ncascode_gate]]]
     set pmos [list \
         {xp_sink_sample pfet_01v8_lvt 0.42 0.35 {vsink sink_held} {rst_b}} \
         {xp_pcascode_sample pfet_01v8_lvt 0.42 0.35 {vcp pcascode_held} {rst_b}} \
         {xp_load_sample pfet_01v8_lvt 0.42 0.35 {vbp load_held} {rst_b}} \
-        {xm_boost_load pfet_01v8_lvt 2 2 {vdd ncascode_gate} {load_held}} \
+        {xm_boost_load pfet_01v8_lvt 4 4 {vdd ncascode_gate} {load_held}} \
         [list xm_pcascode pfet_01v8 10 1 [stripes drain out 10] [lrepeat 10 pcascode_held]] \
         [list xm_input pfet_01v8 10 0.6 [stripes vdd drain 16] [lrepeat 16 in]]]
 
