@@ -15,9 +15,10 @@ vpumpref vpump 0 {vpump}
 iiref vdd iref {iref}
 
 * controller inputs, run rises between clock edges so cycle 0 starts at t0
-* The controller idles with rst high for 12 us after power-up, so the bias and the held gates of the
-* preamp settle before the first slot, as they do while the array waits for its first row. The reference
-* charges the 5 pF sink gate at its slew rate and then with a time constant near 1 us at ss_cold.
+* The controller keeps rst high while run is low and makes no idle of its own, so run stays low for 12 us
+* after power-up and the bias and the held gates of the preamp settle before the first slot, as they do while
+* the array waits for its first row. The reference charges the 5 pF sink gate at its slew rate and then with
+* a time constant near 1 us at ss_cold.
 vreset rst_n 0 pwl(0 0 200n 0 201n {vdd})
 vrun run 0 pwl(0 0 12020n 0 12021n {vdd})
 vselect2 slot_sel2 0 {vdd*floor(code/4)}

@@ -102,11 +102,12 @@ xfer starts the sensor current at cycle 12u+1. arm passes the comparator's edge 
 window up to the fall of s2 at half the slot, where C2 takes the residue. The controller latches the
 synchronised pump bit as msb at the same edge, and the column carries the residue until the slot ends.
 
-After power-up the controller idles with rst high. The reference charges the 5 pF sink gate at its own 2 uA
-and then settles with a time constant near 1 us at ss_cold, so the benches let it idle for 12 us before the
-first slot. The first slot after that idle reads about 11 mV high at col at tt (0.6 fC), because the filter and
-the CDS start from the idle state rather than from a previous slot. An array discards it, and every slot
-run of the benches begins with a lead slot that is printed and not judged.
+The controller holds the channel in reset, with rst high, while run is low, and starts its first slot on the
+first clock edge with run high. It makes no idle of its own after rst_n. The reference charges the 5 pF sink
+gate at its own 2 uA and then settles with a time constant near 1 us at ss_cold, so the benches hold run low
+for the first 12 us after power-up. The first slot after that idle reads about 11 mV high at col at tt
+(0.6 fC), because the filter and the CDS start from the idle state rather than from a previous slot. An array
+discards it, and every slot run of the benches begins with a lead slot that is printed and not judged.
 
 Bias levels
 -----------

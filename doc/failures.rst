@@ -194,10 +194,10 @@ Settle bench judged on the first slot after power-up
 
 Bias not settled after power-up
    With a 1 us idle before the first slot, chain_code0 erred by 6.2% at tt. The reference charges the 5 pF
-   sink gate at 2 uA and then settles through about 180 kOhm, and in 4 us slots rst closes the hold for only
-   a tenth of the time, so vsink and vcp were still moving 20 us later. The controller now idles with rst
-   high for 12 us before the first slot, and the phase-driven benches start from an operating point with rst
-   high.
+   sink gate at 2 uA and then settles through about 180 kOhm, and in 4 us slots rst closes the hold for only a
+   tenth of the time, so vsink and vcp were still moving 20 us later. The controller keeps rst high while run
+   is low but makes no idle of its own, so the benches that run it now hold run low for the first 12 us after
+   power-up. The phase-driven benches start from an operating point with rst high.
 
 res_high_po below its stated resistance
    The signoff notes give res_high_po_0p35 as 1112 Ohm for each um plus 590 Ohm. A dc run of l=10 and l=100
