@@ -1,11 +1,11 @@
 Design of the channel
 =====================
 
-The channel integrates one pixel's charge per slot on the preamplifier's feedback capacitor, removes 21 fC
-with one asynchronous pump when the preamplifier output crosses a charge-referred threshold, and hands the
-residue through a low-pass filter and a clamp CDS to a column follower. Every block is a hand-written SPICE
-subcircuit in cells/, sized for the reason written beside each device. chiq_channel joins the seven blocks with
-the pump latch, the arm gate and the kit buffers and inverters that drive the switches.
+The channel integrates one pixel's charge per slot on the preamplifier's feedback capacitor, removes about
+21 fC with one asynchronous pump when the preamplifier output crosses a charge-referred threshold, and hands
+the residue through a low-pass filter and a clamp CDS to a column follower. Every block is a hand-written
+SPICE subcircuit in cells/, sized for the reason written beside each device. chiq_channel joins the seven
+blocks with the pump latch, the arm gate and the kit buffers and inverters that drive the switches.
 
 Blocks
 ------
@@ -98,9 +98,12 @@ then copies the preamplifier baseline onto C_r, and refchg charges C_r with I_th
 reference stands a charge of I_th T_ref Cf / C_r above the baseline.
 
 xfer starts the sensor current at cycle 12u+1. arm passes the comparator's edge to the pump latch until cycle
-13u+3. A pump moves Cp's plate to vpump, which cancels 21 fC at the input. The filter then settles within the
-window up to the fall of s2 at half the slot, where C2 takes the residue. The controller latches the
-synchronised pump bit as msb at the same edge, and the column carries the residue until the slot ends.
+13u+3. A pump moves Cp's plate to vpump, which cancels 21 fC at the input with the nominal Cp and no wiring.
+The extracted pump cell moves 19.1 to 26.6 fC over tt, ss_cold and ff_hot in the drawn core's sign-off run,
+part of the CI run of commit a2333e2, and the benches measure the height at each corner for the
+reconstruction. The filter then settles within the window up to the fall of s2 at half the slot, where C2
+takes the residue. The controller latches the synchronised pump bit as msb at the same edge, and the column
+carries the residue until the slot ends.
 
 The controller holds the channel in reset, with rst high, while run is low, and starts its first slot on the
 first clock edge with run high. It makes no idle of its own after rst_n. The reference charges the 5 pF sink

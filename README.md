@@ -2,12 +2,13 @@
 
 chiq is a charge-integrating readout channel for one column of a rolling-shutter X-ray pixel sensor, on SKY130
 at 1.8 V. A PMOS-input telescopic cascode preamplifier integrates the pixel charge on a 45 fF MIM feedback
-capacitor. Its sink and pmos cascode gates hold the bias they sampled during reset, and a booster regulates the
-nmos cascode. When the output crosses a charge-referred threshold near 26 fC, an asynchronous pump moves a
-17.5 fF capacitor from agnd to vpump and removes 21 fC at the input, and a flip-flop keeps that decision as the
-MSB. The residue passes a switched res_high_po low-pass filter and a clamp CDS, and a source follower drives it
-onto the column. A bias block mirrors every current from the 2 uA reference, and a SystemVerilog controller
-times each slot of 4 to 32 us.
+capacitor. Its sink and pmos cascode gates hold the bias they sampled during reset, and a booster regulates
+the nmos cascode. When the output crosses a charge-referred threshold near 26 fC, an asynchronous pump moves a
+17.5 fF capacitor from agnd to vpump, and a flip-flop keeps that decision as the MSB. The pump removes 21 fC
+at the input with the nominal capacitor and no wiring, and the extracted pump cell moves 19.1 to 26.6 fC over
+tt, ss_cold and ff_hot in the drawn core's sign-off run below. The residue passes a switched res_high_po
+low-pass filter and a clamp CDS, and a source follower drives it onto the column. A bias block mirrors every
+current from the 2 uA reference, and a SystemVerilog controller times each slot of 4 to 32 us.
 
 ```
             vpump   agnd
