@@ -137,17 +137,25 @@ is 8% over a unit mirror to centre the threshold on the extracted core.
 Crossed corners
 ---------------
 
-The locked corners pair slow devices with high passives and the low supply, and fast devices with low
-passives and the high supply. benches/crossed.toml adds eight crossings of the specification's ranges (slow
-and cold at 1.9 V, fast and hot at 1.7 V, fast and cold at 1.9 V, passives against transistors at both
-temperatures, and the skewed sf and fs corners at 1.7 V), which are run by hand with ``signoff sim
-benches/crossed.toml BENCH --corner NAME``. The loop, reset, comparator, pump, threshold, gain, power and noise
-benches ran at all eight on the extracted core. Every locked row held there, with ENC at most 134.4 e- (at
-sf_hot_low), the threshold between 25.2 and 26.8 fC, the residue gain between 14.6 and 20.4 mV/fC, and the
-phase margin at least 90.4 deg. The exception is the low supply with low MIM capacitance, where 29 fC needs
-0.75 V over vpre at 1.7 V. There the open-loop gain at 29 fC falls to 51 dB (ss_cold_passives_low), 53 dB
-(ss_hot_passives_low) and 60 dB (ff_hot_low), and the residue bench at ss_cold_passives_low puts 31 fC
-0.13 fC under its line, 0.31% of full scale against 0.25%. This case stands in signoff/pending.
+The locked corners pair slow devices with high passives and the low supply, and fast devices with low passives
+and the high supply. benches/crossed.toml adds eight crossings of the specification's ranges (slow and cold at
+1.9 V, fast and hot at 1.7 V, fast and cold at 1.9 V, passives against transistors at both temperatures, and
+the skewed sf and fs corners at 1.7 V), which are run by hand with ``signoff sim benches/crossed.toml BENCH
+--corner NAME`` and gate nothing in CI.
+
+Hand runs on the extracted core took the loop, reset, comparator, pump, threshold, gain, power and noise
+benches through all eight crossings, and the residue bench through ss_cold_passives_low alone. The locked rows
+that those benches judge at each corner (ENC, pump threshold, residue gain and phase margin) held at every
+crossing, with ENC at most 134.4 e- (at sf_hot_low), the threshold between 25.2 and 26.8 fC, the residue gain
+between 14.6 and 20.4 mV/fC, and the phase margin at least 90.4 deg. In the review of the first release the
+chain bench also ran at ss_cold_passives_low, by hand on the extracted core of commit 5ab263b, and
+reconstructed to 0.030% of 42 fC. No run of the other benches at a crossing is recorded, so their rows, among
+them the settling rows, the 4 us slot and the model's agreement, are not known there.
+
+Two of the project's own rows fail at the low supply with low MIM capacitance, where 29 fC needs 0.75 V over
+vpre at 1.7 V. There the open-loop gain at 29 fC falls to 51 dB (ss_cold_passives_low), 53 dB
+(ss_hot_passives_low) and 60 dB (ff_hot_low), and the residue bench at ss_cold_passives_low puts 31 fC 0.13 fC
+under its line, 0.31% of full scale against 0.25%. This case stands in signoff/pending.
 
 Simulation settings
 -------------------
