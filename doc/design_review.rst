@@ -45,8 +45,8 @@ in signoff/pending has not met its limit yet.
      - serious
      - With the slow corner's larger Cp the pump removes 24.9 fC, so residues reach 2 fC under the baseline.
      - The residue range is -2 to +29 fC and the chain holds its linearity there.
-     - Bench chain with slots 0.5 fC apart across the threshold at every corner, and the loop bench's gain at
-       vpre - 50 mV (row open_loop_gain_low).
+     - Bench chain at every corner, whose thirteen slots include checks at 24.5, 25.5, 26.5, 27.5 and 29.5 fC
+       about the threshold, and the loop bench's gain at vpre - 50 mV (row open_loop_gain_low).
    * - DR6
      - serious
      - At ss_hot and code 0 the preamp's output resistance adds to the filter, the signal is 4.9% short at s2
@@ -116,8 +116,8 @@ in signoff/pending has not met its limit yet.
      - serious
      - The sink was as noisy as the input device (62 against 80 e- at tt), and its degeneration resistor was
        3.9 kOhm once the kit's contact term is counted, so the preamp drew 28.4 uA and not 32 uA.
-     - Every res_high_po is sized with its 590 Ohm contact term. The preamp draws 40 uA with 0.2 V of
-       degeneration, and the input gate grew from 0.22 to 0.41 pF.
+     - Every res_high_po is sized with its 963 Ohm contact term, from dc runs of the kit's resistor at tt. The
+       preamp draws 40 uA with 0.2 V of degeneration, and the input gate grew from 0.22 to 0.41 pF.
      - Benches power and noise at every corner.
    * - DR14
      - serious

@@ -200,9 +200,9 @@ Bias not settled after power-up
    power-up. The phase-driven benches start from an operating point with rst high.
 
 res_high_po below its stated resistance
-   The signoff notes give res_high_po_0p35 as 1112 Ohm for each um plus 590 Ohm. A dc run of l=10 and l=100
-   at tt gives 995 Ohm for each um plus 963 Ohm, so the bias resistors sized by the first figure were up to
-   10% low and the reference's degeneration did not match the sink's. Every resistor is sized by the second
+   The signoff notes first gave res_high_po_0p35 as 1112 Ohm for each um plus 590 Ohm. A dc run of l=10 and
+   l=100 at tt gives 995 Ohm for each um plus 963 Ohm, so the bias resistors sized by the first figure were up
+   to 10% low and the reference's degeneration did not match the sink's. Every resistor is sized by the second
    figure, and the comment beside it says so.
 
 Chain bench past its time-out
