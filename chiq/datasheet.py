@@ -4,6 +4,7 @@ import json
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import matplotlib
@@ -16,12 +17,24 @@ from chiq.document import markdown
 from chiq.model import FULL_SCALE_FC, Channel, Parameters
 
 ROOT = Path(__file__).resolve().parents[1]
+CONFIG = ROOT / "signoff" / "chiq.toml"
 RUN = ROOT / "build" / "signoff" / "chiq"
 OUTPUT = ROOT / "doc" / "datasheet.md"
 FIGURES = ROOT / "doc" / "datasheet"
 RECORDS = ("enc", "photons", "linearity")
 POWER_LINE = re.compile(r"^\s*power_uw\s*=\s*(\S+)\s*$", re.M)
 SUPPLY_V = 1.8
+
+# The sign-off command words every status of a configuration of kind models as on the schematic, so each row
+# is worded again by what its bench simulates.
+CORE = "on the extracted core"
+SIMULATED = {
+    "model": "on the model",
+    "logic": "on the RTL",
+    "ctrl_demo": "on the RTL and the kit buffers",
+    "flow": "on the routed controller",
+}
+STATUS = re.compile(r"(\S+)(?: on the schematic)?(.*)")
 
 DESCRIPTION = """\
 chiq is a charge-integrating readout channel for one column of a rolling-shutter X-ray pixel sensor with 2 pF
@@ -97,6 +110,51 @@ def read_table(path):
     return lines
 
 
+def row_benches(path, root=ROOT):
+    """The bench of each row of a configuration and its includes, by the row's words in the table and its name."""
+    try:
+        config = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise DatasheetError(f"no sign-off configuration: {error}") from None
+    includes = config.get("include", [])
+    benches = {}
+    for include in [includes] if isinstance(includes, str) else includes:
+        benches.update(row_benches(root / include, root))
+    for spec in config.get("spec", []):
+        if "figure" not in spec or "name" not in spec:
+            raise DatasheetError(f"a row of {path} has no name or figure")
+        bench = spec["figure"].split(".")[0]
+        benches[spec["name"]] = bench
+        benches[spec.get("about", spec["name"])] = bench
+    return benches
+
+
+def simulated_status(status, bench):
+    match = STATUS.fullmatch(status)
+    if not match or not match.group(1):
+        raise DatasheetError(f"the status {status!r} has no verdict")
+    verdict, remark = match.groups()
+    return f"{verdict} {SIMULATED.get(bench, CORE)}{remark}"
+
+
+def reword_statuses(table, benches):
+    """The result table with each status worded by what its row simulated."""
+    heading = [cell.strip() for cell in table[0].strip().strip("|").split("|")]
+    if "Row" not in heading or "Status" not in heading:
+        raise DatasheetError("the result table has no Row or Status column")
+    row, status = heading.index("Row"), heading.index("Status")
+    lines = table[:2]
+    for line in table[2:]:
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if len(cells) != len(heading):
+            raise DatasheetError(f"the result row {line!r} does not match the heading")
+        if cells[row] not in benches:
+            raise DatasheetError(f"no row of the configuration reads {cells[row]!r}")
+        cells[status] = simulated_status(cells[status], benches[cells[row]])
+        lines.append("| " + " | ".join(cells) + " |")
+    return lines
+
+
 def read_verdict(path):
     try:
         report = json.loads(Path(path).read_text())
@@ -166,7 +224,7 @@ def commit(run):
 
 def write(run, output):
     rows = read_values(run / "spec" / "values.csv")
-    table = read_table(run / "spec" / "table.md")
+    table = reword_statuses(read_table(run / "spec" / "table.md"), row_benches(CONFIG))
     verdict = read_verdict(run / "report.json")
     supply_ua = figure(rows, "supply_current")
     controller_uw = controller_power_uw(run)
@@ -187,13 +245,15 @@ def write(run, output):
         CONDITIONS,
         "## Results",
         f"The table below is the sign-off run's own, whose verdict was {verdict}. Each row holds the worst of its "
-        "corners. The sign-off command words every status of this configuration as on the schematic, but the "
-        "drawn leaves (preamplifier, reset, pump cell and comparator) are simulated from their extracted layouts "
-        "in every bench that holds them, and the filter, CDS, bias, latch and drivers from their schematics with "
-        "estimated wire loads. The model row compares the model, with the parameters that its bench measured at "
-        "that corner, against the same transistors. The controller rows come from the RTL in Icarus and from the "
-        "routed controller. The noise figures are estimates from ngspice's .noise weighted by the filter and the "
-        "CDS. A row that is not met stands in signoff/pending with its reason.",
+        "corners. The sign-off command words every status of this configuration as on the schematic, so the "
+        "status column here names what each row's bench simulated instead. The channel rows are simulated on the "
+        "extracted core, which takes the drawn preamplifier, reset, pump cell and comparator from their extracted "
+        "layouts and the filter, CDS, bias, latch and drivers from their schematics with estimated wire loads. "
+        "The model row compares the model, with the parameters that its bench measured at that corner, against "
+        "the same transistors. The controller rows come from the RTL in Icarus, with the kit's buffers at "
+        "transistor level for the phase edges, and from the routed controller. The noise figures are estimates "
+        "from ngspice's .noise weighted by the filter and the CDS. A row that is not met stands in signoff/pending "
+        "with its reason.",
         "\n".join(table),
         "## Supply current",
         f"The channel draws {supply_ua:.1f} uA at 1.8 V and tt, counting its six blocks, the pump latch, the arm "

@@ -1,6 +1,51 @@
 import pytest
 
-from chiq.datasheet import DatasheetError, controller_power_uw, figure, read_table, read_values, read_verdict
+from chiq.datasheet import (DatasheetError, controller_power_uw, figure, read_table, read_values, read_verdict,
+                            reword_statuses, row_benches)
+
+LIMITS = """\
+[[spec]]
+name = "enc"
+figure = "noise.enc_e"
+about = "ENC rms, 2 pF sensor, 32 us slot"
+
+[[spec]]
+name = "enc_typical"
+figure = "noise.enc_e"
+stretch = true
+about = "ENC rms at typical"
+
+[[spec]]
+name = "model_agreement"
+figure = "model.agreement_pct"
+about = "model against transistors"
+
+[[spec]]
+name = "controller_bench"
+figure = "logic.failures"
+about = "failed checks of the controller bench"
+
+[[spec]]
+name = "setup_slack_slow"
+figure = "flow.setup_slack_slow_ns"
+about = "worst setup slack, slow corner"
+"""
+
+CONFIG = """\
+include = "signoff/limits.toml"
+
+[[spec]]
+name = "reference_baseline"
+figure = "settle.reference_drift_mv"
+about = "preamp output drift after refclr"
+
+[[spec]]
+name = "controller_edges"
+figure = "ctrl_demo.phase_errors"
+about = "controller phase edges off the slot table"
+"""
+
+HEADING = ["| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |", "|---|---|---|---|---|---|---|---|"]
 
 VALUES = """\
 row,where,value,unit,netlist
@@ -64,3 +109,45 @@ def test_controller_power_needs_exactly_one_line(tmp_path):
     log.write_text("power_uw = 25.58\npower_uw = 26\n")
     with pytest.raises(DatasheetError):
         controller_power_uw(tmp_path)
+
+
+def configuration(tmp_path):
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "limits.toml").write_text(LIMITS)
+    (tmp_path / "signoff" / "chiq.toml").write_text(CONFIG)
+    return row_benches(tmp_path / "signoff" / "chiq.toml", tmp_path)
+
+
+def test_rows_take_the_bench_of_their_figure_through_the_include(tmp_path):
+    benches = configuration(tmp_path)
+    assert benches["ENC rms at typical"] == "noise"
+    assert benches["enc_typical"] == "noise"
+    assert benches["preamp output drift after refclr"] == "settle"
+    assert benches["worst setup slack, slow corner"] == "flow"
+
+
+def result(words, status):
+    return f"| {words} | at most 1 | 0.5 |  | tt | 0.25 | 0.5 | {status} |"
+
+
+def test_statuses_name_what_was_simulated(tmp_path):
+    statuses = [
+        ("ENC rms, 2 pF sensor, 32 us slot", "met on the schematic", "met on the extracted core"),
+        ("ENC rms at typical", "missed on the schematic (stretch)", "missed on the extracted core (stretch)"),
+        ("preamp output drift after refclr", "missed on the schematic", "missed on the extracted core"),
+        ("model against transistors", "met on the schematic", "met on the model"),
+        ("failed checks of the controller bench", "met", "met on the RTL"),
+        ("worst setup slack, slow corner", "met", "met on the routed controller"),
+        ("controller phase edges off the slot table", "met on the schematic", "met on the RTL and the kit buffers"),
+    ]
+    table = HEADING + [result(words, given) for words, given, _ in statuses]
+    expected = HEADING + [result(words, worded) for words, _, worded in statuses]
+    assert reword_statuses(table, configuration(tmp_path)) == expected
+
+
+def test_a_row_outside_the_configuration_or_a_table_without_status_fails(tmp_path):
+    benches = configuration(tmp_path)
+    with pytest.raises(DatasheetError):
+        reword_statuses(HEADING + [result("supply current", "met on the schematic")], benches)
+    with pytest.raises(DatasheetError):
+        reword_statuses(["| Row | Limit |", "|---|---|", "| ENC rms at typical | at most 100 |"], benches)

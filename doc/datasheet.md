@@ -54,50 +54,51 @@ slots of 4 to 32 us.
 ## Results
 
 The table below is the sign-off run's own, whose verdict was OPEN. Each row holds the worst of its corners.
-The sign-off command words every status of this configuration as on the schematic, but the drawn leaves
-(preamplifier, reset, pump cell and comparator) are simulated from their extracted layouts in every bench that
-holds them, and the filter, CDS, bias, latch and drivers from their schematics with estimated wire loads. The
-model row compares the model, with the parameters that its bench measured at that corner, against the same
-transistors. The controller rows come from the RTL in Icarus and from the routed controller. The noise figures
-are estimates from ngspice's .noise weighted by the filter and the CDS. A row that is not met stands in
-signoff/pending with its reason.
+The sign-off command words every status of this configuration as on the schematic, so the status column here
+names what each row's bench simulated instead. The channel rows are simulated on the extracted core, which
+takes the drawn preamplifier, reset, pump cell and comparator from their extracted layouts and the filter,
+CDS, bias, latch and drivers from their schematics with estimated wire loads. The model row compares the
+model, with the parameters that its bench measured at that corner, against the same transistors. The
+controller rows come from the RTL in Icarus, with the kit's buffers at transistor level for the phase edges,
+and from the routed controller. The noise figures are estimates from ngspice's .noise weighted by the filter
+and the CDS. A row that is not met stands in signoff/pending with its reason.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| ENC rms, 2 pF sensor, 32 us slot, no pump, extracted core (estimate from .noise weighted by the filter and CDS) | at most 150 | 131.9 | e- | ff_hot | 96.52 | 131.9 | met on the schematic |
-| ENC rms at typical, 2 pF, 32 us slot (estimate from .noise) | at most 100 | 110.3 | e- | tt | 110.3 | 110.3 | missed on the schematic (stretch) |
-| ENC rms, 2 pF sensor, 8 us slot (estimate from .noise) | at most 200 | 213.7 | e- | ss_hot | 167.8 | 213.7 | missed on the schematic (stretch) |
-| reconstructed charge (residue plus pump bit times the pump height measured at that corner) against the injected charge, 0 to 42 fC, whole channel under its controller | at most 1 | 0.1463 | % of 42 fC | ff_hot | 0.06698 | 0.1463 | met on the schematic |
-| whole channel under its controller at typical, reconstructed charge over 0 to 42 fC | at most 1 | 0.07425 | % of 42 fC | tt | 0.07425 | 0.07425 | met on the schematic |
-| residue gain at the CDS output | at least 12, at most 25 | 15.49 | mV/fC | ss_hot | 15.49 | 20.409 | met on the schematic |
-| pump threshold referred to the input | at least 23, at most 29 | 27.167 | fC | ss_hot | 25.381 | 27.167 | met on the schematic |
-| pump threshold spread, one sigma over the mean, untrimmed mismatch (8% at 3 sigma) | at most 0.02666 | 0.022205 |  | tt, sigma/mean of 30 samples | 0.022205 | 0.022205 | met on the schematic |
-| preamp loop phase margin with the 2 pF sensor and the feedback capacitance | at least 55 | 91.055 | deg | ff_hot | 91.055 | 98.189 | met on the schematic |
-| supply current of all blocks at 1.8 V, averaged over an idle slot after power-up | at most 64 | 58.945 | uA | tt | 58.945 | 58.945 | met on the schematic |
-| model against transistors, reconstructed charge over 0 to 42 fC, model parameters from that corner's block benches | at most 1 | 0.6643 | % of 42 fC | ss_cold | 0.1181 | 0.6643 | met on the schematic |
-| failed checks of the self-checking controller bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
-| controller outputs unknown after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
-| violations left after detailed routing of the controller | at most 0 | 0 |  | tt | 0 | 0 | met |
-| worst setup slack, slow corner, 5% derate | at least 0 | 7.714 | ns | tt | 7.714 | 7.714 | met |
-| worst hold slack, slow corner, 5% derate | at least 0 | 0.556 | ns | tt | 0.556 | 0.556 | met |
-| worst setup slack, fast corner, 5% derate | at least 0 | 9.083 | ns | tt | 9.083 | 9.083 | met |
-| worst hold slack, fast corner, 5% derate | at least 0 | 0.159 | ns | tt | 0.159 | 0.159 | met |
-| reconstructed charge over 0 to 42 fC in 4 us slots, whole channel under its controller | at most 1 | 1.006 | % of 42 fC | ss_cold | 0.4698 | 1.006 | missed on the schematic |
-| pump threshold in the 4 us slot, with the filter's load on the preamp output and the short arm window | at least 23, at most 29 | 27.366 | fC | ss_hot | 25.828 | 27.366 | met on the schematic |
-| pump height spread, one sigma over the mean, untrimmed mismatch of the pump cell and its drivers | at most 0.0067 | 0.0016419 |  | tt, sigma/mean of 30 samples | 0.0016419 | 0.0016419 | met on the schematic |
-| reconstruction of whole slots 0.05 fC under and over the bisected threshold, with the sensor leakage | at most 1 | 0.1305 | % of 42 fC | ff_hot | 0.04005 | 0.1305 | met on the schematic |
-| part of a pumped step still to settle at the fall of s2, worst slot code | at most 0.2 | 0.14385 | % | ss_hot | 0.005086 | 0.14385 | met on the schematic |
-| preamp output drift between the fall of refclr and the fall of arm in an empty slot, worst slot code | at most 10 | 31.171 | mV | ff_hot | 5.6431 | 31.171 | missed on the schematic |
-| filter output drift between the falls of s1 and s2 in an empty slot, worst slot code | at most 10 | 11.983 | mV | ff_hot | 2.4131 | 11.983 | missed on the schematic |
-| worst distance of a residue from its fitted line, -2 to 31 fC with the pump disarmed, whole channel under its controller | at most 0.25 | 0.2414 | % of 42 fC | ff_hot | 0.06241 | 0.2414 | met on the schematic |
-| preamp input against its operating point when rst falls | at least -1, at most 1 | 0.10784 | mV | ff_hot | -0.0093417 | 0.10784 | met on the schematic |
-| phase margin of the unity-feedback loop through rst | at least 55 | 60.523 | deg | ss_hot | 60.523 | 68.08 | met on the schematic |
-| preamp open-loop gain at vpre - 50 mV | at least 85 | 72.826 | dB | ff_hot | 72.826 | 85.812 | missed on the schematic |
-| preamp open-loop gain at vpre + 0.85 V | at least 85 | 23.62 | dB | ss_cold | 23.62 | 73.341 | missed on the schematic |
-| preamp open-loop gain with out at 29 fC over vpre for the corner's Cf | at least 85 | 73.681 | dB | ss_hot | 73.681 | 78.594 | missed on the schematic |
-| pole of the fb gate with Cf, at least ten times the loop crossover | at least 50 | 408.06 | MHz | ss_cold | 408.06 | 1080.8 | met on the schematic |
-| comparator delay at 10 mV overdrive | at most 50 | 39.342 | ns | ss_cold | 22.694 | 39.342 | met on the schematic |
-| controller phase edges more than 0.1 cycle off the slot table, through d_cosim and the kit buffers | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| ENC rms, 2 pF sensor, 32 us slot, no pump, extracted core (estimate from .noise weighted by the filter and CDS) | at most 150 | 131.9 | e- | ff_hot | 96.52 | 131.9 | met on the extracted core |
+| ENC rms at typical, 2 pF, 32 us slot (estimate from .noise) | at most 100 | 110.3 | e- | tt | 110.3 | 110.3 | missed on the extracted core (stretch) |
+| ENC rms, 2 pF sensor, 8 us slot (estimate from .noise) | at most 200 | 213.7 | e- | ss_hot | 167.8 | 213.7 | missed on the extracted core (stretch) |
+| reconstructed charge (residue plus pump bit times the pump height measured at that corner) against the injected charge, 0 to 42 fC, whole channel under its controller | at most 1 | 0.1463 | % of 42 fC | ff_hot | 0.06698 | 0.1463 | met on the extracted core |
+| whole channel under its controller at typical, reconstructed charge over 0 to 42 fC | at most 1 | 0.07425 | % of 42 fC | tt | 0.07425 | 0.07425 | met on the extracted core |
+| residue gain at the CDS output | at least 12, at most 25 | 15.49 | mV/fC | ss_hot | 15.49 | 20.409 | met on the extracted core |
+| pump threshold referred to the input | at least 23, at most 29 | 27.167 | fC | ss_hot | 25.381 | 27.167 | met on the extracted core |
+| pump threshold spread, one sigma over the mean, untrimmed mismatch (8% at 3 sigma) | at most 0.02666 | 0.022205 |  | tt, sigma/mean of 30 samples | 0.022205 | 0.022205 | met on the extracted core |
+| preamp loop phase margin with the 2 pF sensor and the feedback capacitance | at least 55 | 91.055 | deg | ff_hot | 91.055 | 98.189 | met on the extracted core |
+| supply current of all blocks at 1.8 V, averaged over an idle slot after power-up | at most 64 | 58.945 | uA | tt | 58.945 | 58.945 | met on the extracted core |
+| model against transistors, reconstructed charge over 0 to 42 fC, model parameters from that corner's block benches | at most 1 | 0.6643 | % of 42 fC | ss_cold | 0.1181 | 0.6643 | met on the model |
+| failed checks of the self-checking controller bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met on the RTL |
+| controller outputs unknown after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met on the RTL |
+| violations left after detailed routing of the controller | at most 0 | 0 |  | tt | 0 | 0 | met on the routed controller |
+| worst setup slack, slow corner, 5% derate | at least 0 | 7.714 | ns | tt | 7.714 | 7.714 | met on the routed controller |
+| worst hold slack, slow corner, 5% derate | at least 0 | 0.556 | ns | tt | 0.556 | 0.556 | met on the routed controller |
+| worst setup slack, fast corner, 5% derate | at least 0 | 9.083 | ns | tt | 9.083 | 9.083 | met on the routed controller |
+| worst hold slack, fast corner, 5% derate | at least 0 | 0.159 | ns | tt | 0.159 | 0.159 | met on the routed controller |
+| reconstructed charge over 0 to 42 fC in 4 us slots, whole channel under its controller | at most 1 | 1.006 | % of 42 fC | ss_cold | 0.4698 | 1.006 | missed on the extracted core |
+| pump threshold in the 4 us slot, with the filter's load on the preamp output and the short arm window | at least 23, at most 29 | 27.366 | fC | ss_hot | 25.828 | 27.366 | met on the extracted core |
+| pump height spread, one sigma over the mean, untrimmed mismatch of the pump cell and its drivers | at most 0.0067 | 0.0016419 |  | tt, sigma/mean of 30 samples | 0.0016419 | 0.0016419 | met on the extracted core |
+| reconstruction of whole slots 0.05 fC under and over the bisected threshold, with the sensor leakage | at most 1 | 0.1305 | % of 42 fC | ff_hot | 0.04005 | 0.1305 | met on the extracted core |
+| part of a pumped step still to settle at the fall of s2, worst slot code | at most 0.2 | 0.14385 | % | ss_hot | 0.005086 | 0.14385 | met on the extracted core |
+| preamp output drift between the fall of refclr and the fall of arm in an empty slot, worst slot code | at most 10 | 31.171 | mV | ff_hot | 5.6431 | 31.171 | missed on the extracted core |
+| filter output drift between the falls of s1 and s2 in an empty slot, worst slot code | at most 10 | 11.983 | mV | ff_hot | 2.4131 | 11.983 | missed on the extracted core |
+| worst distance of a residue from its fitted line, -2 to 31 fC with the pump disarmed, whole channel under its controller | at most 0.25 | 0.2414 | % of 42 fC | ff_hot | 0.06241 | 0.2414 | met on the extracted core |
+| preamp input against its operating point when rst falls | at least -1, at most 1 | 0.10784 | mV | ff_hot | -0.0093417 | 0.10784 | met on the extracted core |
+| phase margin of the unity-feedback loop through rst | at least 55 | 60.523 | deg | ss_hot | 60.523 | 68.08 | met on the extracted core |
+| preamp open-loop gain at vpre - 50 mV | at least 85 | 72.826 | dB | ff_hot | 72.826 | 85.812 | missed on the extracted core |
+| preamp open-loop gain at vpre + 0.85 V | at least 85 | 23.62 | dB | ss_cold | 23.62 | 73.341 | missed on the extracted core |
+| preamp open-loop gain with out at 29 fC over vpre for the corner's Cf | at least 85 | 73.681 | dB | ss_hot | 73.681 | 78.594 | missed on the extracted core |
+| pole of the fb gate with Cf, at least ten times the loop crossover | at least 50 | 408.06 | MHz | ss_cold | 408.06 | 1080.8 | met on the extracted core |
+| comparator delay at 10 mV overdrive | at most 50 | 39.342 | ns | ss_cold | 22.694 | 39.342 | met on the extracted core |
+| controller phase edges more than 0.1 cycle off the slot table, through d_cosim and the kit buffers | at most 0 | 0 |  | tt | 0 | 0 | met on the RTL and the kit buffers |
 
 ## Supply current
 
