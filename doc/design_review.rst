@@ -134,3 +134,119 @@ in signoff/pending has not met its limit yet.
      - The power row, the README and the design notes state that the figure counts the channel's blocks,
        latch and switch drivers, and that the shared phase generator is reported apart.
      - Bench power at tt.
+
+Review of the first release
+---------------------------
+
+The first release, commit 5ab263b, was reviewed by reading its netlists, benches, records and documents, by a
+CI run on a clean clone, and by runs of the chain at the crossing of 1.7 V with low MIM and resistors. The
+updated plan, which adds headroom at the low supply, the short slots, a counter mode and budgets, was then
+reviewed by one reviewer who read only the specification and the plan. The rows below keep what both found.
+Where the fix belongs to later work, the test column says that it is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 30 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - DR16
+     - serious
+     - At 1.7 V with the MIM at its low corner the residue needs more linear swing, from vpre - 50 mV to its
+       31 fC level, than the cascode stack leaves. The open-loop gain at 29 fC falls well under 85 dB and the
+       residue leaves its line by more than 0.25% of 42 fC, and no CI row runs at that crossing.
+     - The preamp's headroom and open-loop gain, reworked to reach the 31 fC level at that crossing.
+     - A configuration at 1.7 V with low MIM and resistors, signoff/crossing.toml, whose loop and residue
+       benches judge residue_linearity and the open-loop gain at 29 fC and at the 31 fC level. The loop bench
+       at the locked corners.
+   * - DR17
+     - serious
+     - At code 0 fb closes one cycle before refclr, while the preamp output still falls from its reset level
+       and drags C1 through the filter. The reference and the clamp take a moving baseline, both drift past
+       10 mV at ff_hot, and the 4 us slot misses 1% of 42 fC.
+     - C1 and C2 of the CDS switched by slot code, so that code 0 loads the preamp with a small C1.
+     - Benches settle and chain_code0 at every corner.
+   * - DR18
+     - serious
+     - At code 0 and ss_hot the threshold sits near the top of its window, and three sigma of the mismatch
+       spread carries it past 29 fC.
+     - Larger matched devices for the threshold current.
+     - Benches threshold and threshold_code0, with rows that hold every corner within 24.6 to 27.4 fC, and the
+       mismatch run with its spread held to 1.8% at tt and ss_hot.
+   * - DR19
+     - serious
+     - The controller starts its slots on the first clock edge with run high, so the 12 us that the held gates
+       need to settle comes only from the benches. A 1 us idle left chain_code0 far outside its limit at tt
+       (Design failures, Bias not settled after power-up), and the first slot after the idle reads high.
+     - The plan has the controller idle with rst high for at least 12 us after rst_n whatever run does, and
+       mark the first slot after the idle as not valid.
+     - Not built yet. The controller bench with run high from power-up, and a channel run whose run rises with
+       rst_n.
+   * - DR20
+     - serious
+     - The model's only nonlinearity is the finite gain, so its linearity record prints an INL of 0.025% of
+       42 fC at tt while the transistors' residue leaves its line by up to 0.24% (residue bench, CI run of
+       a2333e2, extracted core). The datasheet prints the model's figure.
+     - The plan has the model take the curvature of the column transfer from its own slots at each corner, and
+       the record compare its INL with the residue bench at the same corner.
+     - Not built yet. The model bench and ``make linearity``.
+   * - DR21
+     - serious
+     - The CI run of 5ab263b used about 240 CPU-minutes, which on a 2-core machine reaches CI's limit of
+       120 minutes before the plan adds any bench.
+     - A budget of 180 CPU-minutes in all, from the cuts that the plan names and an allowance for each new
+       bench, with .ci/run to print the cores it had and the CPU-minutes it used.
+     - Not built yet. The CI script's own report of its cores and CPU-minutes.
+   * - DR22
+     - serious
+     - In the plan's counter mode a pump could follow a trip sample taken before the previous pump had acted.
+       Worked by hand at tt, 48 fC then gets a third pump and a residue of about -15 fC, clipped at the output.
+     - In the plan, pumps at least three cycles apart, trip ignored until a sample taken a cycle after a
+       pump, arm open to cycle 12u+21, and counter mode only at codes 5 to 7.
+     - Not built yet. A counter bench with charges just over multiples of the pump height at every corner,
+       and the column logic's own bench.
+   * - DR23
+     - moderate
+     - The plan's controller shortened arm at the short codes but the columns still saw counter mode, so a late
+       trip sample could fire a bank pump inside the single-pump window.
+     - The plan has the controller drive the columns' mode as mode with a code of 5 to 7, latched at the slot
+       start.
+     - Not built yet. The controller bench with mode high at every code and no bank pump outside codes 5 to 7.
+   * - DR24
+     - moderate
+     - A free-running column logic would draw about 2 uA at 10 MHz, most of the 5 uA left under 64 uA, and a
+       second preamp stage needs about 6 uA to slew C1 at code 0 (estimates by hand).
+     - The plan gates the column logic's clock to counter mode while arm is open, and gives each added current
+       its own line in the budget.
+     - Not built yet. The power bench in counter mode.
+   * - DR25
+     - moderate
+     - A booster shifted to hold the sink drain lower leaves the sink in triode, and its output resistance
+       collapses.
+     - The preamp's headroom and open-loop gain, with the sink kept in saturation and counted in the headroom
+       stack.
+     - The configuration at 1.7 V with low MIM and resistors, signoff/crossing.toml, with its loop and residue
+       benches, and the loop bench at the locked corners.
+   * - DR26
+     - moderate
+     - Documents stated more than was run. The 12 us idle was given as the controller's own, every locked row
+       as held at the crossed corners, the pump as a fixed 21 fC, the chain's slots as 0.5 fC apart, the
+       res_high_po contact term as 590 Ohm, and every datasheet status as on the schematic.
+     - Each statement corrected to what was run or measured, and the datasheet generator words each status by
+       what its row simulated.
+     - Reading, and a known-answer test of the datasheet's status wording.
+   * - DR27
+     - moderate
+     - The loop bench's operating point converged only through ngspice's transient fallback, so a held node
+       may sit wherever the transient left it.
+     - An operating point for the loop bench that converges on its own.
+     - The loop bench's log, showing no transient fallback.
+   * - DR28
+     - minor
+     - The drawn preamp of commit 5ab263b is about 134 um wide, mostly the cascode hold capacitor and the
+       sink's rows, so the channel as drawn fits no column pitch under about 140 um.
+     - None yet. The column pitch is part of drawing the rest of the channel.
+     - Not built yet.
