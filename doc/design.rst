@@ -180,11 +180,11 @@ them at every corner from short block runs on the same netlists as the other ben
 ============================  ===========================================================  ==================
 Parameter                     Meaning                                                      Block run
 ============================  ===========================================================  ==================
-feedback_ff                   Cf, from the charge gain less the finite-gain term          noise deck, 10 Hz
+feedback_ff                   Cf, from the charge gain less the finite-gain term           noise deck, 10 Hz
 open_loop_gain_db             open-loop gain with out at vpre                              noise deck, 10 Hz
 open_loop_gain_29fc_db        open-loop gain with out at 29 fC over vpre                   noise deck, 10 Hz
 amplifier_pf                  input capacitance beside the sensor                          .noise at 2, 4 pF
-series_white_nv               series white density at the input, nV/sqrt(Hz)             .noise at 2 pF
+series_white_nv               series white density at the input, nV/sqrt(Hz)               .noise at 2 pF
 series_flicker_nv             series 1/f density at 1 Hz, nV/sqrt(Hz)                      .noise at 2 pF
 sampled_e                     kT/C2 and the clamp's kT/C referred to the input, e- rms     MIM probes, gain
 filter_tau_ns                 filter time constant of each code                            ac, filtered/out
