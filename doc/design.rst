@@ -1,11 +1,11 @@
 Design of the channel
 =====================
 
-The channel integrates one pixel's charge per slot on the preamplifier's feedback capacitor, removes 21 fC
-with one asynchronous pump when the preamplifier output crosses a charge-referred threshold, and hands the
-residue through a low-pass filter and a clamp CDS to a column follower. Every block is a hand-written SPICE
-subcircuit in cells/, sized for the reason written beside each device. chiq_channel joins the seven blocks with
-the pump latch, the arm gate and the kit buffers and inverters that drive the switches.
+The channel integrates one pixel's charge per slot on the preamplifier's feedback capacitor, removes about
+21 fC with one asynchronous pump when the preamplifier output crosses a charge-referred threshold, and hands
+the residue through a low-pass filter and a clamp CDS to a column follower. Every block is a hand-written
+SPICE subcircuit in cells/, sized for the reason written beside each device. chiq_channel joins the seven
+blocks with the pump latch, the arm gate and the kit buffers and inverters that drive the switches.
 
 Blocks
 ------
@@ -98,15 +98,19 @@ then copies the preamplifier baseline onto C_r, and refchg charges C_r with I_th
 reference stands a charge of I_th T_ref Cf / C_r above the baseline.
 
 xfer starts the sensor current at cycle 12u+1. arm passes the comparator's edge to the pump latch until cycle
-13u+3. A pump moves Cp's plate to vpump, which cancels 21 fC at the input. The filter then settles within the
-window up to the fall of s2 at half the slot, where C2 takes the residue. The controller latches the
-synchronised pump bit as msb at the same edge, and the column carries the residue until the slot ends.
+13u+3. A pump moves Cp's plate to vpump, which cancels 21 fC at the input with the nominal Cp and no wiring.
+The extracted pump cell moves 19.1 to 26.6 fC over tt, ss_cold and ff_hot in the drawn core's sign-off run,
+part of the CI run of commit a2333e2, and the benches measure the height at each corner for the
+reconstruction. The filter then settles within the window up to the fall of s2 at half the slot, where C2
+takes the residue. The controller latches the synchronised pump bit as msb at the same edge, and the column
+carries the residue until the slot ends.
 
-After power-up the controller idles with rst high. The reference charges the 5 pF sink gate at its own 2 uA
-and then settles with a time constant near 1 us at ss_cold, so the benches let it idle for 12 us before the
-first slot. The first slot after that idle reads about 11 mV high at col at tt (0.6 fC), because the filter and
-the CDS start from the idle state rather than from a previous slot. An array discards it, and every slot
-run of the benches begins with a lead slot that is printed and not judged.
+The controller holds the channel in reset, with rst high, while run is low, and starts its first slot on the
+first clock edge with run high. It makes no idle of its own after rst_n. The reference charges the 5 pF sink
+gate at its own 2 uA and then settles with a time constant near 1 us at ss_cold, so the benches hold run low
+for the first 12 us after power-up. The first slot after that idle reads about 11 mV high at col at tt
+(0.6 fC), because the filter and the CDS start from the idle state rather than from a previous slot. An array
+discards it, and every slot run of the benches begins with a lead slot that is printed and not judged.
 
 Bias levels
 -----------
@@ -133,17 +137,25 @@ is 8% over a unit mirror to centre the threshold on the extracted core.
 Crossed corners
 ---------------
 
-The locked corners pair slow devices with high passives and the low supply, and fast devices with low
-passives and the high supply. benches/crossed.toml adds eight crossings of the specification's ranges (slow
-and cold at 1.9 V, fast and hot at 1.7 V, fast and cold at 1.9 V, passives against transistors at both
-temperatures, and the skewed sf and fs corners at 1.7 V), which are run by hand with ``signoff sim
-benches/crossed.toml BENCH --corner NAME``. The loop, reset, comparator, pump, threshold, gain, power and noise
-benches ran at all eight on the extracted core. Every locked row held there, with ENC at most 134.4 e- (at
-sf_hot_low), the threshold between 25.2 and 26.8 fC, the residue gain between 14.6 and 20.4 mV/fC, and the
-phase margin at least 90.4 deg. The exception is the low supply with low MIM capacitance, where 29 fC needs
-0.75 V over vpre at 1.7 V. There the open-loop gain at 29 fC falls to 51 dB (ss_cold_passives_low), 53 dB
-(ss_hot_passives_low) and 60 dB (ff_hot_low), and the residue bench at ss_cold_passives_low puts 31 fC
-0.13 fC under its line, 0.31% of full scale against 0.25%. This case stands in signoff/pending.
+The locked corners pair slow devices with high passives and the low supply, and fast devices with low passives
+and the high supply. benches/crossed.toml adds eight crossings of the specification's ranges (slow and cold at
+1.9 V, fast and hot at 1.7 V, fast and cold at 1.9 V, passives against transistors at both temperatures, and
+the skewed sf and fs corners at 1.7 V), which are run by hand with ``signoff sim benches/crossed.toml BENCH
+--corner NAME`` and gate nothing in CI.
+
+Hand runs on the extracted core took the loop, reset, comparator, pump, threshold, gain, power and noise
+benches through all eight crossings, and the residue bench through ss_cold_passives_low alone. The locked rows
+that those benches judge at each corner (ENC, pump threshold, residue gain and phase margin) held at every
+crossing, with ENC at most 134.4 e- (at sf_hot_low), the threshold between 25.2 and 26.8 fC, the residue gain
+between 14.6 and 20.4 mV/fC, and the phase margin at least 90.4 deg. In the review of the first release the
+chain bench also ran at ss_cold_passives_low, by hand on the extracted core of commit 5ab263b, and
+reconstructed to 0.030% of 42 fC. No run of the other benches at a crossing is recorded, so their rows, among
+them the settling rows, the 4 us slot and the model's agreement, are not known there.
+
+Two of the project's own rows fail at the low supply with low MIM capacitance, where 29 fC needs 0.75 V over
+vpre at 1.7 V. There the open-loop gain at 29 fC falls to 51 dB (ss_cold_passives_low), 53 dB
+(ss_hot_passives_low) and 60 dB (ff_hot_low), and the residue bench at ss_cold_passives_low puts 31 fC 0.13 fC
+under its line, 0.31% of full scale against 0.25%. This case stands in signoff/pending.
 
 Simulation settings
 -------------------
@@ -168,11 +180,11 @@ them at every corner from short block runs on the same netlists as the other ben
 ============================  ===========================================================  ==================
 Parameter                     Meaning                                                      Block run
 ============================  ===========================================================  ==================
-feedback_ff                   Cf, from the charge gain less the finite-gain term          noise deck, 10 Hz
+feedback_ff                   Cf, from the charge gain less the finite-gain term           noise deck, 10 Hz
 open_loop_gain_db             open-loop gain with out at vpre                              noise deck, 10 Hz
 open_loop_gain_29fc_db        open-loop gain with out at 29 fC over vpre                   noise deck, 10 Hz
 amplifier_pf                  input capacitance beside the sensor                          .noise at 2, 4 pF
-series_white_nv               series white density at the input, nV/sqrt(Hz)             .noise at 2 pF
+series_white_nv               series white density at the input, nV/sqrt(Hz)               .noise at 2 pF
 series_flicker_nv             series 1/f density at 1 Hz, nV/sqrt(Hz)                      .noise at 2 pF
 sampled_e                     kT/C2 and the clamp's kT/C referred to the input, e- rms     MIM probes, gain
 filter_tau_ns                 filter time constant of each code                            ac, filtered/out
