@@ -71,6 +71,22 @@ Open-loop gain short of 85 dB
    output at 29 fC, and 38 to 76 dB at vpre + 0.85 V. The rows stay open in signoff/pending, and the residue
    bench holds the linearity that the gain was asked for.
 
+Open-loop gain at 1.7 V with low MIM
+   At 1.7 V with the MIM and resistors at their low corner, 31 fC puts out 0.81 V over vpre, and the residue
+   left its line by 0.31% of 42 fC. Three attempts of a second round were run with the preamp fixture of
+   benches/headroom.sp on the schematic at the four locked corners and at both ends of that crossing, with
+   the held gates floating as they do in a slot. The release gave 73.3 dB at vpre - 50 mV at ff_hot and
+   41.5 dB at vpre + 0.8 V at the cold crossing. Holding the input device's drain 0.17 V under vdd instead
+   of 0.27 V took the input device out of saturation, and the gain at vpre fell by 6 to 10 dB at every
+   corner. A pmos cascode of twice the width lost 1 to 3 dB at the top, because its held gate couples more
+   of out. A booster of w=8 l=2 on a w=4 l=4 load, an nmos cascode of twice the width and vpre 0.17 V
+   instead of 0.19 V over the sink drain gave 75.7 dB at vpre - 50 mV at ff_hot and 51.6 dB at
+   vpre + 0.8 V at the cold crossing, and this one is kept. On the extracted preamp the residue at that
+   crossing now stays within 0.089% of 42 fC of its line (configuration crossing), but no corner reaches
+   85 dB over the whole range. The single stage has about 0.7 V between its rails at 1.7 V, and a second
+   stage would need to be non-inverting to keep the single pmos input, which leaves no Miller
+   compensation. The open-loop gain rows stay in signoff/pending with their figures.
+
 Reset-loop margin
    Enlarging the cascodes put their gate-capacitance poles near 100 MHz, and the unity-feedback loop through
    rst fell to 44 degrees at ss_hot. Doubling the rst gate width restored 61 degrees.
