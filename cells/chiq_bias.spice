@@ -15,16 +15,17 @@ xm_pdiode vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd
 
 * threshold current gate
 * Seven copies of the comparator's threshold source form the diode, so I_th is a seventh of 1.08 uA with a large
-* matched area behind it, and its ratio does not depend on the short unit devices.
+* matched area behind it, and its ratio does not depend on the short unit devices. The copies have three times
+* the area of w=2 l=10.75 at the same W/L, because the ratio's mismatch set most of the threshold spread.
 xm_threshold_sink vthreshold vsink threshold_source vss sky130_fd_pr__nfet_01v8 w=3.51 l=20 ad=1.02 as=1.02 pd=7.6 ps=7.6 $ 1.08 uA, 8% over a unit so the threshold centres on the drawn comparator, four times a unit's area since I_th sets the threshold
 xr_threshold_source threshold_source vss vss sky130_fd_pr__res_high_po_0p35 l=181.8 $ 182 kOhm with the contact term, 0.2 V at 1.08 uA
-xm_threshold1 vthreshold vthreshold vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=10.75 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ I_th device copy
-xm_threshold2 vthreshold vthreshold vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=10.75 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ I_th device copy
-xm_threshold3 vthreshold vthreshold vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=10.75 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ I_th device copy
-xm_threshold4 vthreshold vthreshold vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=10.75 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ I_th device copy
-xm_threshold5 vthreshold vthreshold vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=10.75 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ I_th device copy
-xm_threshold6 vthreshold vthreshold vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=10.75 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ I_th device copy
-xm_threshold7 vthreshold vthreshold vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=10.75 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ I_th device copy
+xm_threshold1 vthreshold vthreshold vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.46 l=18.6 ad=1 as=1 pd=7.5 ps=7.5 $ I_th device copy
+xm_threshold2 vthreshold vthreshold vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.46 l=18.6 ad=1 as=1 pd=7.5 ps=7.5 $ I_th device copy
+xm_threshold3 vthreshold vthreshold vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.46 l=18.6 ad=1 as=1 pd=7.5 ps=7.5 $ I_th device copy
+xm_threshold4 vthreshold vthreshold vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.46 l=18.6 ad=1 as=1 pd=7.5 ps=7.5 $ I_th device copy
+xm_threshold5 vthreshold vthreshold vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.46 l=18.6 ad=1 as=1 pd=7.5 ps=7.5 $ I_th device copy
+xm_threshold6 vthreshold vthreshold vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.46 l=18.6 ad=1 as=1 pd=7.5 ps=7.5 $ I_th device copy
+xm_threshold7 vthreshold vthreshold vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.46 l=18.6 ad=1 as=1 pd=7.5 ps=7.5 $ I_th device copy
 
 * nmos unit gate
 xm_ndiode_source vbn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one vbp unit, 1 uA
@@ -40,7 +41,7 @@ xr_preplica_source preplica_source vss vss sky130_fd_pr__res_high_po_0p35 l=196.
 * vpre string
 * vpre sits a fixed step over a replica of the regulated sink drain, so it follows the booster's Vgs at
 * every corner.
-xm_string_source vpre vthreshold vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=10.75 m=7 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ seven I_th copies, 1 uA from long quiet devices
+xm_string_source vpre vthreshold vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.46 l=18.6 m=7 ad=1 as=1 pd=7.5 ps=7.5 $ seven I_th copies at their size, 1 uA from long quiet devices
 xr_vpre vpre replica_drain vss sky130_fd_pr__res_high_po_0p35 l=156.8 $ 157 kOhm with the contact term, vpre 0.17 V over the sink drain at 1.08 uA leaves the nmos cascode 0.12 V at vpre - 50 mV
 xm_boost_replica replica_drain replica_drain vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the preamp booster at its current
 xc_vpre vpre vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF absorbs the plate and filter charge at reset

@@ -452,7 +452,7 @@ proc chiq_comparator {} {
         {xm_gain pfet_01v8_lvt 0.42 0.84 {second vdd} {first}}
         {xm_clamp pfet_01v8_lvt 1 1 {mirror first} {mirror}}
         {xm_mirror pfet_01v8_lvt 1 4 {mirror vdd first} {mirror mirror}}
-        {xm_ith pfet_01v8_lvt 2 10.75 {vdd ith} {vthreshold}}
+        {xm_ith pfet_01v8_lvt 3.46 18.6 {vdd ith} {vthreshold}}
         {xp_charge pfet_01v8_lvt 0.42 0.35 {ith vr} {refchg_b}}
         {xp_clear pfet_01v8_lvt 0.42 0.35 {vr sense} {refclr_b}}
     } {vr ith sense}]
