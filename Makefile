@@ -38,8 +38,10 @@ ctrl: ctrl-bench ctrl-flow
 typ: rtl venv core
 	$(SIGNOFF) sim signoff/chiq.toml typ --corner tt
 
+# The threshold is highest at ss_hot in both slot lengths, so its spread is run there as well.
 mc: rtl venv core
 	$(SIGNOFF) sim signoff/chiq.toml threshold pump --corner tt --samples 30
+	$(SIGNOFF) sim signoff/chiq.toml threshold --corner ss_hot --samples 30
 
 # model records
 enc: venv rtl core

@@ -111,7 +111,7 @@ environment in build/venv with numpy, scipy, pytest, matplotlib and cocotb.
 |---|---|
 | `make typ` | builds the controller and the core and runs the whole channel at tt through nine 32 us slots of 0 to 42 fC |
 | `make check` | the tests of the measurement code, then `signoff run` on each configuration in signoff/, side by side |
-| `make mc` | the threshold and pump benches over 30 fixed-seed mismatch samples at tt, with both spreads |
+| `make mc` | the threshold and pump benches over 30 fixed-seed mismatch samples at tt, and the threshold bench again at ss_hot, with their spreads |
 | `make core` | draws the four core leaves with Magic into build/layout |
 | `make pex` | extracts them into build/extracted with `signoff extract` |
 | `make enc` | fits the model's ENC as a + b per pF over 1, 2 and 4 pF and 8, 16 and 32 us slots, and checks 1 and 4 pF against .noise at tt |
