@@ -130,6 +130,25 @@ three times that output resistance, so that the creep left when arm falls stays 
 drawn comparator carries 18 fF on vr against 2 fF estimated, and the drawn Cf gains 2.7 fF of fringe, so I_th
 is 8% over a unit mirror to centre the threshold on the extracted core.
 
+Most of the threshold's mismatch comes from the ratio between xm_ith and the seven copies of it that form the
+bias diode, because the lvt pfet has about four times the nfet's threshold mismatch for the same area. The
+eight copies, and the string source that reuses them for vpre, are w=3.46 l=18.6. Three sigma of the spread
+about every corner's threshold must stay inside 23 to 29 fC, which needs one sigma of at most 1.8% of the mean
+and every corner within 24.6 to 27.4 fC. The table gives the threshold benches on the extracted core of commit
+ffdb18f, with the spread over 30 fixed-seed mismatch samples as ``make mc`` runs it.
+
+=====================================  ========  ========  ========  ========
+Figure                                 tt        ss_cold   ss_hot    ff_hot
+=====================================  ========  ========  ========  ========
+threshold, 32 us slot                  25.78 fC  26.27 fC  26.72 fC  24.89 fC
+threshold, 4 us slot                   25.58 fC  25.38 fC  26.97 fC  26.37 fC
+spread, one sigma over the mean        1.50%               1.47%
+=====================================  ========  ========  ========  ========
+
+The drain of the larger xm_ith rides with vr while C_r charges and takes a little of I_th's charge. I_th stayed
+at 161 nA on the schematic, and the threshold at tt on the extracted core fell from 26.23 fC at commit 5ab263b
+to 25.78 fC.
+
 Crossed corners
 ---------------
 

@@ -90,6 +90,17 @@ Threshold spread
    With a single unit-size diode behind I_th the threshold spread was 5.85% over 30 mismatch samples against
    2.67%. The diode behind I_th is now seven copies of the I_th device.
 
+Threshold spread over its mismatch budget
+   In the CI run of commit a2333e2 the threshold at code 0 and ss_hot stood at 27.37 fC, and three sigma of the
+   2.22% spread carried it to 29.2 fC. A scratch deck of the bias and comparator alone, run on their schematics
+   over 30 mismatch samples at tt, split the 2.04% spread of its trip level into 1.88% from the ratio of xm_ith
+   to its seven diode copies, 0.44% from the threshold sink's current and 0.48% from the comparator's 3.0 mV
+   offset. The eight copies and the string source are now w=3.46 l=18.6 in place of w=2 l=10.75, three times
+   the area at the same W/L, which brought the ratio to 1.08% and the trip level to 1.29% in that deck. On the
+   extracted core the threshold bench over 30 samples then gave 1.50% at tt and 1.47% at ss_hot, and the code 0
+   threshold at ss_hot 26.97 fC (commit ffdb18f). The input pair keeps its size, since its share is small and a
+   larger gate would add to the comparator's 40.0 ns delay at ss_cold.
+
 Threshold near 34 fC
    The first channel run found the threshold at 34 fC at tt, because the changed vbp diode raised I_th. The
    dedicated threshold diode first had nine copies, which gave 20.8 fC once vpre had moved, and with seven
