@@ -2,7 +2,7 @@
 .subckt chiq_comparator vdd vss sense vbn vthreshold refclr refclr_b refchg refchg_b trip
 
 * threshold current
-xm_ith ith vthreshold vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.46 l=18.6 ad=1 as=1 pd=7.5 ps=7.5 $ one of eight matched copies, the bias holds the other seven as its diode, three times the area of w=2 l=10.75 at its W/L because their mismatch set most of the threshold spread
+xm_ith ith vthreshold vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.46 l=18.6 ad=1 as=1 pd=7.5 ps=7.5 $ one of eight matched copies, the bias holds the other seven as its diode, three times the area of w=2 l=10.75 at its W/L because the copies' mismatch set most of the threshold spread
 
 * current steering
 xn_charge ith refchg vr vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum junction on vr
