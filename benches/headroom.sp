@@ -43,6 +43,15 @@ xlevel10 vdd drive fixture offset=0.85
 
 .control
 set num_threads=1
+
+* levels with out at vpre
+op
+echo "vpre_v = $&v(xlevel2.vpre)"
+echo "sink_drain_v = $&v(xlevel2.xpreamp.source)"
+echo "input_v = $&v(xlevel2.in)"
+echo "input_drain_v = $&v(xlevel2.xpreamp.drain)"
+
+* gain at each level
 ac lin 1 1 1
 set names = ( m50 0 200 450 600 650 700 750 800 850 )
 let index = 1
