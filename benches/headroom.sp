@@ -6,7 +6,7 @@ chiq preamp open-loop gain against its output level
 
 * fixture
 * The held gates get their sampled level through the lhold inductors and float at 1 Hz, as they do in a slot.
-* The bench-only servo sets out at vpre + offset through lservo, and the 1 F capacitor drives in at 1 Hz.
+* The bench-only servo sets out within about 1 mV of vpre + offset through lservo, and the 1 F capacitor drives in at 1 Hz.
 .subckt fixture vdd drive offset=0
 iref vdd iref {iref}
 xbias vdd 0 iref vsink vbn vbp vthreshold vcp vpre chiq_bias
@@ -19,7 +19,7 @@ xreset vdd 0 in out plate vpre 0 vdd 0 vdd vdd 0 chiq_reset
 ccomparator out 0 10f
 xlpf vdd 0 out filtered vpre vdd 0 vdd 0 vdd 0 vdd 0 chiq_lpf
 cfiltered filtered 0 1p
-bservo servo 0 v = max(0, min(v(vdd), 0.8 + 1e3*(v(out) - v(vpre) - offset)))
+bservo servo 0 v = max(0, min(v(vdd), v(vdd) - 1 + 100*(v(out) - v(vpre) - offset)))
 lservo servo in 1e12
 cdrive drive in 1
 .ends fixture

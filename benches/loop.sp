@@ -8,8 +8,10 @@ chiq preamp loop gain in acquisition
 * fixture
 * The preamp holds its sink, pmos cascode and booster load gates through the slot, so the lhold inductors
 * give the held gates their sampled dc level and are open at every frequency of interest.
-* The bench-only servo (eservo, lservo) sets the operating point with out held at vpre + offset. Its sense path
+* The bench-only servo (bservo, lservo) sets the operating point with out held at vpre + offset. Its sense path
 * is filtered at 1e-9 Hz and lservo is an open circuit above a fraction of a Hz, so it takes no part in the ac loop.
+* Its gain of 100 leaves out about 1 mV off its level, where a gain of 1000 made source stepping fail at ss_cold
+* in the sign-off's compatibility mode and the operating point came from ngspice's transient fallback.
 * evi and gii inject the loop-gain test signals on the fb side of out (general Middlebrook method).
 .subckt fixture vdd vt it tau tau_b offset=0
 iref vdd iref {iref}
@@ -40,7 +42,7 @@ esense error 0 out vpre 1
 rsense error sensed 1e9
 csense sensed 0 1
 voffset target 0 {offset}
-bservo drive 0 v = max(0, min(v(vdd), 0.8 + 1e3*(v(sensed) - v(target))))
+bservo drive 0 v = max(0, min(v(vdd), v(vdd) - 1 + 100*(v(sensed) - v(target))))
 lservo drive in 1e12
 .ends fixture
 
