@@ -115,13 +115,54 @@ discards it, and every slot run of the benches begins with a lead slot that is p
 Bias levels
 -----------
 
-The booster holds the sink drain at its own Vgs, near 0.45 V, which leaves the sink 0.25 V over its 0.2 V of
-degeneration. The nmos cascode keeps its gain down to about 0.1 V across it, and vpre stands 0.17 V over a
-replica of the booster, so the bottom of the stack follows the devices. The operating point of the model
-bench's noise deck in the CI run of commit a2333e2 puts vpre at 0.66 V at tt, 0.72 V at ss_cold, 0.67 V at
-ss_hot and 0.58 V at ff_hot, with the input at 0.79, 0.59, 0.78 and 1.01 V. The pmos cascode replica stands 0.27 V under vdd, which is the drain voltage of the input device.
-The residue needs 0.6 V over vpre at the slow corners and 0.81 V at ff_hot, where vdd is 1.9 V, so the stack
-keeps its headroom over the residue range but not to vpre + 0.85 V at 1.7 V.
+The booster holds the sink drain at its own Vgs, near 0.43 V at tt, which leaves the sink 0.23 V over its
+0.2 V of degeneration. The nmos cascode is wide and long enough to stay in weak inversion and keep its gain
+down to about 0.1 V across it, and the booster's length gives the regulation loop enough gain that the
+sink's held gate, which follows its drain through Cgd, costs little. vpre stands about 0.17 V over a replica
+of the booster, so the bottom of the stack follows the devices. The pmos cascode replica stands 0.27 V under
+vdd, which is the drain voltage of the input device, since the input device leaves saturation with less.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 12 12 12 24
+
+   * - Level with out at vpre
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+     - ss_cold_passives_low
+   * - vpre
+     - 0.606 V
+     - 0.669 V
+     - 0.612 V
+     - 0.536 V
+     - 0.630 V
+   * - sink drain
+     - 0.434 V
+     - 0.486 V
+     - 0.419 V
+     - 0.376 V
+     - 0.486 V
+   * - input
+     - 0.791 V
+     - 0.590 V
+     - 0.783 V
+     - 1.014 V
+     - 0.590 V
+   * - input device drain
+     - 1.561 V
+     - 1.492 V
+     - 1.446 V
+     - 1.678 V
+     - 1.520 V
+
+The levels come from the headroom bench (benches/headroom.sp in benches/crossed.toml) on the extracted
+preamp, run by hand on commit e551faf. The residue needs 0.56 to 0.6 V over vpre at the slow corners, whose
+MIM is high, and 0.81 V at ff_hot and at the crossings with low MIM. The same bench gives the open-loop gain
+against the output level, which stays above 74.9 dB from vpre - 50 mV to vpre + 0.45 V at every locked
+corner but falls at the top of the range at 1.7 V, to 77.5 dB at 0.6 V and ss_cold and to 51.0 dB at 0.8 V
+and ss_cold_passives_low. Only ff_hot, at 1.9 V, keeps 76 dB at vpre + 0.85 V.
 
 Threshold
 ---------

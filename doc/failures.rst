@@ -242,6 +242,14 @@ Loop bench voided at ss_cold
    At vpre + 0.85 V the stack saturates at 1.7 V and the loop has no crossover, so the measure failed and the
    whole run gave no value. The two fixtures at that level now give the open-loop gain only.
 
+Loop bench operating point from the transient fallback
+   In the sign-off's compatibility mode the loop bench's source stepping failed at ss_cold, and ngspice took
+   the operating point from its transient fallback, which cost about 20 minutes of CPU and could leave a
+   held node where the transient stopped. The fixtures' servo had a gain of 1000 around a preamp of 80 dB.
+   With a gain of 100, centred on vdd - 1 V, source stepping converges at all four corners in about two
+   minutes a corner, and out sits within about 1 mV of its level (loop bench on the extracted core, run by
+   hand on commit 6115b37).
+
 Planted fault taken as a crash
    With one C_r unit the threshold fell near 13 fC, under the bisection's lower bracket of 18 fC, so the
    threshold bench gave no value instead of a failing one. The bracket then ran from 4 to 48 fC, and it now
