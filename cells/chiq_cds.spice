@@ -1,15 +1,34 @@
 * chiq_cds
-.subckt chiq_cds vdd vss in col vbp s1 s1_b s2 s2_b rst rst_b
+.subckt chiq_cds vdd vss in col vbp s1 s1_b s2 s2_b rst rst_b long_slot long_slot_b
 
 * clamp
 * x clamps to vss, which takes the dumped charge without memory and adds no bias noise.
-xc_clamp x in sky130_fd_pr__cap_mim_m3_1 w=38.2 l=38.2 $ C1 2.9 pF, gain near 0.91, the long codes' clamp phase still settles through 330 kOhm
+* C1 is a small part that is always in and a large part that long_slot adds at codes 1 to 7. At code 0 the
+* preamp output then drives only the small part after fb closes and settles before refclr.
+xc_clamp x in sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1 $ C1 0.3 pF at code 0, about 30 ns through the preamp's 100 kOhm
+xc_clamp_extra clamp_plate in sky130_fd_pr__cap_mim_m3_1 w=36.2 l=36.2 $ 2.64 pF more at codes 1 to 7, C1 2.94 pF there
 xn_clamp x s1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ a few ns with C1, leaks a few pA at 85 C
+
+* clamp extra part
+* The metal3 plate stays on the driven filter output and the capm plate is switched to x. At code 0 the
+* capm plate rests on the filter output, so the part holds no charge and its plate follows the filter
+* within vpre - 50 mV and the reset level. Left floating it would follow x from wherever the last slot left
+* it and could take a junction outside the supplies.
+xn_clamp_extra clamp_plate long_slot x vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ x stays under 0.85 V, where the nfet conducts
+xn_clamp_rest clamp_plate long_slot_b in vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, conducts at vpre, and the part itself carries the plate up with the filter
 
 * hold
 xn_hold x s2 y vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, y stays under 0.75 V where the nfet conducts
 xp_hold x s2_b y vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum lvt, conducts only near the top of y
-xc_hold y vss sky130_fd_pr__cap_mim_m3_1 w=10.9 l=10.9 $ C2 0.25 pF, the 4 us slot's settling limits C1 in series with C2
+xc_hold y vss sky130_fd_pr__cap_mim_m3_1 w=4.1 l=4.1 $ 36 fF, with the switches and wiring on x and y C1/C2 is that of the long codes
+xc_hold_extra y hold_plate sky130_fd_pr__cap_mim_m3_1 w=17.8 l=17.8 $ 0.65 pF more at codes 1 to 7 for its kT/C, C2 0.68 pF there and a CDS gain near 0.8
+
+* hold extra part
+* The metal3 plate is switched to vss, where a grounded nfet conducts fully at every level of y, so the noise
+* of the part's internal mode lies far above the column's bandwidth. At code 0 the plate rests on y. Left
+* floating at vss when the code falls to 0 with a residue held, it would be pushed below vss as y returns.
+xn_hold_extra hold_plate long_slot vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 300 Ohm
+xn_hold_rest hold_plate long_slot_b y vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, conducts while y is near vss, and the part itself carries the plate with y
 
 * return of the held charge
 * While rst is high the filter returns to vpre and C2 rejoins x, so x and y carry their previous charge back
@@ -29,9 +48,11 @@ xp_source_sample vbp rst_b source_held vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=
 xc_source_hold source_held vdd sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF to vdd beside 0.25 pF of gate
 
 * estimated wire loads
-* The metal3 plate of C1 faces the driven filter output, so its 20 fF to substrate is counted there.
+* The metal3 plates of C1 face the driven filter output, so their 20 fF to substrate is counted there.
 cwire_in in vss 25f
 cwire_x x vss 15f
 cwire_y y vss 5f
+cwire_clamp_plate clamp_plate vss 3f
+cwire_hold_plate hold_plate vss 8f
 cwire_col col vss 20f
 .ends chiq_cds

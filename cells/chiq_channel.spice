@@ -16,7 +16,7 @@ xpump vdd vss in agnd vpump q_t q_b chiq_pump
 
 * residue path
 xlpf vdd vss out filtered vpre fb_t fb_b tau0_t tau0_b tau1_t tau1_b tau2_t tau2_b chiq_lpf
-xcds vdd vss filtered col vbp s1_t s1_b s2_t s2_b rst_t rst_b chiq_cds
+xcds vdd vss filtered col vbp s1_t s1_b s2_t s2_b rst_t rst_b long_slot long_slot_b chiq_cds
 
 * switch drivers
 xbuf_rst rst vss vss vdd vdd rst_t sky130_fd_sc_hd__buf_2
@@ -39,6 +39,8 @@ xbuf_tau1 tau1 vss vss vdd vdd tau1_t sky130_fd_sc_hd__buf_2
 xinv_tau1 tau1_t vss vss vdd vdd tau1_b sky130_fd_sc_hd__inv_1
 xbuf_tau2 tau2 vss vss vdd vdd tau2_t sky130_fd_sc_hd__buf_2
 xinv_tau2 tau2_t vss vss vdd vdd tau2_b sky130_fd_sc_hd__inv_1
+xor_code tau0_t tau1_t tau2_t vss vss vdd vdd long_slot sky130_fd_sc_hd__or3_1
+xinv_code long_slot vss vss vdd vdd long_slot_b sky130_fd_sc_hd__inv_1
 xbuf_arm arm vss vss vdd vdd arm_t sky130_fd_sc_hd__buf_2
 xinv_clr clr vss vss vdd vdd clr_b sky130_fd_sc_hd__inv_1
 

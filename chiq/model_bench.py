@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from chiq.model import CODES, FULL_SCALE_FC, GAIN_CHARGES_FC, Channel, ModelError, Parameters
-from chiq.noise import ACQUISITION, cds_capacitor_sizes
+from chiq.noise import ACQUISITION, cds_capacitor_sizes, probe_lines
 from chiq.slots import SlotError, parse_slots
 from chiq.threshold import TrialError, parse_trials, threshold
 from chiq.weighting import BOLTZMANN, ELECTRON
@@ -216,7 +216,8 @@ echo "gain_29fc_db = $&gain_29fc_db"
 CODE_LINES = """\
 alter vcode0 dc = {level0:g}
 alter vcode1 dc = {level1:g}
-alter vcode2 dc = {level2:g}"""
+alter vcode2 dc = {level2:g}
+alter vlong dc = {long:g}"""
 
 TAU_LINES = """\
 ac dec 100 1e3 1e9
@@ -230,14 +231,13 @@ echo "tau code={code} tau_ns=$&tau_ns"
 
 def code_lines(code, supply):
     bits = [(code >> bit) & 1 for bit in range(3)]
-    return CODE_LINES.format(**{f"level{bit}": supply * bits[bit] for bit in range(3)})
+    return CODE_LINES.format(long=supply * (code > 0), **{f"level{bit}": supply * bits[bit] for bit in range(3)})
 
 
 def noise_deck(folder, sizes, supply):
     codes = "\n".join(code_lines(code, supply) + "\n" + TAU_LINES.format(code=code) for code in CODES)
     circuit = ACQUISITION.format(code=7, clamp=0, hold=1, sensor=NOISE_SENSORS_PF[0], held_output="",
-                                 clamp_w=sizes["xc_clamp"][0], clamp_l=sizes["xc_clamp"][1],
-                                 hold_w=sizes["xc_hold"][0], hold_l=sizes["xc_hold"][1])
+                                 probes=probe_lines(sizes, 7))
     control = NOISE_CONTROL.format(sensor=NOISE_SENSORS_PF[0], second=NOISE_SENSORS_PF[1], folder=folder,
                                    band_low=NOISE_BAND_HZ[0], band_high=NOISE_BAND_HZ[1], codes=codes)
     return deck("model bench, input noise, filter and CDS capacitors", (circuit + control).splitlines())

@@ -20,6 +20,9 @@ PROBE_FREQUENCY = 1e3
 SENSOR_PF = 2.0
 
 GAINS = ("filtered_gain", "sampled_gain", "column_gain", "clamp_capacitance", "hold_capacitance")
+# C1 and C2 each have a part that is always in and a part that long_slot adds at codes 1 to 7.
+PARTS = {"clamp": ("xc_clamp", "xc_clamp_extra"), "hold": ("xc_hold", "xc_hold_extra")}
+LONG_CODES = range(1, 8)
 HOLD_SWITCH = ("xcds.xn_hold", "xcds.xp_hold")
 CLAMP_SWITCH = ("xcds.xn_clamp",)
 
@@ -42,6 +45,8 @@ vclamp_switch s1 0 {{vdd*clamp}}
 eclamp_switch s1_b 0 vdd s1 1
 vhold_on s2 0 {{vdd*hold}}
 ehold_off s2_b 0 vdd s2 1
+vlong long_slot 0 {{vdd*min(code, 1)}}
+elong long_slot_b 0 vdd long_slot 1
 
 xbias vdd 0 iref vsink vbn vbp vthreshold vcp vpre chiq_bias
 xpreamp vdd 0 in out plate vsink vbp vcp low high chiq_preamp
@@ -49,7 +54,7 @@ xreset vdd 0 in out plate vpre low high low high high low chiq_reset
 xpump vdd 0 in 0 0 low high chiq_pump
 xcomparator vdd 0 out vbn vthreshold low high low high trip chiq_comparator
 xlpf vdd 0 out filtered vpre high low tau0 tau0_b tau1 tau1_b tau2 tau2_b chiq_lpf
-xcds vdd 0 filtered col vbp s1 s1_b s2 s2_b low high chiq_cds
+xcds vdd 0 filtered col vbp s1 s1_b s2 s2_b low high long_slot long_slot_b chiq_cds
 csensor in 0 {sensor:g}p
 ccolumn col 0 2p
 iinput 0 in dc 0 ac 1
@@ -70,8 +75,7 @@ lhold_cascode xpreamp.pcascode_held vcp 1e12
 lhold_load xpreamp.load_held vbp 1e12
 lhold_source xcds.source_held vbp 1e12
 {held_output}
-xprobe_clamp probe_clamp 0 sky130_fd_pr__cap_mim_m3_1 w={clamp_w} l={clamp_l}
-xprobe_hold probe_hold 0 sky130_fd_pr__cap_mim_m3_1 w={hold_w} l={hold_l}
+{probes}
 vprobe_clamp probe_clamp 0 dc 0 ac 1
 vprobe_hold probe_hold 0 dc 0 ac 1
 """
@@ -106,7 +110,6 @@ echo "measured{''.join(f' {name}=$&{name}' for name in GAINS)}\""""
 # After s2 opens y holds its level on C2 alone, so an inductor gives it that level at dc.
 HELD_OUTPUT = "lhold_output xcds.y 0 1e12\n"
 
-CAPACITOR = re.compile(r"^\s*(xc_clamp|xc_hold)\s.*?\bw\s*=\s*([\d.eE+-]+)\s+l\s*=\s*([\d.eE+-]+)", re.M)
 MEASURED = re.compile("measured" + "".join(rf" {name}=(\S+)" for name in GAINS))
 TERMS = ("acquisition at y, CDS-weighted", "hold kT/C2 at s2 opening", "clamp kT/C at s1 opening",
          "follower and column, y held", "leakage shot")
@@ -117,13 +120,45 @@ class NoiseError(RuntimeError):
 
 
 def cds_capacitor_sizes(netlist_text):
+    """Width and length in um of each part of C1 and C2 in chiq_cds."""
     body = re.search(r"^\.subckt\s+chiq_cds\b.*?^\.ends", netlist_text, re.M | re.S | re.I)
     if not body:
         raise NoiseError("chiq_cds is not in the netlist")
-    sizes = {name: (float(w), float(l)) for name, w, l in CAPACITOR.findall(body.group(0))}
-    if set(sizes) != {"xc_clamp", "xc_hold"}:
+    wanted = {name for names in PARTS.values() for name in names}
+    sizes = {}
+    for line in body.group(0).splitlines():
+        fields = line.split("$")[0].split()
+        if not fields or fields[0].lower() not in wanted:
+            continue
+        name = fields[0].lower()
+        settings = dict(field.lower().split("=", 1) for field in fields[1:] if "=" in field)
+        try:
+            size = (float(settings["w"]), float(settings["l"]))
+        except (KeyError, ValueError):
+            raise NoiseError(f"{name} in chiq_cds has no readable w and l: {line.strip()}") from None
+        if not all(np.isfinite(size)) or min(size) <= 0:
+            raise NoiseError(f"{name} in chiq_cds has a size that is not positive: {line.strip()}")
+        sizes[name] = size
+    if set(sizes) != wanted:
         raise NoiseError(f"clamp and hold capacitors not found in chiq_cds, found {sorted(sizes)}")
     return sizes
+
+
+def capacitors_at(sizes, code):
+    """Sizes of the parts of C1 and of C2 that a slot code switches in."""
+    if code not in range(8):
+        raise NoiseError(f"slot code {code} is not one of 0 to 7")
+    count = 2 if code in LONG_CODES else 1
+    return {role: [sizes[name] for name in names[:count]] for role, names in PARTS.items()}
+
+
+def probe_lines(sizes, code):
+    """One probe for each part in at the code, in parallel on the probe of C1 or C2."""
+    lines = []
+    for role, parts in capacitors_at(sizes, code).items():
+        for index, (width, length) in enumerate(parts):
+            lines.append(f"xprobe_{role}{index} probe_{role} 0 sky130_fd_pr__cap_mim_m3_1 w={width:g} l={length:g}")
+    return "\n".join(lines)
 
 
 def read_raw(path):
@@ -239,8 +274,7 @@ def simulate(folder, name, stop, code, clamp, hold, node, sizes, measure, sensor
         title=f"noise {name}", header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
         code=code, clamp=clamp, hold=hold, node=node, stop=stop, points=POINTS_PER_DECADE, raw=raw, sensor=sensor,
         held_output="" if hold else HELD_OUTPUT, measure=MEASURE if measure else "",
-        clamp_w=sizes["xc_clamp"][0], clamp_l=sizes["xc_clamp"][1],
-        hold_w=sizes["xc_hold"][0], hold_l=sizes["xc_hold"][1]))
+        probes=probe_lines(sizes, code)))
     raw.unlink(missing_ok=True)
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", str(deck)], stdout=handle, stderr=subprocess.STDOUT,

@@ -4,8 +4,8 @@ import numpy as np
 import pytest
 
 import chiq.noise as noise
-from chiq.noise import (NoiseError, acquisition_devices, cds_capacitor_sizes, column_devices, device_densities,
-                        input_terms, instance, main, read_raw, sweep)
+from chiq.noise import (NoiseError, acquisition_devices, capacitors_at, cds_capacitor_sizes, column_devices,
+                        device_densities, input_terms, instance, main, probe_lines, read_raw, sweep)
 from chiq.weighting import BOLTZMANN, ELECTRON, converged_variances
 
 CASES = Path(__file__).parent / "cases"
@@ -18,17 +18,64 @@ def binary_copy(source, target):
     target.write_bytes(head + b"Binary:\n" + numbers.astype("<f8").tobytes())
 
 
+SIZES = {"xc_clamp": (12.0, 12.0), "xc_clamp_extra": (27.0, 27.0), "xc_hold": (4.0, 4.5),
+         "xc_hold_extra": (12.0, 12.5)}
+
+
 def test_capacitor_sizes_come_from_chiq_cds_only():
-    sizes = cds_capacitor_sizes((CASES / "cds_netlist.spice").read_text())
-    assert sizes == {"xc_clamp": (27.0, 27.0), "xc_hold": (12.0, 12.5)}
+    assert cds_capacitor_sizes((CASES / "cds_netlist.spice").read_text()) == SIZES
 
 
 def test_missing_cell_or_capacitor_fails():
     with pytest.raises(NoiseError, match="not in the netlist"):
         cds_capacitor_sizes(".subckt other a b\n.ends other\n")
-    text = (CASES / "cds_netlist.spice").read_text().replace("xc_hold", "xc_other")
-    with pytest.raises(NoiseError, match="not found"):
-        cds_capacitor_sizes(text)
+    text = (CASES / "cds_netlist.spice").read_text()
+    for name in ("xc_hold ", "xc_clamp_extra "):
+        with pytest.raises(NoiseError, match="not found"):
+            cds_capacitor_sizes(text.replace(name, "xc_other "))
+
+
+@pytest.mark.parametrize("line, message", [
+    ("xc_hold_extra y hold_plate sky130_fd_pr__cap_mim_m3_1 w=12 $ no length", "no readable"),
+    ("xc_hold_extra y hold_plate sky130_fd_pr__cap_mim_m3_1 w=1.2.5 l=12", "no readable"),
+    ("xc_hold_extra y hold_plate sky130_fd_pr__cap_mim_m3_1 w=0 l=12", "not positive"),
+])
+def test_garbled_capacitor_size_fails(line, message):
+    text = (CASES / "cds_netlist.spice").read_text().splitlines()
+    text = [line if entry.startswith("xc_hold_extra") else entry for entry in text]
+    with pytest.raises(NoiseError, match=message):
+        cds_capacitor_sizes("\n".join(text))
+
+
+@pytest.mark.parametrize("code, clamp, hold", [
+    (0, [(12.0, 12.0)], [(4.0, 4.5)]),
+    (1, [(12.0, 12.0), (27.0, 27.0)], [(4.0, 4.5), (12.0, 12.5)]),
+    (7, [(12.0, 12.0), (27.0, 27.0)], [(4.0, 4.5), (12.0, 12.5)]),
+])
+def test_code_switches_the_extra_parts(code, clamp, hold):
+    assert capacitors_at(SIZES, code) == {"clamp": clamp, "hold": hold}
+    expected = [f"xprobe_{role}{index} probe_{role} 0 sky130_fd_pr__cap_mim_m3_1 w={width:g} l={length:g}"
+                for role, parts in (("clamp", clamp), ("hold", hold)) for index, (width, length) in enumerate(parts)]
+    assert probe_lines(SIZES, code).splitlines() == expected
+
+
+@pytest.mark.parametrize("code", [-1, 8])
+def test_code_outside_the_table_fails(code):
+    with pytest.raises(NoiseError, match="not one of"):
+        capacitors_at(SIZES, code)
+
+
+def test_deck_probes_the_parts_of_its_code(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    monkeypatch.setattr(noise.subprocess, "run", lambda *args, **kwargs: type("Done", (), {"returncode": 1})())
+    for code, probes in ((7, 4), (1, 4), (0, 2)):
+        with pytest.raises(NoiseError, match="ngspice failed"):
+            noise.simulate(tmp_path, "acquisition", 1e9, code, 0, 1, "xcds.y", SIZES, True)
+        lines = (tmp_path / "acquisition.sp").read_text().splitlines()
+        assert sum(line.startswith("xprobe_") for line in lines) == probes
+        assert "vlong long_slot 0 {vdd*min(code, 1)}" in lines
+        assert f".param code = {code}" in lines
 
 
 @pytest.mark.parametrize("vector, name", [

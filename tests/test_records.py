@@ -192,7 +192,8 @@ def test_sensor_reaches_the_deck(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
     monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
     monkeypatch.setattr(noise.subprocess, "run", lambda *args, **kwargs: type("Done", (), {"returncode": 1})())
-    sizes = {"xc_clamp": (27.0, 27.0), "xc_hold": (12.0, 12.5)}
+    sizes = {"xc_clamp": (12.0, 12.0), "xc_clamp_extra": (27.0, 27.0), "xc_hold": (4.0, 4.5),
+             "xc_hold_extra": (12.0, 12.5)}
     for sensor, line in ((noise.SENSOR_PF, "csensor in 0 2p"), (4.0, "csensor in 0 4p")):
         with pytest.raises(NoiseError, match="ngspice failed"):
             noise.simulate(tmp_path, "acquisition7", 1e9, 7, 0, 1, "xcds.y", sizes, True, sensor)
