@@ -3,10 +3,10 @@
 
 * clamp
 * x clamps to vss, which takes the dumped charge without memory and adds no bias noise.
-* C1 is a small part that is always in and a large part that long_slot adds at codes 1 to 7. At code 0 the
-* preamp output then drives only the small part after fb closes and settles before refclr.
-xc_clamp x in sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1 $ C1 0.3 pF at code 0, about 30 ns through the preamp's 100 kOhm
-xc_clamp_extra clamp_plate in sky130_fd_pr__cap_mim_m3_1 w=36.2 l=36.2 $ 2.64 pF more at codes 1 to 7, C1 2.94 pF there
+* C1 is a part that is always in and a part that long_slot adds at codes 1 to 7, so that the preamp output
+* drives less of it at code 0 after fb closes.
+xc_clamp x in sky130_fd_pr__cap_mim_m3_1 w=24.3 l=24.3 $ C1 1.2 pF at code 0, large enough for a C2 part that shunts y without a switch
+xc_clamp_extra clamp_plate in sky130_fd_pr__cap_mim_m3_1 w=29.3 l=29.3 $ 1.74 pF more at codes 1 to 7, C1 2.94 pF there
 xn_clamp x s1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ a few ns with C1, leaks a few pA at 85 C
 
 * clamp extra part
@@ -20,8 +20,8 @@ xn_clamp_rest clamp_plate long_slot_b in vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.
 * hold
 xn_hold x s2 y vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, y stays under 0.75 V where the nfet conducts
 xp_hold x s2_b y vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum lvt, conducts only near the top of y
-xc_hold y vss sky130_fd_pr__cap_mim_m3_1 w=4.1 l=4.1 $ 36 fF, with the switches and wiring on x and y C1/C2 is that of the long codes
-xc_hold_extra y hold_plate sky130_fd_pr__cap_mim_m3_1 w=17.8 l=17.8 $ 0.65 pF more at codes 1 to 7 for its kT/C, C2 0.68 pF there and a CDS gain near 0.8
+xc_hold y vss sky130_fd_pr__cap_mim_m3_1 w=8.86 l=8.86 $ 0.16 pF, with the switches and wiring on x and y C1/C2 is that of codes 1 to 7
+xc_hold_extra y hold_plate sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 0.3 pF more at codes 1 to 7 for its kT/C, C2 0.46 pF there, which code 1's settling at s2 allows
 
 * hold extra part
 * The metal3 plate is switched to vss, where a grounded nfet conducts fully at every level of y, so the noise

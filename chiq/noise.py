@@ -24,6 +24,7 @@ GAINS = ("filtered_gain", "sampled_gain", "column_gain", "clamp_capacitance", "h
 PARTS = {"clamp": ("xc_clamp", "xc_clamp_extra"), "hold": ("xc_hold", "xc_hold_extra")}
 LONG_CODES = range(1, 8)
 HOLD_SWITCH = ("xcds.xn_hold", "xcds.xp_hold")
+HOLD_PART_SWITCHES = ("xcds.xn_hold_extra", "xcds.xn_hold_rest")
 CLAMP_SWITCH = ("xcds.xn_clamp",)
 
 # the channel in acquisition, shared with the model bench
@@ -258,8 +259,10 @@ def select(densities, prefixes=None, exclude=()):
 def acquisition_devices(densities):
     # The hold switch is left out because its noise is frozen once, as kT/C2, when s2 opens. In the
     # acquisition density it would be weighted as a difference of two samples, but at s1 opening the
-    # clamp freezes the charge of x and y together, which the hold switch only moves between them.
-    return select(densities, exclude=HOLD_SWITCH)
+    # clamp freezes the charge of x and y together, which the hold switch only moves between them. The
+    # switches of C2's extra part only move charge between its metal3 plate and vss, so the charge that s2
+    # freezes on y has the variance kT times all of C2 whatever they do, and they are left out with it.
+    return select(densities, exclude=HOLD_SWITCH + HOLD_PART_SWITCHES)
 
 
 def column_devices(densities):

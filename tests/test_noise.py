@@ -141,11 +141,13 @@ def test_garbled_header_or_a_sweep_without_devices_fails(tmp_path):
 
 
 def test_each_term_takes_its_own_devices():
-    densities = {name: np.ones(3) for name in (
-        "xcds.xn_hold", "xcds.xp_hold", "xcds.xn_clamp", "xcds.xp_follow", "xcds.xp_source",
-        "xbias.xr_vclamp", "xpreamp.xm_input", "rsense")}
-    assert set(acquisition_devices(densities)) == set(densities) - {"xcds.xn_hold", "xcds.xp_hold"}
-    assert set(column_devices(densities)) == {"xcds.xp_follow", "xcds.xp_source"}
+    hold = {"xcds.xn_hold", "xcds.xp_hold", "xcds.xn_hold_extra", "xcds.xn_hold_rest"}
+    densities = {name: np.ones(3) for name in hold | {
+        "xcds.xn_clamp", "xcds.xn_clamp_extra", "xcds.xp_follow", "xcds.xp_source", "xbias.xr_vclamp",
+        "xpreamp.xm_input", "rsense"}}
+    assert set(acquisition_devices(densities)) == set(densities) - hold
+    assert set(column_devices(densities)) == {"xcds.xn_clamp_extra", "xcds.xp_follow", "xcds.xp_source",
+                                              "xcds.xn_hold_extra", "xcds.xn_hold_rest"}
 
     del densities["xcds.xp_hold"]
     with pytest.raises(NoiseError, match="xcds.xp_hold"):
@@ -157,7 +159,8 @@ def test_hold_switch_is_counted_once_as_ktc():
     tau, interval, white = 640e-9, 6.4e-6, 1e-16
     pole = white / (1 + (2 * np.pi * frequency * tau) ** 2)
     hold_floor = np.full(frequency.size, 1e-20) / (1 + (frequency / 5e7) ** 2)
-    densities = {"xpreamp.xm_input": pole, "xcds.xn_hold": hold_floor, "xcds.xp_hold": hold_floor}
+    densities = {"xpreamp.xm_input": pole, "xcds.xn_hold": hold_floor, "xcds.xp_hold": hold_floor,
+                 "xcds.xn_hold_extra": hold_floor, "xcds.xn_hold_rest": hold_floor}
     acquisition, _ = converged_variances(frequency, acquisition_devices(densities), interval)
 
     gains = {"filtered_gain": 2.4e13, "sampled_gain": 2e13, "column_gain": 1e13,
@@ -194,8 +197,8 @@ def fake_simulation(density):
         calls.append(stop)
         frequency = np.logspace(0, np.log10(stop), int(round(np.log10(stop))) * 50 + 1)
         quiet = np.full(frequency.size, 1e-30)
-        return None, frequency, {"xpreamp.xm_input": density(frequency), "xcds.xn_hold": quiet,
-                                 "xcds.xp_hold": quiet}
+        hold = ("xcds.xn_hold", "xcds.xp_hold", "xcds.xn_hold_extra", "xcds.xn_hold_rest")
+        return None, frequency, {"xpreamp.xm_input": density(frequency), **{name: quiet for name in hold}}
 
     return simulate, calls
 
