@@ -41,8 +41,10 @@ Blocks
        metal3 plate is switched to vss. The input rests on vpre while fb is open.
      - 0
    * - chiq_cds
-     - C1 of 2.9 pF clamped to vss by s1, C2 of 0.25 pF taken by s2 and returned through C1 while rst is high,
-       and an lvt pfet follower in its own well on an 8 uA source whose gate is held through the slot.
+     - C1 of a 1.2 pF part that is always in and a 1.74 pF part that long_slot adds at codes 1 to 7, clamped
+       to vss by s1. C2 of a 0.16 pF part and a 0.3 pF part switched the same way, taken by s2 and returned
+       through C1 while rst is high. C1/C2, and so the CDS gain near 0.86, is the same at every code. An lvt
+       pfet follower in its own well on an 8 uA source whose gate is held through the slot.
      - 8 uA
    * - chiq_bias
      - The degenerated 2 uA reference of two sink units, mirror gates, a dedicated diode of seven I_th copies
@@ -101,6 +103,19 @@ xfer starts the sensor current at cycle 12u+1. arm passes the comparator's edge 
 13u+3. A pump moves Cp's plate to vpump, which cancels 21 fC at the input. The filter then settles within the
 window up to the fall of s2 at half the slot, where C2 takes the residue. The controller latches the
 synchronised pump bit as msb at the same edge, and the column carries the residue until the slot ends.
+
+The CDS capacitors follow the slot code, as the filter's do. A kit or3 gate on the buffered tau lines drives
+long_slot, which adds the larger parts of C1 and C2 at codes 1 to 7. At code 0 the preamplifier output drives
+1.2 pF of C1 when fb closes instead of 2.94 pF, so the filter output moves less after s1 falls. At the other
+codes C2 is 0.46 pF against the 0.25 pF that a single hold capacitor could have at code 0. Its kT/C at tt fell
+from 43.5 to 34.0 e- and the ENC from 110.3 to 103.5 e- (noise bench on the extracted core, the CI run of
+commit 5ab263b against commit 2e9ff31). Code 1's settling at s2 keeps C2 from growing further, because C1 in
+series with C2 loads its 90 kOhm filter. The fixed part of C2 is sized with the switches and wiring on x and
+y, so that C1/C2 is the same at code 0 and at the other codes, and it keeps a capacitor on y without a switch
+in series. A part that is out rests with both plates on one node, C1's on the filter output and C2's on y. It
+then holds no charge, and no plate is left floating where a change of code with a residue held could take a
+switch junction outside the supplies. At code 0 the threshold reference still takes a moving baseline, because
+the preamplifier itself settles after fb (see Design failures, Filter and CDS).
 
 After power-up the controller idles with rst high. The reference charges the 5 pF sink gate at its own 2 uA
 and then settles with a time constant near 1 us at ss_cold, so the benches let it idle for 12 us before the

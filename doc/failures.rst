@@ -127,6 +127,46 @@ Code 0 baseline after the fb step
    gave 12.4 mV of reference drift. The reference drift, the clamp drift and the 4 us reconstruction stay
    open in signoff/pending, and the threshold row in 4 us slots holds what the drift does to the pump.
 
+Code 0 reference after the capacitor split
+   Switching C1 and C2 by slot code settled the filter output at code 0 but not the preamplifier output,
+   which the reference copies. With a fixed C1 part of 0.3 pF the settle bench on the extracted core at
+   ff_hot (commit 222ec34) gave 40.3 mV of reference drift at code 0, against 31.2 mV with the single 2.9 pF
+   capacitor, while the clamp drift there fell from 12.0 to 2.3 mV. Three attempts were run on the
+   extracted core at ff_hot with the settle bench's deck cut to code 0, with the fixed part of C1 at 0.15 pF
+   (37.4 mV), 0.8 pF (43.3 mV) and 1.2 pF (41.8 mV). Without the CDS on the filter output the drift was
+   32.3 mV, and with the CDS of commit 222ec34 but no refclr pulse it was 19.4 mV. The drift therefore
+   comes from the preamplifier's own closed-loop settling after fb, with a time constant near 110 ns, and
+   from C_r, which still holds the previous slot's reference when refclr connects it to the output. rst, pre
+   and fb one cycle earlier at code 0 gave 28.5 mV. The design keeps the 1.2 pF part for the noise (below).
+   Its code 0 drift is 41.9 mV at ff_hot, 19.8 mV at tt, 19.6 mV at ss_hot and 4.8 mV at ss_cold (commit
+   2e9ff31), and the row stays in signoff/pending.
+
+Reference drift at the long codes
+   The settle bench prints every code, and at ff_hot codes 4 to 7 drift 11.4 to 11.9 mV under the reference
+   against 10 mV (commits 222ec34 and 2e9ff31, extracted core). A run of code 7 with the single capacitors of
+   commit 5ab263b gave 11.5 mV, so the worst code, code 0, had hidden it. When refclr connects C_r it brings
+   the previous reference onto the preamplifier output, which is still about 12 mV high when refclr falls a
+   cycle later. At ss_hot the same codes drift 8.6 to 8.9 mV. The fix lies in the comparator or in the
+   refclr phase, and the row stays in signoff/pending.
+
+Acquisition noise at y with a small fixed C2
+   With C2 made of a 36 fF part and a 0.65 pF part switched to vss, the noise bench at tt on the extracted
+   core (commit 222ec34) gave no value, because the decade up to 10 THz held 11.6% of the acquisition
+   variance at y. Above the switched part's corner only the fixed part shunts y, so the follower's gate
+   noise stayed flat there, and the switched part's own mode put 2e-8 V² on y between 10 MHz and 10 GHz,
+   three times kT/C2. Neither moves charge onto the island that s2 samples. Taking the acquisition at x did
+   not converge either (16.4%), because the filter capacitors' switches reach x unfiltered. The fixed part
+   of C1 is now 1.2 pF, so that C2's fixed part is 0.16 pF for the same ratio. The switches of C2's extra
+   part are left out of the acquisition with the hold switch, since the charge that s2 freezes has the
+   variance kT times all of C2 whatever they do.
+
+Code 1 settling with the larger C2
+   With C2 at 0.68 pF at codes 1 to 7, code 1 left 0.38% of a pumped step unsettled at s2 at ss_hot against
+   0.2% (settle bench, extracted core, commit 222ec34), because C1 in series with C2 loads its 90 kOhm filter.
+   Runs of code 1 alone at ss_hot on the extracted core, with the 1.2 pF fixed part of C1, gave 0.385% with
+   C2 at 0.68 pF, 0.184% at 0.52 pF and 0.086% at 0.40 pF. C2 is 0.46 pF at codes 1 to 7, which gave 0.125%
+   (commit 2e9ff31).
+
 Filter too slow at codes 0 and 1
    The first string with a 44 kOhm base settled 504 ns at ss_hot for code 0 against a 400 ns window. The
    base was cut and the short codes drop the filter capacitor.
