@@ -109,13 +109,16 @@ long_slot, which adds the larger parts of C1 and C2 at codes 1 to 7. At code 0 t
 1.2 pF of C1 when fb closes instead of 2.94 pF, so the filter output moves less after s1 falls. At the other
 codes C2 is 0.46 pF against the 0.25 pF that a single hold capacitor could have at code 0. Its kT/C at tt fell
 from 43.5 to 34.0 e- and the ENC from 110.3 to 103.5 e- (noise bench on the extracted core, the CI run of
-commit 5ab263b against commit 2e9ff31). Code 1's settling at s2 keeps C2 from growing further, because C1 in
-series with C2 loads its 90 kOhm filter. The fixed part of C2 is sized with the switches and wiring on x and
-y, so that C1/C2 is the same at code 0 and at the other codes, and it keeps a capacitor on y without a switch
-in series. A part that is out rests with both plates on one node, C1's on the filter output and C2's on y. It
-then holds no charge, and no plate is left floating where a change of code with a residue held could take a
-switch junction outside the supplies. At code 0 the threshold reference still takes a moving baseline, because
-the preamplifier itself settles after fb (see Design failures, Filter and CDS).
+commit 5ab263b against commit 2e9ff31). Over the locked corners the ENC is 90.2 to 124.6 e- against 96.5 to
+131.9 e-, and in the 8 us slot 149.2 to 193.0 e-, under the stretch row's 200 e-. Code 1's settling at s2
+keeps C2 from growing further, because C1 in series with C2 loads its 90 kOhm filter. The fixed part of C2 is
+sized with the switches and wiring on x and y, so that C1/C2 is the same at code 0 and at the other codes, and
+it keeps a capacitor on y without a switch in series.
+
+A part that is out rests with both plates on one node, C1's on the filter output and C2's on y. It then holds
+no charge, and no plate is left floating where a change of code with a residue held could take a switch
+junction outside the supplies. At code 0 the threshold reference still takes a moving baseline, because the
+preamplifier itself settles after fb (see Design failures, Filter and CDS).
 
 After power-up the controller idles with rst high. The reference charges the 5 pF sink gate at its own 2 uA
 and then settles with a time constant near 1 us at ss_cold, so the benches let it idle for 12 us before the

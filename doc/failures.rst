@@ -124,8 +124,11 @@ Code 0 baseline after the fb step
    later, so the reference takes an unsettled baseline (37.9 mV of drift at ff_hot). Three attempts were
    run on the schematic at the four locked corners. C1 of 1.5, 2.9 and 4.4 pF was the first, a join of the
    filter delayed by 50 to 250 ns the second, and a 30 kOhm base resistor in the filter the third. The best
-   gave 12.4 mV of reference drift. The reference drift, the clamp drift and the 4 us reconstruction stay
-   open in signoff/pending, and the threshold row in 4 us slots holds what the drift does to the pump.
+   gave 12.4 mV of reference drift. The reference drift, the clamp drift and the 4 us reconstruction stayed
+   open until the CDS capacitors were switched by slot code, which closed the last two. On the extracted core
+   (commit 2e9ff31) the clamp drift is at most 6.9 mV at every code and locked corner, and the 4 us slots
+   reconstruct to 0.06 to 0.18% of 42 fC. The threshold row in 4 us slots holds what the reference drift does
+   to the pump.
 
 Code 0 reference after the capacitor split
    Switching C1 and C2 by slot code settled the filter output at code 0 but not the preamplifier output,
