@@ -5,7 +5,7 @@ The channel integrates one pixel's charge per slot on the preamplifier's feedbac
 with one asynchronous pump when the preamplifier output crosses a charge-referred threshold, and hands the
 residue through a low-pass filter and a clamp CDS to a column follower. Every block is a hand-written SPICE
 subcircuit in cells/, sized for the reason written beside each device. chiq_channel joins the seven blocks with
-the pump latch, the arm gate and the kit buffers and inverters that drive the switches.
+the pump latch, the arm gate and the kit buffers, inverters and or3 gate that drive the switches.
 
 Blocks
 ------
