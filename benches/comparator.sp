@@ -29,7 +29,8 @@ vsense sense_in 0 pwl(0 {vbase} {tstep} {vbase} {tstep+10n} {vstep} {tstep+1.2u}
 rsense sense_in sense 60k
 
 * comparator with the and2 input of the pump clock as its load
-xdut vdd_cmp 0 sense vbn vbp refclr refclr_b refchg refchg_b trip chiq_comparator
+vpark park 0 {vbase}
+xdut vdd_cmp 0 sense vbn vbp refclr refclr_b refchg refchg_b trip park 0 chiq_comparator
 xand trip vdd 0 0 vdd vdd and_out sky130_fd_sc_hd__and2_1
 
 * feedback capacitor unit at this corner

@@ -9,7 +9,7 @@ xpreamp vdd vss in out plate vsink vbp vcp rst_t rst_b chiq_preamp
 xreset vdd vss in out plate vpre rst_t rst_b pre_t pre_b fb_t fb_b chiq_reset
 
 * pump decision
-xcomparator vdd vss out vbn vthreshold refclr_t refclr_b refchg_t refchg_b trip chiq_comparator
+xcomparator vdd vss out vbn vthreshold refclr_t refclr_b refchg_t refchg_b trip vpre rst_t chiq_comparator
 xarm trip arm_t vss vss vdd vdd clock sky130_fd_sc_hd__and2_1
 xlatch clock vdd clr_b vss vss vdd vdd q sky130_fd_sc_hd__dfrtp_1
 xpump vdd vss in agnd vpump q_t q_b chiq_pump

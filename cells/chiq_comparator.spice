@@ -1,5 +1,5 @@
 * chiq_comparator
-.subckt chiq_comparator vdd vss sense vbn vthreshold refclr refclr_b refchg refchg_b trip
+.subckt chiq_comparator vdd vss sense vbn vthreshold refclr refclr_b refchg refchg_b trip vpre rst
 
 * threshold current
 xm_ith ith vthreshold vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.46 l=18.6 ad=1 as=1 pd=7.5 ps=7.5 $ one of eight matched copies, the bias holds the other seven as its diode, three times the area of w=2 l=10.75 at its W/L because the copies' mismatch set most of the threshold spread
@@ -13,6 +13,11 @@ xm_dump dump dump vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=
 * reference clear
 xn_clear sense refclr vr vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum injection and junction on vr
 xp_clear sense refclr_b vr vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ pairs the nfet
+
+* reference park
+* While rst is high C_r rests on vpre, near the next baseline, so refclr takes little charge from the
+* preamp output. Cleared straight from the last slot's reference it kicked the output by tens of mV.
+xn_park vr rst vpre vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum junction on vr, vpre is low so the nfet alone conducts
 
 * reference capacitor
 * The capm plate faces vr and the metal3 plate sits on vss, so the plate parasitic stays off vr.

@@ -6,7 +6,7 @@ xm_input drain in vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=0.6 ad=46.4 as=46.4 pd
 xm_pcascode out pcascode_held drain vdd sky130_fd_pr__pfet_01v8 w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58 $ weak inversion for 0.15 V at the top of the swing, long for gain
 
 * load side
-xm_ncascode out ncascode_gate source vss sky130_fd_pr__nfet_01v8 w=160 l=2 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ deep weak inversion, so it keeps its gain with 0.1 V across it at ff_hot
+xm_ncascode out ncascode_gate source vss sky130_fd_pr__nfet_01v8 w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ weak inversion for 0.1 V at the bottom, long for gain, and no wider, since its gate slows the booster after the fb step
 xm_sink source sink_held degeneration vss sky130_fd_pr__nfet_01v8 w=1.625 l=10 m=40 ad=0.47 as=0.47 pd=3.83 ps=3.83 $ 40 reference units, 40 uA at 0.2 V overdrive, its 5 pF gate holds its own bias
 xr_degeneration degeneration vss vss sky130_fd_pr__res_high_po_0p35 l=3.97 $ 4.9 kOhm with the 963 Ohm contact term, 0.2 V at 40 uA cuts the sink's noise current
 

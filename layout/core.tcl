@@ -432,8 +432,8 @@ proc chiq_comparator {} {
 
     # Devices that the schematic lists apart share one cell here: xm_pair holds xm_ref and xm_sense
     # interdigitated as ABBA on a shared tail, xm_mirror holds xm_diode and xm_load on a shared vdd
-    # stripe, and xm_tail draws its m=3 as three fingers. The reference switches sit at the right end,
-    # next to the vr column, so vr stays short.
+    # stripe, and xm_tail draws its m=3 as three fingers. The reference switches and the park switch sit at
+    # the right end, next to the vr column, so vr stays short.
     set width [block chiq_comparator {
         {xn_drive nfet_01v8 0.84 0.15 {trip vss} {shaped}}
         {xn_shape nfet_01v8 0.42 0.5 {shaped vss} {second}}
@@ -442,6 +442,7 @@ proc chiq_comparator {} {
         {xn_hold nfet_01v8 0.42 0.15 {first hold} {trip}}
         {xm_tail nfet_01v8 2 2 {tail vss tail vss} {vbn vbn vbn}}
         {xm_pair nfet_01v8 2 1 {mirror tail first tail mirror} {vr sense sense vr}}
+        {xn_park nfet_01v8 0.42 0.15 {vpre vr} {rst}}
         {xn_clear nfet_01v8 0.42 0.15 {sense vr} {refclr}}
         {xn_charge nfet_01v8 0.42 0.15 {vr ith} {refchg}}
         {xn_dump nfet_01v8 0.42 0.15 {ith dump} {refchg_b}}
@@ -487,7 +488,7 @@ proc chiq_comparator {} {
         wire metal4 [expr {$x + $size / 2.0 - 0.5}] $y $links(vr) $y 0.4
     }
     wire metal4 $links(vr) $tracks(vr,D) $links(vr) [lindex $units(1,2) 1] 0.4
-    ports {vdd vss sense vbn vthreshold refclr refclr_b refchg refchg_b trip}
+    ports {vdd vss sense vbn vthreshold refclr refclr_b refchg refchg_b trip vpre rst}
 }
 
 proc chiq_preamp {} {
@@ -503,7 +504,7 @@ proc chiq_preamp {} {
         {xn_pcascode_sample nfet_01v8 0.42 0.15 {vcp pcascode_held} {rst}} \
         {xn_load_sample nfet_01v8 0.42 0.15 {vbp load_held} {rst}} \
         {xm_boost nfet_01v8_lvt 8 2 {ncascode_gate vss} {source}} \
-        [list xm_ncascode nfet_01v8 10 2 [stripes source out 16] [lrepeat 16 ncascode_gate]]]
+        [list xm_ncascode nfet_01v8 5 2 [stripes source out 16] [lrepeat 16 ncascode_gate]]]
     set pmos [list \
         {xp_sink_sample pfet_01v8_lvt 0.42 0.35 {vsink sink_held} {rst_b}} \
         {xp_pcascode_sample pfet_01v8_lvt 0.42 0.35 {vcp pcascode_held} {rst_b}} \
