@@ -165,13 +165,13 @@ let slot_cycles_code7 = (valid_fall7 - t2) / cycle
 let measured = vector(28)
 let expected = vector(28)
 let measured[0] = rst_fall_cycles_code0
-let expected[0] = 4
+let expected[0] = 2
 let measured[1] = pre_rise_cycles_code0
 let expected[1] = 1
 let measured[2] = pre_fall_cycles_code0
-let expected[2] = 5
+let expected[2] = 3
 let measured[3] = fb_rise_cycles_code0
-let expected[3] = 6
+let expected[3] = 4
 let measured[4] = clr_fall_cycles_code0
 let expected[4] = 7
 let measured[5] = s1_rise_cycles_code0

@@ -2,9 +2,10 @@
 .param edge = 1n
 .param hi = {vdd}
 .param period = {40*u*tc}
-vrst rst 0 pulse({hi} 0 {tfirst+4*u*tc} {edge} {edge} {period-4*u*tc-edge} {period})
-vpre pre 0 pulse({hi} 0 {tfirst+(4*u+1)*tc} {edge} {edge} {period-(4*u+1)*tc-edge} {period})
-vfb fb 0 pulse(0 {hi} {tfirst+(4*u+2)*tc} {edge} {edge} {period-(4*u+2)*tc-edge} {period})
+.param rst_end = {u == 1 ? 2 : 4*u}
+vrst rst 0 pulse({hi} 0 {tfirst+rst_end*tc} {edge} {edge} {period-rst_end*tc-edge} {period})
+vpre pre 0 pulse({hi} 0 {tfirst+(rst_end+1)*tc} {edge} {edge} {period-(rst_end+1)*tc-edge} {period})
+vfb fb 0 pulse(0 {hi} {tfirst+(rst_end+2)*tc} {edge} {edge} {period-(rst_end+2)*tc-edge} {period})
 vclr clr 0 pulse({hi} 0 {tfirst+(5*u+2)*tc} {edge} {edge} {period-(5*u+2)*tc-edge} {period})
 vs1 s1 0 pulse(0 {hi} {tfirst+5*u*tc} {edge} {edge} {7*u*tc-edge} {period})
 vrefclr refclr 0 pulse(0 {hi} {tfirst+(12*u-5)*tc} {edge} {edge} {tc-edge} {period})

@@ -3,13 +3,14 @@ chiq preamp reset phase at slot code 0
 * timing
 .param tc = 100n
 .param u = 1
+.param rst_end = 2
 .param edge = 1n
 
 * sequence
 vdd vdd 0 {vdd}
-vrst rst 0 pwl(0 {vdd} {4*u*tc} {vdd} {4*u*tc+edge} 0)
-vpre pre 0 pwl(0 {vdd} {(4*u+1)*tc} {vdd} {(4*u+1)*tc+edge} 0)
-vfb fb 0 pwl(0 0 {(4*u+2)*tc} 0 {(4*u+2)*tc+edge} {vdd})
+vrst rst 0 pwl(0 {vdd} {rst_end*tc} {vdd} {rst_end*tc+edge} 0)
+vpre pre 0 pwl(0 {vdd} {(rst_end+1)*tc} {vdd} {(rst_end+1)*tc+edge} 0)
+vfb fb 0 pwl(0 0 {(rst_end+2)*tc} 0 {(rst_end+2)*tc+edge} {vdd})
 
 * switch drivers
 xbuf_rst rst 0 0 vdd vdd rst_t sky130_fd_sc_hd__buf_2
@@ -96,7 +97,7 @@ echo "reset_ugf_hz = $&reset_ugf"
 
 * reset transient
 tran 0.5n 4u
-meas tran in_at_release find v(in) at={4*100n*1 - 2n}
+meas tran in_at_release find v(in) at={2*100n - 2n}
 meas tran out_settled avg v(out) from=3.5u to=3.9u
 let reset_error = (in_at_release - op1.in_settled)*1000
 let baseline = (out_settled - op1.vpre_level)*1000

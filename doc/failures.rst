@@ -81,11 +81,21 @@ Open-loop gain at 1.7 V with low MIM
    corner. A pmos cascode of twice the width lost 1 to 3 dB at the top, because its held gate couples more
    of out. A booster of w=8 l=2 on a w=4 l=4 load, an nmos cascode of twice the width and vpre 0.17 V
    instead of 0.19 V over the sink drain gave 75.7 dB at vpre - 50 mV at ff_hot and 51.6 dB at
-   vpre + 0.8 V at the cold crossing, and this one is kept. On the extracted preamp the residue at that
-   crossing now stays within 0.089% of 42 fC of its line (configuration crossing), but no corner reaches
-   85 dB over the whole range. The single stage has about 0.7 V between its rails at 1.7 V, and a second
-   stage would need to be non-inverting to keep the single pmos input, which leaves no Miller
-   compensation. The open-loop gain rows stay in signoff/pending with their figures.
+   vpre + 0.8 V at the cold crossing, and on the extracted preamp the residue at that crossing stayed within
+   0.089% of 42 fC of its line (configuration crossing, run by hand on commit e0053d0). The wide nmos
+   cascode was then dropped (see the next entry), which leaves 71.2 dB at vpre - 50 mV at ff_hot and
+   51.8 dB at vpre + 0.8 V at the cold crossing. No corner reaches 85 dB over the whole range. The single
+   stage has about 0.7 V between its rails at 1.7 V, and a second stage would need to be non-inverting to
+   keep the single pmos input, which leaves no Miller compensation. The open-loop gain rows stay in
+   signoff/pending with their figures.
+
+Wide nmos cascode slows the booster
+   With the nmos cascode at w=160 its gate doubled to about 2.7 pF on the booster's 1 uA, and after the
+   fb step at code 0 the preamp output crept for several hundred ns while the booster recovered. The settle
+   bench at code 0 and ff_hot on the schematic gave 55 mV of reference drift and 0.77% of a step unsettled at
+   s2 against 0.2%, where the same circuit with the cascode at w=80 gave 37 mV and 0.094%. A booster load of
+   twice the current recovered as fast but lifted the sink drain by about 30 mV and cost 6 dB at vpre - 50 mV at
+   ff_hot. The nmos cascode stays at w=80.
 
 Reset-loop margin
    Enlarging the cascodes put their gate-capacitance poles near 100 MHz, and the unity-feedback loop through
@@ -97,6 +107,13 @@ Comparator and threshold
 Minimum length of the lvt pfet
    pfet_01v8_lvt has no model below l=0.35, so every transmission gate pairs a 0.15 um nfet with a 0.35 um
    lvt pfet.
+
+Reference kick at refclr
+   refclr joined C_r, still at the last slot's reference some 0.6 V over the baseline, to the preamp output,
+   and the output took the charge and recovered through the loop while refclr was closed. At code 0 and
+   ff_hot the settle bench on the schematic gave 73 mV of reference drift. C_r now rests on vpre while rst
+   is high, so refclr meets a few mV, and the same run gave 55 mV. Resting the filter's unused capacitors on
+   the filter output changed nothing there and was not kept.
 
 Slow comparator
    At 10 mV overdrive the first design took 52 to 77 ns, because the first-stage output rested at vdd and

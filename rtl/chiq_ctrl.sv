@@ -31,6 +31,7 @@ module chiq_ctrl (
     logic [2:0] next_code;
     logic [8:0] u;
     logic [8:0] next_u;
+    logic [8:0] next_reset_end;
 
     // position of the next cycle in its slot
     always_comb begin
@@ -39,6 +40,9 @@ module chiq_ctrl (
         next_cycle = slot_start ? 9'd0 : cycle + 9'd1;
         next_code  = slot_start ? slot_sel : code;
         next_u     = 9'(next_code) + 9'd1;
+
+        // The 4 us slot ends rst two cycles early, so the preamp has settled from the fb step when refclr falls.
+        next_reset_end = next_u == 9'd1 ? 9'd2 : next_u * 9'd4;
     end
 
     // idle outputs hold the channel in reset with rst, pre and clr high
@@ -66,9 +70,9 @@ module chiq_ctrl (
             active <= 1'b1;
             cycle  <= next_cycle;
             code   <= next_code;
-            rst    <= phase_on(next_cycle, 9'd0, next_u * 9'd4);
-            pre    <= phase_on(next_cycle, 9'd1, next_u * 9'd4 + 9'd1);
-            fb     <= phase_on(next_cycle, next_u * 9'd4 + 9'd2, next_u * 9'd40);
+            rst    <= phase_on(next_cycle, 9'd0, next_reset_end);
+            pre    <= phase_on(next_cycle, 9'd1, next_reset_end + 9'd1);
+            fb     <= phase_on(next_cycle, next_reset_end + 9'd2, next_u * 9'd40);
             clr    <= phase_on(next_cycle, 9'd0, next_u * 9'd5 + 9'd2);
             s1     <= phase_on(next_cycle, next_u * 9'd5, next_u * 9'd12);
             refclr <= phase_on(next_cycle, next_u * 9'd12 - 9'd5, next_u * 9'd12 - 9'd4);

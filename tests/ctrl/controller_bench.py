@@ -41,10 +41,16 @@ class Slot:
     cut_cycle: int | None = None
 
 
+# the 4 us slot ends rst two cycles early, and pre and fb follow it
+SHORT_SLOT = {"rst": (0, 2), "pre": (1, 3), "fb": (4, 40)}
+
+
 def slot_levels(code, cycle, pumped):
     u = code + 1
     levels = {name: int(rise * u + rise_offset <= cycle < fall * u + fall_offset)
               for name, ((rise, rise_offset), (fall, fall_offset)) in TABLE.items()}
+    if u == 1:
+        levels.update({name: int(rise <= cycle < fall) for name, (rise, fall) in SHORT_SLOT.items()})
     levels["msb"] = int(pumped and cycle >= 20 * u)
     levels["tau"] = code
 
