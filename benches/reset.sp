@@ -2,7 +2,6 @@ chiq preamp reset phase at slot code 0
 
 * timing
 .param tc = 100n
-.param u = 1
 .param rst_end = 2
 .param edge = 1n
 

@@ -90,7 +90,68 @@ Ports of chiq_channel
 Operation in a slot
 -------------------
 
-The controller drives the phases of the architecture's slot table, with u = code + 1 cycles of 100 ns.
+The controller drives the phases of the table below, with u = code + 1 cycles of 100 ns. Each phase is high
+from the first cycle given to the cycle before the second.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 18 18 46
+
+   * - Signal
+     - High from
+     - High until
+     - Purpose
+   * - rst
+     - 0
+     - 4u, or 2 at code 0
+     - input to output
+   * - pre
+     - 1
+     - 4u + 1, or 3 at code 0
+     - Cf plate to vpre
+   * - fb
+     - 4u + 2, or 4 at code 0
+     - 40u
+     - Cf plate to output
+   * - clr
+     - 0
+     - 5u + 2
+     - pump latch clear
+   * - s1
+     - 5u
+     - 12u
+     - CDS clamp, baseline at its fall
+   * - refclr
+     - 12u - 5
+     - 12u - 4
+     - C_r to the preamp output
+   * - refchg
+     - 12u - 4
+     - 12u
+     - C_r charged by I_th
+   * - xfer
+     - 12u + 1
+     - 12u + 3
+     - sensor transfer, starts the bench current pulse
+   * - arm
+     - 12u + 1
+     - 13u + 3
+     - comparator edges reach the pump latch
+   * - s2
+     - 5u
+     - 20u
+     - CDS hold, signal at its fall
+   * - msb, valid
+     - 20u
+     - 40u
+     - readout window
+
+At code 0 rst, pre and fb come two cycles early. The preamp output falls from its reset level to vpre when fb
+closes, and it settles with the loop's own time constant, near 80 ns at ff_hot, so with fb at cycle 6 the
+reference took a baseline still 35 mV off its final level when refclr fell at cycle 8 (settle bench on the
+extracted core, run by hand on commit a5888c3). With fb at cycle 4 it is 5.1 mV at ff_hot. rst then closes
+for 200 ns, which brings the input within 0.11 mV of its operating point at every corner (reset bench).
+
 During rst the preamplifier sits in unity feedback. Its sink gate, pmos cascode gate and booster load gate,
 and the column source gate, sample their bias and then hold it through the slot, so the bias network's noise
 freezes into an offset that the CDS removes. pre holds the plate of Cf on vpre, the filter input rests on

@@ -185,8 +185,11 @@ Code 0 reference after the capacitor split
    comes from the preamplifier's own closed-loop settling after fb, with a time constant near 110 ns, and
    from C_r, which still holds the previous slot's reference when refclr connects it to the output. rst, pre
    and fb one cycle earlier at code 0 gave 28.5 mV. The design keeps the 1.2 pF part for the noise (below).
-   Its code 0 drift is 41.9 mV at ff_hot, 19.8 mV at tt, 19.6 mV at ss_hot and 4.8 mV at ss_cold (commit
-   2e9ff31), and the row stays in signoff/pending.
+   Its code 0 drift was 41.9 mV at ff_hot, 19.8 mV at tt, 19.6 mV at ss_hot and 4.8 mV at ss_cold (commit
+   2e9ff31). Parking C_r on vpre while rst is high (see Reference kick at refclr) then gave 34.8 mV at ff_hot
+   and 9.7 mV at ss_hot (commit a5888c3), and rst, pre and fb two cycles earlier at code 0 gave 5.1 mV at
+   ff_hot and 1.0 mV at ss_hot, on the bench's phase sources. The controller now ends rst at cycle 2 in the
+   4 us slot.
 
 Reference drift at the long codes
    The settle bench prints every code, and at ff_hot codes 4 to 7 drift 11.4 to 11.9 mV under the reference
