@@ -19,7 +19,7 @@ Blocks
      - Current at tt
    * - chiq_preamp
      - pfet_01v8 input w=160 l=0.6 with its source at vdd, a pmos cascode whose gate is held, an nmos
-       cascode regulated by a booster that holds the sink drain at the booster's Vgs, a sink of 40 long
+       cascode regulated by a long booster that holds the sink drain at the booster's Vgs, a sink of 40 long
        reference units over 4.9 kOhm of degeneration, and Cf, one 45 fF cap_mim_m3_1 unit. The sink gate, the
        pmos cascode gate and the booster load gate sample their bias while rst is high and hold it through the
        slot.
@@ -29,8 +29,8 @@ Blocks
        0.35 um lvt pfet.
      - 0
    * - chiq_comparator
-     - C_r of two Cf units, the threshold current I_th, refclr and refchg gates, a two-stage comparator with
-       hysteresis and a swing clamp.
+     - C_r of two Cf units parked on vpre while rst is high, the threshold current I_th from one of eight
+       matched copies, refclr and refchg gates, a two-stage comparator with hysteresis and a swing clamp.
      - 3 to 4.5 uA
    * - chiq_pump
      - Cp of 17.5 fF with its metal3 plate switched between agnd and vpump.
@@ -146,16 +146,10 @@ from the first cycle given to the cycle before the second.
      - 40u
      - readout window
 
-At code 0 rst, pre and fb come two cycles early. The preamp output falls from its reset level to vpre when fb
-closes, and it settles with the loop's own time constant, near 80 ns at ff_hot, so with fb at cycle 6 the
-reference took a baseline still 35 mV off its final level when refclr fell at cycle 8 (settle bench on the
-extracted core, run by hand on commit a5888c3). With fb at cycle 4 it is 5.1 mV at ff_hot. rst then closes
-for 200 ns, which brings the input within 0.11 mV of its operating point at every corner (reset bench).
-
 During rst the preamplifier sits in unity feedback. Its sink gate, pmos cascode gate and booster load gate,
 and the column source gate, sample their bias and then hold it through the slot, so the bias network's noise
-freezes into an offset that the CDS removes. pre holds the plate of Cf on vpre, the filter input rests on
-vpre, and C2 returns its charge through C1, so x carries nothing from the previous slot. When fb closes the
+freezes into an offset that the CDS removes. pre holds the plate of Cf on vpre, C_r and the filter input rest
+on vpre, and C2 returns its charge through C1, so x carries nothing from the previous slot. When fb closes the
 output settles at vpre plus a few mV of injected charge. The clamp s1 holds C1's far plate on vss, refclr
 then copies the preamplifier baseline onto C_r, and refchg charges C_r with I_th for four cycles, so the
 reference stands a charge of I_th T_ref Cf / C_r above the baseline.
@@ -167,6 +161,13 @@ part of the CI run of commit a2333e2, and the benches measure the height at each
 reconstruction. The filter then settles within the window up to the fall of s2 at half the slot, where C2
 takes the residue. The controller latches the synchronised pump bit as msb at the same edge, and the column
 carries the residue until the slot ends.
+
+At code 0 rst, pre and fb come two cycles early. The preamp output falls from its reset level to vpre when fb
+closes, and it settles with the loop's own time constant, near 80 ns at ff_hot, so with fb at cycle 6 the
+reference took a baseline still 35 mV off its final level when refclr fell at cycle 8 (settle bench on the
+extracted core, run by hand on commit a5888c3). With fb at cycle 4 it is 5.1 mV at ff_hot. rst then closes
+for 200 ns, which brings the input within 0.11 mV of its operating point at every corner (reset bench on the
+extracted core, run by hand on the same design).
 
 The CDS capacitors follow the slot code, as the filter's do. A kit or3 gate on the buffered tau lines drives
 long_slot, which adds the larger parts of C1 and C2 at codes 1 to 7. At code 0 the preamplifier output drives
@@ -181,8 +182,7 @@ it keeps a capacitor on y without a switch in series.
 
 A part that is out rests with both plates on one node, C1's on the filter output and C2's on y. It then holds
 no charge, and no plate is left floating where a change of code with a residue held could take a switch
-junction outside the supplies. At code 0 the threshold reference still takes a moving baseline, because the
-preamplifier itself settles after fb (see Design failures, Filter and CDS).
+junction outside the supplies.
 
 The controller holds the channel in reset, with rst high, while run is low, and starts its first slot on the
 first clock edge with run high. It makes no idle of its own after rst_n. The reference charges the 5 pF sink
@@ -195,9 +195,10 @@ Bias levels
 -----------
 
 The booster holds the sink drain at its own Vgs, near 0.43 V at tt, which leaves the sink 0.23 V over its
-0.2 V of degeneration. The nmos cascode is wide and long enough to stay in weak inversion and keep its gain
-down to about 0.1 V across it, and the booster's length gives the regulation loop enough gain that the
-sink's held gate, which follows its drain through Cgd, costs little. vpre stands about 0.17 V over a replica
+0.2 V of degeneration. The nmos cascode keeps its gain down to about 0.1 V across it, and the booster's length
+gives the regulation loop enough gain that the sink's held gate, which follows its drain through Cgd, costs
+little. A wider nmos cascode would keep more gain at the bottom, but its gate slows the booster after the fb
+step (Design failures, Wide nmos cascode slows the booster). vpre stands about 0.17 V over a replica
 of the booster, so the bottom of the stack follows the devices. The pmos cascode replica stands 0.27 V under
 vdd, which is the drain voltage of the input device, since the input device leaves saturation with less.
 
@@ -237,11 +238,12 @@ vdd, which is the drain voltage of the input device, since the input device leav
      - 1.520 V
 
 The levels come from the headroom bench (benches/headroom.sp in benches/crossed.toml) on the extracted
-preamp, run by hand on commit e551faf. The residue needs 0.56 to 0.6 V over vpre at the slow corners, whose
+preamp, run by hand on commit a5888c3. The residue needs 0.56 to 0.6 V over vpre at the slow corners, whose
 MIM is high, and 0.81 V at ff_hot and at the crossings with low MIM. The same bench gives the open-loop gain
-against the output level, which stays above 74.9 dB from vpre - 50 mV to vpre + 0.45 V at every locked
-corner but falls at the top of the range at 1.7 V, to 77.5 dB at 0.6 V and ss_cold and to 51.0 dB at 0.8 V
-and ss_cold_passives_low. Only ff_hot, at 1.9 V, keeps 76 dB at vpre + 0.85 V.
+against the output level, which stays above 70.6 dB from vpre - 50 mV to vpre + 0.45 V at every locked
+corner, the least at vpre - 50 mV and ff_hot, but falls at the top of the range at 1.7 V, to 77.6 dB at
+0.6 V and ss_cold and to 51.2 dB at 0.8 V and ss_cold_passives_low. Only ff_hot, at 1.9 V, keeps 76.0 dB at
+vpre + 0.85 V.
 
 Threshold
 ---------
