@@ -130,6 +130,10 @@ let gain14 = db(v(x14.out)/v(x14.in))
 let tv7 = -v(x7.out)/v(x7.return)
 
 * current injection
+* A second ac sweep after the first failed source stepping at ss_cold in the sign-off's compatibility mode and
+* took its operating point from the transient fallback, which differed from the first sweep's. reset lets
+* it start as the first did.
+reset
 alter vt acmag=0
 alter vit acmag=1
 ac dec 20 1 10g

@@ -165,9 +165,9 @@ carries the residue until the slot ends.
 At code 0 rst, pre and fb come two cycles early. The preamp output falls from its reset level to vpre when fb
 closes, and it settles with the loop's own time constant, near 80 ns at ff_hot, so with fb at cycle 6 the
 reference took a baseline still 35 mV off its final level when refclr fell at cycle 8 (settle bench on the
-extracted core, run by hand on commit a5888c3). With fb at cycle 4 it is 5.1 mV at ff_hot. rst then closes
-for 200 ns, which brings the input within 0.11 mV of its operating point at every corner (reset bench on the
-extracted core, run by hand on the same design).
+extracted core, run by hand on commit a5888c3). With fb at cycle 4 the worst drift over every code and corner
+is 5.1 mV, at code 0 and ff_hot, and rst closes for 200 ns, which brings the input within 0.10 mV of its
+operating point at every corner (settle and reset benches in the CI run of commit 2f7feb4).
 
 The CDS capacitors follow the slot code, as the filter's do. A kit or3 gate on the buffered tau lines drives
 long_slot, which adds the larger parts of C1 and C2 at codes 1 to 7. At code 0 the preamplifier output drives
@@ -284,19 +284,26 @@ and the high supply. benches/crossed.toml adds eight crossings of the specificat
 the skewed sf and fs corners at 1.7 V), which are run by hand with ``signoff sim benches/crossed.toml BENCH
 --corner NAME`` and gate nothing in CI.
 
-Hand runs on the extracted core took the loop, reset, comparator, pump, threshold, gain, power and noise
-benches through all eight crossings, and the residue bench through ss_cold_passives_low alone. The locked rows
-that those benches judge at each corner (ENC, pump threshold, residue gain and phase margin) held at every
-crossing, with ENC at most 134.4 e- (at sf_hot_low), the threshold between 25.2 and 26.8 fC, the residue gain
-between 14.6 and 20.4 mV/fC, and the phase margin at least 90.4 deg. In the review of the first release the
-chain bench also ran at ss_cold_passives_low, by hand on the extracted core of commit 5ab263b, and
-reconstructed to 0.030% of 42 fC. No run of the other benches at a crossing is recorded, so their rows, among
-them the settling rows, the 4 us slot and the model's agreement, are not known there.
+Hand runs on the extracted core of the first release took the loop, reset, comparator, pump, threshold, gain,
+power and noise benches through all eight crossings, and the residue bench through ss_cold_passives_low alone.
+The locked rows that those benches judge at each corner (ENC, pump threshold, residue gain and phase margin)
+held at every crossing, with ENC at most 134.4 e- (at sf_hot_low), the threshold between 25.2 and 26.8 fC, the
+residue gain between 14.6 and 20.4 mV/fC, and the phase margin at least 90.4 deg. Those runs predate this
+design's preamp, CDS and threshold devices and were not repeated, except as below.
 
-Two of the project's own rows fail at the low supply with low MIM capacitance, where 29 fC needs 0.75 V over
-vpre at 1.7 V. There the open-loop gain at 29 fC falls to 51 dB (ss_cold_passives_low), 53 dB
-(ss_hot_passives_low) and 60 dB (ff_hot_low), and the residue bench at ss_cold_passives_low puts 31 fC 0.13 fC
-under its line, 0.31% of full scale against 0.25%. This case stands in signoff/pending.
+The low supply with low MIM capacitance is the one crossing where the release failed a row, since 31 fC needs
+0.81 V over vpre at 1.7 V, and signoff/crossing.toml now runs the residue and loop benches there in CI, cold,
+where the headroom bench found the least gain at the top. In the CI run of commit 2f7feb4 the residue holds its
+line within 0.087% of 42 fC against 0.25% (0.31% on the release), and the open-loop gain is 63.0 dB at 29 fC
+and 50.5 dB at 31 fC, which stay in signoff/pending. The chain bench at ss_cold_passives_low, run by hand on
+the extracted core of commit 2f7feb4, reconstructs to 0.035% of 42 fC.
+
+The 4 us slot was also run by hand with charge that reaches it in 10 ns, or in two halves 150 ns apart inside
+the arm window, at 10, 27.5, 35 and 42 fC (benches/shapes_code0.sp in benches/crossed.toml, extracted core of
+commit 2f7feb4). Reconstructed with the gain and pump height of the bench's 100 ns pulses, the worst slot errs
+by 0.25% of 42 fC at ff_hot (27.5 fC in 10 ns, 0.11 fC low) and by 0.057% at ss_cold, within the 1% that
+the 4 us slot holds with the bench's own pulse. At ff_hot the 27.5 fC that arrives in two halves crosses the
+threshold after arm has fallen, so it is not pumped and the residue carries it within 0.03 fC.
 
 Simulation settings
 -------------------

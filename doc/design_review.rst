@@ -161,21 +161,25 @@ Where the fix belongs to later work, the test column says that it is not built y
      - The preamp's headroom and open-loop gain, reworked to reach the 31 fC level at that crossing.
      - A configuration at 1.7 V with low MIM and resistors, signoff/crossing.toml, whose loop and residue
        benches judge residue_linearity and the open-loop gain at 29 fC and at the 31 fC level. The loop bench
-       at the locked corners.
+       at the locked corners. In the CI run of commit 2f7feb4 the residue there holds its line within 0.087%
+       of 42 fC, and the open-loop gain rows stay pending at 63.0 dB and 50.5 dB.
    * - DR17
      - serious
      - At code 0 fb closes one cycle before refclr, while the preamp output still falls from its reset level
        and drags C1 through the filter. The reference and the clamp take a moving baseline, both drift past
        10 mV at ff_hot, and the 4 us slot misses 1% of 42 fC.
-     - C1 and C2 of the CDS switched by slot code, so that code 0 loads the preamp with a small C1.
-     - Benches settle and chain_code0 at every corner.
+     - C1 and C2 of the CDS switched by slot code, so that code 0 loads the preamp with a small C1. C_r rests
+       on vpre while rst is high, and at code 0 rst, pre and fb come two cycles early.
+     - Benches settle and chain_code0 at every corner. In the CI run of commit 2f7feb4 the worst drifts are
+       5.1 mV and 3.7 mV and the 4 us slot reconstructs within 0.19% of 42 fC.
    * - DR18
      - serious
      - At code 0 and ss_hot the threshold sits near the top of its window, and three sigma of the mismatch
        spread carries it past 29 fC.
      - Larger matched devices for the threshold current.
      - Benches threshold and threshold_code0, with rows that hold every corner within 24.6 to 27.4 fC, and the
-       mismatch run with its spread held to 1.8% at tt and ss_hot.
+       mismatch run with its spread held to 1.8% at tt and ss_hot. The CI run of commit 2f7feb4 gives 24.8 to
+       26.9 fC and 1.50% at tt, and ``make mc`` on commit ffdb18f gave 1.47% at ss_hot.
    * - DR19
      - serious
      - The controller starts its slots on the first clock edge with run high, so the 12 us that the held gates
@@ -229,7 +233,9 @@ Where the fix belongs to later work, the test column says that it is not built y
      - The preamp's headroom and open-loop gain, with the sink kept in saturation and counted in the headroom
        stack.
      - The configuration at 1.7 V with low MIM and resistors, signoff/crossing.toml, with its loop and residue
-       benches, and the loop bench at the locked corners.
+       benches, and the loop bench at the locked corners. The lengthened booster holds the sink drain at 0.43 V
+       at tt, 32 mV lower than before, which leaves the sink 0.23 V over its degeneration (headroom bench on
+       commit a5888c3), and the gain at vpre - 50 mV falls to 70.6 dB at ff_hot (CI run of commit 2f7feb4).
    * - DR26
      - moderate
      - Documents stated more than was run. The 12 us idle was given as the controller's own, every locked row
@@ -242,8 +248,11 @@ Where the fix belongs to later work, the test column says that it is not built y
      - moderate
      - The loop bench's operating point converged only through ngspice's transient fallback, so a held node
        may sit wherever the transient left it.
-     - An operating point for the loop bench that converges on its own.
-     - The loop bench's log, showing no transient fallback.
+     - A servo gain of 100 in the loop bench's fixtures, and a reset before its second ac sweep, so that both
+       sweeps find the same operating point by source stepping.
+     - The loop bench's log, showing no transient fallback. In the CI run of commit 2f7feb4 the second sweep
+       at ss_cold still fell back and read a phase margin of 98.3 deg against 91.1 deg from a consistent pair,
+       which the reset mends.
    * - DR28
      - minor
      - The drawn preamp of commit 5ab263b is about 134 um wide, mostly the cascode hold capacitor and the

@@ -24,69 +24,80 @@ current from the 2 uA reference, and a SystemVerilog controller times each slot 
 
 ## Results
 
-The table holds the figures of the sign-off run `signoff run signoff/chiq.toml`, as `make check` calls it, in
-a CI run of commit a2333e2 on a clean clone. That run ended in SIGNOFF OPEN, because rows of the specification
-still stand open in signoff/pending, so the channel is not signed off. The preamp, reset, pump cell and
-comparator are simulated from their extracted layouts, and the filter, CDS, bias, latch and drivers from their
-schematics with estimated wire loads. The noise figures are estimates from ngspice's .noise weighted by the
-filter and the CDS, with kT/C and leakage terms added. The model row compares the model, with the parameters
-that its bench measured at each corner, against the transistors. The supply current counts the channel's
-blocks, its pump latch, arm gate and switch drivers at tt. The controller's phase generator is shared by the
-columns of the array, so its power comes apart from its routed flow, 25.6 uW at 10 MHz (14.2 uA at 1.8 V).
-A row marked pending stands in signoff/pending with its figure, and the two stretch rows are printed and gate
-nothing.
+The tables hold the figures of `make check` in a CI run of commit 2f7feb4 on a clean clone, which ran
+`signoff run` on signoff/chiq.toml, signoff/core.toml and signoff/crossing.toml. The channel's run ended in
+SIGNOFF OPEN, because rows of the specification still stand open in signoff/pending, so the channel is not
+signed off. The preamp, reset, pump cell and comparator are simulated from their extracted layouts, and the
+filter, CDS, bias, latch and drivers from their schematics with estimated wire loads. The noise figures are
+estimates from ngspice's .noise weighted by the filter and the CDS, with kT/C and leakage terms added. The
+model row compares the model, with the parameters that its bench measured at each corner, against the
+transistors. The supply current counts the channel's blocks, its pump latch, arm gate and switch drivers at
+tt. The controller's phase generator is shared by the columns of the array, so its power comes apart from its
+routed flow. A row marked pending stands in signoff/pending with its figure, and the two stretch rows are
+printed and gate nothing.
 
 | Row | Limit | Worst figure | At | Status |
 |---|---|---|---|---|
-| ENC, 2 pF, 32 us slot (estimate) | at most 150 e- | 131.9 e- (96.5 to 131.9) | ff_hot | met |
-| ENC at tt, stretch (estimate) | at most 100 e- | 110.3 e- | tt | missed, stretch |
-| ENC, 8 us slot, stretch (estimate) | at most 200 e- | 213.7 e- (167.8 to 213.7) | ss_hot | missed, stretch |
-| reconstructed charge, 32 us slots | at most 1% of 42 fC | 0.15% (0.07 to 0.15) | ff_hot | met |
+| ENC, 2 pF, 32 us slot (estimate) | at most 150 e- | 129.9 e- (89.6 to 129.9) | ff_hot | met |
+| ENC at tt, stretch (estimate) | at most 100 e- | 103.9 e- | tt | missed, stretch |
+| ENC, 8 us slot, stretch (estimate) | at most 200 e- | 198.0 e- (146.3 to 198.0) | ss_hot | met, stretch |
+| reconstructed charge, 32 us slots | at most 1% of 42 fC | 0.16% (0.06 to 0.16) | ss_hot | met |
 | reconstructed charge at tt (function_typical) | at most 1% of 42 fC | 0.07% | tt | met |
-| residue gain at col | 12 to 25 mV/fC | 15.5 to 20.4 mV/fC | ss_hot, ff_hot | met |
-| pump threshold | 23 to 29 fC | 25.4 to 27.2 fC | ff_hot, ss_hot | met |
-| threshold spread, one sigma over the mean, 30 samples | at most 2.67% | 2.22% | tt | met |
-| preamp phase margin | at least 55 deg | 91.1 deg | ff_hot | met |
+| residue gain at col | 12 to 25 mV/fC | 14.5 to 19.1 mV/fC | ss_hot, ff_hot | met |
+| pump threshold | 23 to 29 fC | 24.8 to 26.9 fC | ff_hot, ss_hot | met |
+| threshold spread, one sigma over the mean, 30 samples | at most 2.67% | 1.50% | tt | met |
+| preamp phase margin | at least 55 deg | 91.2 deg | tt | met |
 | supply current at 1.8 V | at most 64 uA | 58.9 uA | tt | met |
-| model against transistors | at most 1% of 42 fC | 0.66% (0.12 to 0.66) | ss_cold | met |
+| model against transistors | at most 1% of 42 fC | 0.54% (0.13 to 0.54) | ss_cold | met |
 | controller bench, failed checks of 89,610 | 0 | 0 | RTL | met |
 | controller outputs unknown after reset | 0 | 0 | RTL | met |
 | violations after detailed routing | 0 | 0 | routed | met |
-| setup and hold slack, slow corner, 5% derate | at least 0 ns | 7.71 ns and 0.56 ns | routed | met |
-| setup and hold slack, fast corner, 5% derate | at least 0 ns | 9.08 ns and 0.16 ns | routed | met |
-| reconstructed charge, 4 us slots | at most 1% of 42 fC | 1.006% (0.47 to 1.006) | ss_cold | pending |
-| pump threshold, 4 us slot | 23 to 29 fC | 25.8 to 27.4 fC | ss_hot | met |
+| setup and hold slack, slow corner, 5% derate | at least 0 ns | 7.77 ns and 0.55 ns | routed | met |
+| setup and hold slack, fast corner, 5% derate | at least 0 ns | 9.10 ns and 0.17 ns | routed | met |
+| reconstructed charge, 4 us slots | at most 1% of 42 fC | 0.19% (0.04 to 0.19) | ff_hot | met |
+| pump threshold, 4 us slot | 23 to 29 fC | 25.0 to 26.3 fC | tt, ss_hot | met |
+| threshold within 24.6 to 27.4 fC, 32 us and 4 us slots (DR18) | 24.6 to 27.4 fC | 24.8 to 26.9 fC | ff_hot, ss_hot | met |
+| threshold spread within its budget (DR18) | at most 1.8% | 1.50% | tt | met |
 | pump height spread, one sigma over the mean, 30 samples | at most 0.67% | 0.16% | tt | met |
-| whole slots 0.05 fC about the threshold (DR1) | at most 1% of 42 fC | 0.13% | ff_hot | met |
-| step left to settle at s2, worst code (DR6) | at most 0.2% | 0.14% | ss_hot | met |
-| baseline drift under the threshold reference, worst code (R2) | at most 10 mV | 31.2 mV at code 0 | ff_hot | pending |
-| baseline drift under the clamp, worst code (R2) | at most 10 mV | 12.0 mV at code 0 | ff_hot | pending |
-| residue off its line, -2 to 31 fC, pump disarmed (DR12) | at most 0.25% of 42 fC | 0.24% | ff_hot | met |
-| input error when rst falls (DR2) | within 1 mV | 0.11 mV | ff_hot | met |
-| reset loop phase margin (DR2) | at least 55 deg | 60.5 deg | ss_hot | met |
-| open-loop gain at vpre - 50 mV (DR7) | at least 85 dB | 72.8 dB (72.8 to 85.8) | ff_hot | pending |
-| open-loop gain at vpre + 0.85 V (DR7) | at least 85 dB | 23.6 dB (23.6 to 73.3) | ss_cold | pending |
-| open-loop gain at 29 fC (DR12) | at least 85 dB | 73.7 dB (73.7 to 78.6) | ss_hot | pending |
-| fb gate pole (DR9) | at least 50 MHz | 408 MHz | ss_cold | met |
-| comparator delay at 10 mV overdrive | at most 50 ns | 39.3 ns | ss_cold | met |
+| whole slots 0.05 fC about the threshold (DR1) | at most 1% of 42 fC | 0.12% | ff_hot | met |
+| step left to settle at s2, worst code (DR6) | at most 0.2% | 0.12% | ss_hot | met |
+| baseline drift under the threshold reference, worst code (DR17) | at most 10 mV | 5.1 mV at code 0 | ff_hot | met |
+| baseline drift under the clamp, worst code (DR17) | at most 10 mV | 3.7 mV | ff_hot | met |
+| residue off its line, -2 to 31 fC, pump disarmed (DR12) | at most 0.25% of 42 fC | 0.245% | ff_hot | met |
+| input error when rst falls (DR2) | within 1 mV | 0.10 mV | ff_hot | met |
+| reset loop phase margin (DR2) | at least 55 deg | 61.6 deg | ss_hot | met |
+| open-loop gain at vpre - 50 mV (DR7) | at least 85 dB | 70.6 dB (70.6 to 85.1) | ff_hot | pending |
+| open-loop gain at vpre + 0.85 V (DR7) | at least 85 dB | 35.3 dB (35.3 to 76.0) | ss_cold | pending |
+| open-loop gain at 29 fC (DR12) | at least 85 dB | 78.0 dB (78.0 to 80.8) | ss_hot | pending |
+| open-loop gain at 31 fC (DR16) | at least 85 dB | 75.4 dB (75.4 to 79.0) | ss_hot | pending |
+| fb gate pole (DR9) | at least 50 MHz | 573 MHz | ss_hot | met |
+| comparator delay at 10 mV overdrive | at most 50 ns | 40.3 ns | ss_cold | met |
 | controller edges off the slot table | 0 | 0 | tt, ss_cold | met |
 
 The three planted faults of this configuration (a threshold diode copy left out, a decimal point slipped in the
 clamp capacitor's width, and arm closing a cycle early) each failed their row in that run. The whole CI run
-took 34 minutes on 8 cores, and that of the next commit 37 minutes, over the 30 minutes aimed at, and the aim
+took 35 minutes on 8 cores and 247 CPU-minutes, over the 30 minutes and 180 CPU-minutes aimed at, and the aim
 stands in signoff/pending.
 
-The drawn core has its own configuration, signoff/core.toml, which `make check` runs beside the channel's. Its
-run in the same CI run ended in SIGNOFF PASS: DRC in the kit's KLayout deck and Magic's rules, LVS against
-the schematic, one row on each block alone at tt, ss_cold and ff_hot, and its planted layout fault (a dummy MIM
-unit wired into C_r), which LVS caught.
+signoff/crossing.toml judges the preamp's headroom at 1.7 V with the MIM and resistors at their low corner,
+cold, which the locked corners do not pair. Its run in the same CI run ended in SIGNOFF OPEN.
+
+| Row | Limit | Figure | Status |
+|---|---|---|---|
+| residue off its line, -2 to 31 fC, pump disarmed | at most 0.25% of 42 fC | 0.087% | met |
+| open-loop gain at 29 fC | at least 85 dB | 63.0 dB | pending |
+| open-loop gain at 31 fC | at least 85 dB | 50.5 dB | pending |
+
+The drawn core has its own configuration, signoff/core.toml. Its run in the same CI run ended in SIGNOFF PASS:
+DRC in the kit's KLayout deck and Magic's rules, LVS against the schematic, one row on each block alone at tt,
+ss_cold and ff_hot, and its planted layout fault (a dummy MIM unit wired into C_r), which LVS caught.
 
 | Cell | Area | Core row | Limit | Worst figure |
 |---|---|---|---|---|
-| chiq_preamp | 10,592 um² | loop phase margin with the sensor and Cf | at least 55 deg | 91.1 deg |
-| chiq_comparator | 2,539 um² | delay at 10 mV overdrive | at most 50 ns | 39.3 ns |
+| chiq_preamp | 11,160 um² | loop phase margin with the sensor and Cf | at least 55 deg | 91.2 deg |
+| chiq_comparator | 2,862 um² | delay at 10 mV overdrive | at most 50 ns | 40.3 ns |
 | chiq_pump | 429 um² | charge moved into the held input | 16 to 28 fC | 19.1 to 26.6 fC |
-| chiq_reset | 132 um² | input error when rst falls | within 1 mV | 0.11 mV |
+| chiq_reset | 132 um² | input error when rst falls | within 1 mV | 0.10 mV |
 
 doc/core.png shows the four cells, drawn by layout/plot.py.
 
@@ -131,8 +142,8 @@ environment in build/venv with numpy, scipy, pytest, matplotlib and cocotb.
 | layout | the Magic script that draws the core and the script that plots it |
 | rtl | the slot controller and its d_cosim wrapper |
 | flow | the controller's OpenROAD flow configuration, constraints and script |
-| benches | ngspice decks, one for each bench of the configurations, and the corners run by hand |
+| benches | ngspice decks, one for each bench of the configurations, and the corners and benches run by hand |
 | chiq | the model, its bench and records, and the measurement code: reconstruction, threshold bisection, noise weighting |
 | tests | pytest cases, the controller's cocotb bench, and the planted faults |
-| signoff | the locked limits, the two configurations and the pending list |
+| signoff | the locked limits, the three configurations and the pending list |
 | doc | design notes, design review table, design failures, the datasheet, the model's records and the core plot |
