@@ -12,8 +12,8 @@ xr_degeneration degeneration vss vss sky130_fd_pr__res_high_po_0p35 l=3.97 $ 4.9
 
 * cascode regulation
 * The booster holds the sink drain at its own Vgs, so the nmos cascode keeps its gain down to 0.1 V across it.
-xm_boost ncascode_gate source vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ about 0.45 V of Vgs at 1 uA, 0.25 V over the sink degeneration, long for its gain
-xm_boost_load ncascode_gate load_held vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long for the booster's gain, about 1 uA from vbp
+xm_boost ncascode_gate source vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ about 0.43 V of Vgs at tt, 0.23 V over the sink degeneration, long for its gain
+xm_boost_load ncascode_gate load_held vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long for the booster's gain, 0.83 uA from vbp
 
 * sink bias hold
 * The sink gate samples its bias while rst is high and holds it through the slot, so bias noise freezes into

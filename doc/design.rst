@@ -194,7 +194,7 @@ discards it, and every slot run of the benches begins with a lead slot that is p
 Bias levels
 -----------
 
-The booster holds the sink drain at its own Vgs, near 0.43 V at tt, which leaves the sink 0.23 V over its
+The booster holds the sink drain at its own Vgs, 0.43 V at tt, which leaves the sink 0.23 V over its
 0.2 V of degeneration. The nmos cascode keeps its gain down to about 0.1 V across it, and the booster's length
 gives the regulation loop enough gain that the sink's held gate, which follows its drain through Cgd, costs
 little. A wider nmos cascode would keep more gain at the bottom, but its gate slows the booster after the fb
@@ -219,11 +219,11 @@ vdd, which is the drain voltage of the input device, since the input device leav
      - 0.536 V
      - 0.630 V
    * - sink drain
-     - 0.434 V
-     - 0.486 V
-     - 0.419 V
+     - 0.433 V
+     - 0.485 V
+     - 0.418 V
      - 0.376 V
-     - 0.486 V
+     - 0.485 V
    * - input
      - 0.791 V
      - 0.590 V

@@ -1,8 +1,8 @@
 Design failures
 ===============
 
-Each entry names what failed in simulation or at build time, its cause and the fix. Figures come from
-schematic runs at the corner named.
+Each entry names what failed in simulation or at build time, its cause and the fix. Figures come from runs
+at the corner named, on the schematic unless the entry names the extracted core.
 
 Preamplifier and bias
 ---------------------
