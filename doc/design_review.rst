@@ -251,8 +251,8 @@ Where the fix belongs to later work, the test column says that it is not built y
      - A servo gain of 100 in the loop bench's fixtures, and a reset before its second ac sweep, so that both
        sweeps find the same operating point by source stepping.
      - The loop bench's log, showing no transient fallback. In the CI run of commit 2f7feb4 the second sweep
-       at ss_cold still fell back and read a phase margin of 98.3 deg against 91.1 deg from a consistent pair,
-       which the reset mends.
+       at ss_cold still fell back and read a phase margin of 98.3 deg against 91.1 deg from a consistent pair.
+       With the reset, the CI run of commit 430a2e0 shows no fallback at any corner.
    * - DR28
      - minor
      - The drawn preamp of commit 5ab263b is about 134 um wide, mostly the cascode hold capacitor and the

@@ -314,7 +314,8 @@ Loop bench operating point from the transient fallback
    hand on commit 6115b37). On the final preamp the CI run of commit 2f7feb4 still fell back at ss_cold, in
    the second ac sweep only, and that sweep's operating point differed from the first's, so the phase margin
    read 98.3 deg where a consistent pair gives 91.1 deg. A reset before the second sweep makes it start as the
-   first did, and both converge by source stepping (run by hand on that run's deck).
+   first did, and both converge by source stepping (run by hand on that run's deck, and at every corner in
+   the CI run of commit 430a2e0).
 
 Planted fault taken as a crash
    With one C_r unit the threshold fell near 13 fC, under the bisection's lower bracket of 18 fC, so the

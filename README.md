@@ -24,7 +24,7 @@ current from the 2 uA reference, and a SystemVerilog controller times each slot 
 
 ## Results
 
-The tables hold the figures of `make check` in a CI run of commit 2f7feb4 on a clean clone, which ran
+The tables hold the figures of `make check` in a CI run of commit 430a2e0 on a clean clone, which ran
 `signoff run` on signoff/chiq.toml, signoff/core.toml and signoff/crossing.toml. The channel's run ended in
 SIGNOFF OPEN, because rows of the specification still stand open in signoff/pending, so the channel is not
 signed off. The preamp, reset, pump cell and comparator are simulated from their extracted layouts, and the
@@ -46,7 +46,7 @@ printed and gate nothing.
 | residue gain at col | 12 to 25 mV/fC | 14.5 to 19.1 mV/fC | ss_hot, ff_hot | met |
 | pump threshold | 23 to 29 fC | 24.8 to 26.9 fC | ff_hot, ss_hot | met |
 | threshold spread, one sigma over the mean, 30 samples | at most 2.67% | 1.50% | tt | met |
-| preamp phase margin | at least 55 deg | 91.2 deg | tt | met |
+| preamp phase margin | at least 55 deg | 91.1 deg | ss_cold | met |
 | supply current at 1.8 V | at most 64 uA | 58.9 uA | tt | met |
 | model against transistors | at most 1% of 42 fC | 0.54% (0.13 to 0.54) | ss_cold | met |
 | controller bench, failed checks of 89,610 | 0 | 0 | RTL | met |
@@ -76,8 +76,8 @@ printed and gate nothing.
 
 The three planted faults of this configuration (a threshold diode copy left out, a decimal point slipped in the
 clamp capacitor's width, and arm closing a cycle early) each failed their row in that run. The whole CI run
-took 35 minutes on 8 cores and 247 CPU-minutes, over the 30 minutes and 180 CPU-minutes aimed at, and the aim
-stands in signoff/pending.
+took 38 minutes on 8 cores and 266 CPU-minutes, and that of commit 2f7feb4 35 minutes and 247 CPU-minutes,
+over the 30 minutes and 180 CPU-minutes aimed at, and the aim stands in signoff/pending.
 
 signoff/crossing.toml judges the preamp's headroom at 1.7 V with the MIM and resistors at their low corner,
 cold, which the locked corners do not pair. Its run in the same CI run ended in SIGNOFF OPEN.
@@ -94,7 +94,7 @@ ss_cold and ff_hot, and its planted layout fault (a dummy MIM unit wired into C_
 
 | Cell | Area | Core row | Limit | Worst figure |
 |---|---|---|---|---|
-| chiq_preamp | 11,160 um² | loop phase margin with the sensor and Cf | at least 55 deg | 91.2 deg |
+| chiq_preamp | 11,160 um² | loop phase margin with the sensor and Cf | at least 55 deg | 91.1 deg |
 | chiq_comparator | 2,862 um² | delay at 10 mV overdrive | at most 50 ns | 40.3 ns |
 | chiq_pump | 429 um² | charge moved into the held input | 16 to 28 fC | 19.1 to 26.6 fC |
 | chiq_reset | 132 um² | input error when rst falls | within 1 mV | 0.10 mV |
