@@ -1,13 +1,13 @@
-let low = 23
-let high = 29.35
 let fired = 0
 let held = 0
+let span = high - low
 
-* bisection to 0.05 fC from a bracket over the threshold's limits, leaving the last bracket in low and high
-* The ends are not simulated. A bracket that every trial leaves on one side moves on by its own width, up
-* to 48 fC or down to 4 fC, and a threshold beyond those leaves every trial on one side, which the
-* threshold script refuses.
-while high - low > 0.05
+* bisection on the charge of the xfer pulse from the bracket in low and high to the resolution
+* A bracket that every trial leaves on one side moves on by its first width, up to 48 fC or down to 4 fC, and
+* a threshold beyond those leaves every trial on one side, which the threshold script refuses. The bracket is
+* halved to a hair over the resolution, so its last width must not lose a trial to rounding.
+let limit = resolution * 1.001
+while high - low > limit
   let middle = (low + high) / 2
   alterparam qin = $&middle
   reset
@@ -24,15 +24,15 @@ while high - low > 0.05
   end
   destroy all
   let width = high - low
-  if width le 0.05
+  if width le limit
     if fired eq 0
-      let high = low + 6.35
+      let high = low + span
       if high gt 48
         let high = 48
       end
     end
     if held eq 0
-      let low = high - 6.35
+      let low = high - span
       if low lt 4
         let low = 4
       end

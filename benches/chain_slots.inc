@@ -15,7 +15,7 @@ xpulse10 in sensor_pulse q=25.5 n=10
 xpulse11 in sensor_pulse q=15 n=11
 xpulse12 in sensor_pulse q=24.5 n=12
 
-.tran 20n {t0+13*slot}
+.tran 20n {t0+13*slot} 0 50n
 
 .control
 set num_threads=1

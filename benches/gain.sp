@@ -7,7 +7,7 @@ xpulse0 in sensor_pulse q=0 n=0
 xpulse1 in sensor_pulse q=2 n=1
 xpulse2 in sensor_pulse q=20 n=2
 
-.tran 20n {t0+3*slot}
+.tran 20n {t0+3*slot} 0 50n
 
 .control
 set num_threads=1

@@ -16,6 +16,11 @@ charge 0.05 fC under the pump threshold through a whole 32 us slot with the sens
 .control
 set num_threads=1
 save pump_bit col
+
+* bracket about the nominal 26 fC, to the 0.05 fC that the charges about the threshold need
+let low = 24.4
+let high = 27.6
+let resolution = 0.05
 .include $ROOT/benches/bisection.inc
 let below = high - 0.05
 let above = high + 0.05

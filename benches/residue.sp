@@ -16,7 +16,7 @@ xpulse7 in sensor_pulse q=10 n=7
 xpulse8 in sensor_pulse q=20 n=8
 xpulse9 in sensor_pulse q=15 n=9
 
-.tran 20n {t0+10*slot}
+.tran 20n {t0+10*slot} 0 50n
 
 .control
 set num_threads=1

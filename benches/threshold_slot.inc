@@ -13,5 +13,11 @@
 .control
 set num_threads=1
 save pump_bit
+
+* The bracket of 3.2 fC about the nominal 26 fC holds every corner's threshold and three sigma of the
+* mismatch spread, and its 0.1 fC resolution adds under 0.03 fC rms to a spread of about 0.4 fC.
+let low = 24.4
+let high = 27.6
+let resolution = 0.1
 .include $ROOT/benches/bisection.inc
 .endc

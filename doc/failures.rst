@@ -196,8 +196,10 @@ Reference drift at the long codes
    against 10 mV (commits 222ec34 and 2e9ff31, extracted core). A run of code 7 with the single capacitors of
    commit 5ab263b gave 11.5 mV, so the worst code, code 0, had hidden it. When refclr connects C_r it brings
    the previous reference onto the preamplifier output, which is still about 12 mV high when refclr falls a
-   cycle later. At ss_hot the same codes drift 8.6 to 8.9 mV. The fix lies in the comparator or in the
-   refclr phase, and the row stays in signoff/pending.
+   cycle later. At ss_hot the same codes drift 8.6 to 8.9 mV. C_r now rests on vpre while rst is high, so
+   refclr meets only a few mV, and the worst drift under the reference over every code and corner fell to
+   5.1 mV at ff_hot at code 0 (CI run of commit 430a2e0, extracted core). The row is met and left
+   signoff/pending with that run.
 
 Acquisition noise at y with a small fixed C2
    With C2 made of a 36 fF part and a 0.65 pF part switched to vss, the noise bench at tt on the extracted

@@ -1,0 +1,190 @@
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from chiq.document import markdown
+
+ROOT = Path(__file__).resolve().parents[1]
+CONFIG = "signoff/chiq.toml"
+RUNS = ROOT / "build/records/corners"
+COMMAND = "make corners"
+RECORD = ROOT / "doc/records/corners.md"
+
+# the figures that signoff sim took from a run, as "BENCH CORNER: name=value, name=value"
+TAKEN = re.compile(r"^(\w+) (\w+): (.*)$", re.M)
+
+
+class CornerError(RuntimeError):
+    pass
+
+
+def read_config(path):
+    try:
+        config = tomllib.loads(Path(path).read_text())
+        includes = config.get("include", [])
+        for include in [includes] if isinstance(includes, str) else includes:
+            included = tomllib.loads((ROOT / include).read_text())
+            config.setdefault("corner", []).extend(included.get("corner", []))
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise CornerError(f"cannot read the configuration: {error}") from None
+    return config
+
+
+def bench_rows(config, benches):
+    """The configuration's own rows on these benches, each of which must name the corners that CI runs."""
+    rows = [spec for spec in config.get("spec", []) if spec.get("figure", "").split(".")[0] in benches]
+    for bench in benches:
+        if not any(row["figure"].startswith(f"{bench}.") for row in rows):
+            raise CornerError(f"no row of the configuration reads the {bench} bench")
+    for row in rows:
+        if not row.get("corners"):
+            raise CornerError(f"row {row['name']} runs at every corner in CI, so it needs no record here")
+        if "min" not in row and "max" not in row:
+            raise CornerError(f"row {row['name']} has no limit")
+    return rows
+
+
+def taken_figures(text, bench, corner):
+    """The figures that signoff sim took from one run of the bench."""
+    for name, where, figures in TAKEN.findall(text):
+        if name != bench or where != corner:
+            continue
+        values = {}
+        for pair in figures.split(", "):
+            key, _, value = pair.partition("=")
+            try:
+                values[key] = float(value)
+            except ValueError:
+                continue
+        return values
+    raise CornerError(f"signoff sim took no figures from {bench} at {corner}")
+
+
+def bounding_corners(row, values):
+    """The corners at which the row's figure comes nearest each of its limits."""
+    if not values:
+        raise CornerError(f"row {row['name']} has no figure")
+    bad = [corner for corner, value in values.items() if not math.isfinite(value)]
+    if bad:
+        raise CornerError(f"row {row['name']} has no number at {', '.join(bad)}")
+    corners = set()
+    if "max" in row:
+        corners.add(max(values, key=values.get))
+    if "min" in row:
+        corners.add(min(values, key=values.get))
+    return corners
+
+
+def meets(row, value):
+    return row.get("min", -math.inf) <= value <= row.get("max", math.inf)
+
+
+def limit_text(row):
+    bounds = []
+    if "min" in row:
+        bounds.append(f"at least {row['min']:g}")
+    if "max" in row:
+        bounds.append(f"at most {row['max']:g}")
+    return ", ".join(bounds)
+
+
+def simulate(signoff, bench, corner):
+    name = f"{bench}_{corner}"
+    folder = RUNS / name
+    log = RUNS / f"{name}.log"
+    command = [signoff, "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "-j", "1", "--out", str(folder)]
+    with open(log, "w") as handle:
+        result = subprocess.run(command, cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT)
+
+    # status 1 also stands for a figure that misses its row, which the table below must show, so the run
+    # counts when signoff sim took its figures
+    if result.returncode not in (0, 1):
+        raise CornerError(f"{' '.join(command)} failed, see {log}")
+    return taken_figures(log.read_text(), bench, corner)
+
+
+def table(rows, corners, figures):
+    lines = ["| Row | Limit | " + " | ".join(corners) + " | Corners in CI |",
+             "|---|---|" + "---|" * len(corners) + "---|"]
+    for row in rows:
+        cells = []
+        for corner in corners:
+            value = figures[row["name"]][corner]
+            cells.append(f"{value:.4g}" if meets(row, value) else f"{value:.4g} (missed)")
+        lines.append(f"| {row['name']} | {limit_text(row)} {row.get('unit', '')} | " + " | ".join(cells)
+                     + f" | {', '.join(row['corners'])} |")
+    return "\n".join(lines)
+
+
+def commit():
+    result = subprocess.run(["git", "-C", str(ROOT), "describe", "--always", "--dirty"], capture_output=True,
+                            text=True)
+    if result.returncode != 0 or not result.stdout.strip():
+        raise CornerError("the project is not a git work tree")
+    return result.stdout.strip()
+
+
+def record(rows, corners, figures, benches, revision):
+    blocks = [
+        f"Generated by `{COMMAND}`, which runs `python3 -m chiq.corners`.",
+        "# Project rows at every corner",
+        "CI runs the rows below only at the corners that bound them, and this record runs their benches at "
+        f"every corner of {CONFIG}. Each figure comes from `signoff sim {CONFIG} BENCH --corner CORNER` on "
+        f"the extracted core of commit {revision}, one run a corner, for the benches "
+        f"{', '.join(benches)}. A row's bounding corners are those at which its figure is highest against a "
+        "maximum and lowest against a minimum, and the generator refuses a row whose bounding corners are not "
+        "all among the corners that CI runs.",
+        table(rows, corners, figures),
+    ]
+    return markdown(blocks)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="project rows at every corner, against the corners CI runs")
+    parser.add_argument("benches", nargs="+")
+    parser.add_argument("--signoff", default="signoff", help="the sign-off command")
+    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
+    arguments = parser.parse_args(argv)
+
+    try:
+        config = read_config(ROOT / CONFIG)
+        rows = bench_rows(config, arguments.benches)
+        corners = [corner["name"] for corner in config["corner"]]
+        RUNS.mkdir(parents=True, exist_ok=True)
+        runs = [(bench, corner) for bench in arguments.benches for corner in corners]
+        with ThreadPoolExecutor(arguments.jobs) as pool:
+            taken = dict(zip(runs, pool.map(lambda run: simulate(arguments.signoff, *run), runs)))
+
+        figures = {}
+        for row in rows:
+            bench, name = row["figure"].split(".", 1)
+            values = {}
+            for corner in corners:
+                if name not in taken[bench, corner]:
+                    raise CornerError(f"{bench} printed no {name} at {corner}")
+                values[corner] = taken[bench, corner][name]
+            figures[row["name"]] = values
+            missing = bounding_corners(row, values) - set(row["corners"])
+            if missing:
+                raise CornerError(f"row {row['name']} is bounded at {', '.join(sorted(missing))}, "
+                                  f"which CI does not run")
+        text = record(rows, corners, figures, arguments.benches, commit())
+    except (OSError, CornerError) as error:
+        print(f"corners: {error}", file=sys.stderr)
+        return 1
+
+    for row in rows:
+        shown = ", ".join(f"{corner} {value:.4g}" for corner, value in figures[row["name"]].items())
+        print(f"{row['name']}: {shown}; CI runs {', '.join(row['corners'])}")
+    RECORD.write_text(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
