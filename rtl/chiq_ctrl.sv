@@ -22,21 +22,30 @@ module chiq_ctrl (
 );
 
     logic       active;
+    logic       first;
     logic [8:0] cycle;
     logic [2:0] code;
     logic [1:0] pump_sync;
+    logic [6:0] idle_cycles;
 
+    logic       settled;
     logic       slot_start;
+    logic       next_first;
     logic [8:0] next_cycle;
     logic [2:0] next_code;
     logic [8:0] u;
     logic [8:0] next_u;
     logic [8:0] next_reset_end;
 
+    // The bias and the preamp's held gates settle for 12 us after rst_n, 120 cycles, before the first slot.
+    localparam logic [6:0] START_IDLE = 7'd120;
+
     // position of the next cycle in its slot
     always_comb begin
+        settled    = idle_cycles == START_IDLE;
         u          = 9'(code) + 9'd1;
         slot_start = !active || cycle == u * 9'd40 - 9'd1;
+        next_first = slot_start ? !active : first;
         next_cycle = slot_start ? 9'd0 : cycle + 9'd1;
         next_code  = slot_start ? slot_sel : code;
         next_u     = 9'(next_code) + 9'd1;
@@ -52,6 +61,12 @@ module chiq_ctrl (
         return n >= rise_at && n < fall_at;
     endfunction
 
+    // start-up idle, counted whatever run does
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)                         idle_cycles <= '0;
+        else if (idle_cycles != START_IDLE) idle_cycles <= idle_cycles + 7'd1;
+    end
+
     // pump bit synchroniser
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) pump_sync <= 2'b00;
@@ -61,13 +76,14 @@ module chiq_ctrl (
     // phase registers, set for the cycle that begins at this edge
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            {active, cycle, code, tau} <= '0;
+            {active, first, cycle, code, tau} <= '0;
             {rst, pre, fb, clr, arm, refclr, refchg, s1, s2, xfer, msb, valid} <= IDLE;
-        end else if (!run) begin
-            {active, cycle, code, tau} <= '0;
+        end else if (!run || !settled) begin
+            {active, first, cycle, code, tau} <= '0;
             {rst, pre, fb, clr, arm, refclr, refchg, s1, s2, xfer, msb, valid} <= IDLE;
         end else begin
             active <= 1'b1;
+            first  <= next_first;
             cycle  <= next_cycle;
             code   <= next_code;
             rst    <= phase_on(next_cycle, 9'd0, next_reset_end);
@@ -80,11 +96,13 @@ module chiq_ctrl (
             xfer   <= phase_on(next_cycle, next_u * 9'd12 + 9'd1, next_u * 9'd12 + 9'd3);
             arm    <= phase_on(next_cycle, next_u * 9'd12 + 9'd1, next_u * 9'd13 + 9'd3);
             s2     <= phase_on(next_cycle, next_u * 9'd5, next_u * 9'd20);
-            valid  <= phase_on(next_cycle, next_u * 9'd20, next_u * 9'd40);
+
+            // The first slot after an idle starts its filter and CDS from the idle state, so it reads not valid.
+            valid  <= phase_on(next_cycle, next_u * 9'd20, next_u * 9'd40) && !next_first;
             tau    <= next_code;
 
             // msb takes the synchronised pump bit as s2 falls and holds it while valid
-            if (next_cycle == next_u * 9'd20) msb <= pump_sync[1];
+            if (next_cycle == next_u * 9'd20) msb <= pump_sync[1] && !next_first;
             else if (next_cycle < next_u * 9'd20) msb <= 1'b0;
         end
     end

@@ -14,6 +14,9 @@ FULL_SCALE_FC = 42.0
 SEED = 2013
 COUNTS = Path("bench_counts.txt")
 
+# idle after rst_n before the first slot, 12 us
+START_IDLE_CYCLES = 120
+
 # slot table, rise and fall in cycles as (multiple of u, offset)
 TABLE = {
     "rst": ((0, 0), (4, 0)),
@@ -39,13 +42,14 @@ class Slot:
     strays: tuple = ()
     cut: str | None = None
     cut_cycle: int | None = None
+    run_low: tuple | None = None
 
 
 # the 4 us slot ends rst two cycles early, and pre and fb follow it
 SHORT_SLOT = {"rst": (0, 2), "pre": (1, 3), "fb": (4, 40)}
 
 
-def slot_levels(code, cycle, pumped):
+def slot_levels(code, cycle, pumped, first):
     u = code + 1
     levels = {name: int(rise * u + rise_offset <= cycle < fall * u + fall_offset)
               for name, ((rise, rise_offset), (fall, fall_offset)) in TABLE.items()}
@@ -53,6 +57,10 @@ def slot_levels(code, cycle, pumped):
         levels.update({name: int(rise <= cycle < fall) for name, (rise, fall) in SHORT_SLOT.items()})
     levels["msb"] = int(pumped and cycle >= 20 * u)
     levels["tau"] = code
+
+    # the first slot after an idle reads not valid, and its msb stays low with valid
+    if first:
+        levels["valid"] = levels["msb"] = 0
 
     # the latch is open only between these two
     if cycle <= 12 * u:
@@ -119,23 +127,50 @@ class Bench:
         self.random.shuffle(codes)
         slots = [Slot(code, self.random.uniform(0, FULL_SCALE_FC)) for code in codes]
 
+        # the first slot after power-up pumps, so its msb must be held low
+        slots[0].charge_fc = self.random.uniform(32, FULL_SCALE_FC)
+
         # empty slots with a comparator edge before xfer and one after arm falls
         for code in self.random.sample(range(8), 8):
             u = code + 1
             strays = (self.random.uniform(5 * u + 2, 12 * u + 1), self.random.uniform(13 * u + 3, 20 * u - 2))
             slots.append(Slot(code, 0.0, strays))
 
-        for cut in ("run", "reset", "run", "reset"):
+        # run low for a while after rst_n, once within the start-up idle and once past its end
+        run_lows = [None, self.run_low(0, START_IDLE_CYCLES - 1), None,
+                    self.run_low(START_IDLE_CYCLES + 1, START_IDLE_CYCLES + 10)]
+        for cut, run_low in zip(("run", "reset", "run", "reset"), run_lows):
             code = self.random.randrange(8)
             cycle = self.random.randrange(1, 40 * (code + 1))
-            slots.append(Slot(code, self.random.uniform(0, FULL_SCALE_FC), cut=cut, cut_cycle=cycle))
+            slots.append(Slot(code, self.random.uniform(0, FULL_SCALE_FC), cut=cut, cut_cycle=cycle,
+                              run_low=run_low))
         slots.append(Slot(self.random.randrange(8), self.random.uniform(0, FULL_SCALE_FC)))
         return slots
 
-    async def power_up(self):
+    def run_low(self, earliest, latest):
+        """Idle cycles in which run falls and in which it is first seen high again, the latter in a range."""
+        fall = self.random.randrange(0, START_IDLE_CYCLES - 10)
+        return fall, self.random.randrange(max(fall + 2, earliest), latest + 1)
+
+    async def start_up(self, where, run_low=None):
+        """rst_n rises between edges, and the controller idles 120 cycles whatever run does."""
+        self.dut.rst_n.value = 1
+        cycles = max(START_IDLE_CYCLES, run_low[1] if run_low else 0)
+        for cycle in range(cycles):
+            await FallingEdge(self.dut.clk)
+            self.compare(f"{where}, cycle {cycle}", IDLE)
+
+            # run set here is seen from the next cycle
+            if run_low and cycle == run_low[0]:
+                self.dut.run.value = 0
+            if run_low and cycle == run_low[1] - 1:
+                self.dut.run.value = 1
+
+    async def power_up(self, code):
+        # run is high from the start, so only the controller's own idle holds the first slot back
         self.dut.rst_n.value = 0
-        self.dut.run.value = 0
-        self.dut.slot_sel.value = 0
+        self.dut.run.value = 1
+        self.dut.slot_sel.value = code
         self.dut.pump_bit.value = 0
         Clock(self.dut.clk, CYCLE_NS, unit="ns").start(start_high=False)
         cocotb.start_soon(self.latch_clear())
@@ -143,19 +178,18 @@ class Bench:
         await Timer(1, unit="ns")
         self.compare("power-up reset", IDLE)
         await self.idle("power-up reset held", 3)
-        self.dut.rst_n.value = 1
-        await self.idle("run low", 3)
+        await self.start_up("power-up idle")
 
-    async def run_slot(self, index, slot, next_code):
+    async def run_slot(self, index, slot, next_code, first):
         u = slot.code + 1
         channel = self.channels[slot.code]
         pumped = channel.pump_bit(slot.charge_fc)
         decoy, select = sorted(self.random.sample(range(40 * u), 2))
-        where = f"slot {index} code {slot.code} {slot.charge_fc:.2f} fC cycle"
+        where = f"slot {index} code {slot.code} {slot.charge_fc:.2f} fC{' first' if first else ''} cycle"
 
         for cycle in range(slot.cut_cycle or 40 * u):
             await FallingEdge(self.dut.clk)
-            self.compare(f"{where} {cycle}", slot_levels(slot.code, cycle, pumped))
+            self.compare(f"{where} {cycle}", slot_levels(slot.code, cycle, pumped, first))
 
             # edges timed from this sample, half a cycle into the slot
             if cycle == 0:
@@ -170,8 +204,12 @@ class Bench:
 
     async def cut(self, slot, next_code):
         if slot.cut == "run":
+            # the next slot starts on the first edge with run high again, with no start-up idle
             self.dut.run.value = 0
             await self.idle("run dropped", 3)
+            self.drop_edges()
+            self.dut.slot_sel.value = next_code
+            self.dut.run.value = 1
         else:
             # between the sample and the next rising edge
             await Timer(self.random.randrange(5, 45), unit="ns")
@@ -179,24 +217,22 @@ class Bench:
             await Timer(1, unit="ns")
             self.compare("reset in slot", IDLE)
             await self.idle("reset in slot held", 3)
-
-        self.drop_edges()
-        self.dut.slot_sel.value = next_code
-        self.dut.run.value = 1
-        self.dut.rst_n.value = 1
+            self.drop_edges()
+            self.dut.slot_sel.value = next_code
+            await self.start_up("idle after reset", slot.run_low)
 
 
 @cocotb.test(timeout_time=20, timeout_unit="ms")
 async def controller(dut):
     bench = Bench(dut)
     slots = bench.plan()
-    await bench.power_up()
+    await bench.power_up(slots[0].code)
 
-    dut.slot_sel.value = slots[0].code
-    dut.run.value = 1
+    first = True
     for index, slot in enumerate(slots):
         next_code = slots[min(index + 1, len(slots) - 1)].code
-        await bench.run_slot(index, slot, next_code)
+        await bench.run_slot(index, slot, next_code, first)
+        first = bool(slot.cut)
         if slot.cut:
             await bench.cut(slot, next_code)
 
