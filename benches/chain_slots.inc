@@ -19,7 +19,7 @@ xpulse12 in sensor_pulse q=24.5 n=12
 
 .control
 set num_threads=1
-save col msb
+save col msb valid
 run
 compose charges values 0 2 20 42 29.5 5 27.5 10 26.5 35 25.5 15 24.5
 set roles = ( lead gain_low gain_high pump check check check check check check check check check )

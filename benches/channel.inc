@@ -1,7 +1,7 @@
 * whole channel under its controller, slots of code {code} from cycle 0 at t0
 .param u = {code+1}
 .param slot = {40*u*tc}
-.param t0 = 12050n
+.param t0 = 12250n
 .param txfer = {t0+(12*u+1)*tc+3n}
 .csparam t0 = {t0}
 .csparam slot = {slot}
@@ -14,13 +14,12 @@ vagnd agnd 0 0
 vpumpref vpump 0 {vpump}
 iiref vdd iref {iref}
 
-* controller inputs, run rises between clock edges so cycle 0 starts at t0
-* The controller keeps rst high while run is low and makes no idle of its own, so run stays low for 12 us
-* after power-up and the bias and the held gates of the preamp settle before the first slot, as they do while
-* the array waits for its first row. The reference charges the 5 pF sink gate at its slew rate and then with
-* a time constant near 1 us at ss_cold.
+* controller inputs, rst_n and run rise together between clock edges
+* The controller holds rst high for 120 cycles after rst_n, so the bias and the held gates of the preamp settle
+* before the first slot, whose cycle 0 starts on the 121st rising clock edge after rst_n, at t0. The reference
+* charges the 5 pF sink gate at its slew rate and then with a time constant near 1 us at ss_cold.
 vreset rst_n 0 pwl(0 0 200n 0 201n {vdd})
-vrun run 0 pwl(0 0 12020n 0 12021n {vdd})
+vrun run 0 pwl(0 0 200n 0 201n {vdd})
 vselect2 slot_sel2 0 {vdd*floor(code/4)}
 vselect1 slot_sel1 0 {vdd*(floor(code/2)-2*floor(code/4))}
 vselect0 slot_sel0 0 {vdd*(code-2*floor(code/2))}

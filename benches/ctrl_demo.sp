@@ -1,7 +1,7 @@
 controller through d_cosim driving kit buffers, slot codes 0 then 7
 
 .param tclk = 100n
-.param tstart = 350.5n
+.param tstart = 12250.5n
 .param tslot2 = {tstart + 40 * tclk}
 .csparam cycle = {tclk}
 .csparam t1 = {tstart}
@@ -14,14 +14,14 @@ controller through d_cosim driving kit buffers, slot codes 0 then 7
 vsupply vdd 0 {vdd}
 vground vss 0 0
 
-* bench inputs with 1 ns edges, the first clock edge with run high starts slot 1
+* bench inputs with 1 ns edges, the 121st clock edge after rst_n starts slot 1, which reads not valid
 vclk clk 0 pulse(0 {vdd} 50n 1n 1n 49n {tclk})
 vrstn rst_n 0 pwl(0 0 220n 0 221n {vdd})
 vrun run 0 pwl(0 0 320n 0 321n {vdd})
-vsel2 slot_sel2 0 pwl(0 0 2u 0 2.001u {vdd} 10u {vdd} 10.001u 0)
-vsel1 slot_sel1 0 pwl(0 0 2u 0 2.001u {vdd} 10u {vdd} 10.001u {vdd})
-vsel0 slot_sel0 0 pwl(0 0 2u 0 2.001u {vdd} 10u {vdd} 10.001u 0)
-vpump pump_bit 0 pwl(0 0 14.38u 0 14.381u {vdd})
+vsel2 slot_sel2 0 pwl(0 0 14u 0 14.001u {vdd} 22u {vdd} 22.001u 0)
+vsel1 slot_sel1 0 pwl(0 0 14u 0 14.001u {vdd} 22u {vdd} 22.001u {vdd})
+vsel0 slot_sel0 0 pwl(0 0 14u 0 14.001u {vdd} 22u {vdd} 22.001u 0)
+vpump pump_bit 0 pwl(0 0 26.38u 0 26.381u {vdd})
 
 * one threshold with no unknown band, since an X on clk reaches the flops as a second rising edge
 ain [clk rst_n run slot_sel2 slot_sel1 slot_sel0 pump_bit]
@@ -69,7 +69,7 @@ cload_xfer xfer 0 10f
 cload_msb msb 0 10f
 cload_valid valid 0 10f
 
-.tran 1n 36.5u
+.tran 1n 48.5u
 
 .control
 set num_threads=1
@@ -90,7 +90,6 @@ meas tran arm_rise0 when v(arm)=vh rise=1 td=t1
 meas tran arm_fall0 when v(arm)=vh fall=1 td=t1
 meas tran xfer_fall0 when v(xfer)=vh fall=1 td=t1
 meas tran s2_fall0 when v(s2)=vh fall=1 td=t1
-meas tran valid_rise0 when v(valid)=vh rise=1 td=t1
 meas tran fb_fall0 when v(fb)=vh fall=1 td=t1
 
 * phase edges of slot 2, code 7
@@ -106,26 +105,28 @@ meas tran arm_fall7 when v(arm)=vh fall=1 td=t2
 meas tran xfer_fall7 when v(xfer)=vh fall=1 td=t2
 meas tran s2_fall7 when v(s2)=vh fall=1 td=t2
 meas tran msb_rise7 when v(msb)=vh rise=1 td=t2
+meas tran valid_rise7 when v(valid)=vh rise=1 td=t2
 meas tran valid_fall7 when v(valid)=vh fall=1 td=t2late
 
-* settled levels in slot 2 after msb, tau = 7
-meas tran rst_v find v(rst) at=30u
-meas tran pre_v find v(pre) at=30u
-meas tran clr_v find v(clr) at=30u
-meas tran arm_v find v(arm) at=30u
-meas tran refclr_v find v(refclr) at=30u
-meas tran refchg_v find v(refchg) at=30u
-meas tran s1_v find v(s1) at=30u
-meas tran s2_v find v(s2) at=30u
-meas tran xfer_v find v(xfer) at=30u
-meas tran fb_v find v(fb) at=30u
-meas tran tau2_v find v(tau2) at=30u
-meas tran tau1_v find v(tau1) at=30u
-meas tran tau0_v find v(tau0) at=30u
-meas tran msb_v find v(msb) at=30u
-meas tran valid_v find v(valid) at=30u
-meas tran msb0_v find v(msb) at=4.3u
-meas tran tau_code0_v find v(tau0) at=4.3u
+* settled levels in slot 2 after msb, tau = 7, and at the end of slot 1, which is not valid
+meas tran rst_v find v(rst) at=42u
+meas tran pre_v find v(pre) at=42u
+meas tran clr_v find v(clr) at=42u
+meas tran arm_v find v(arm) at=42u
+meas tran refclr_v find v(refclr) at=42u
+meas tran refchg_v find v(refchg) at=42u
+meas tran s1_v find v(s1) at=42u
+meas tran s2_v find v(s2) at=42u
+meas tran xfer_v find v(xfer) at=42u
+meas tran fb_v find v(fb) at=42u
+meas tran tau2_v find v(tau2) at=42u
+meas tran tau1_v find v(tau1) at=42u
+meas tran tau0_v find v(tau0) at=42u
+meas tran msb_v find v(msb) at=42u
+meas tran valid_v find v(valid) at=42u
+meas tran msb0_v find v(msb) at=16.2u
+meas tran valid0_v find v(valid) at=16.2u
+meas tran tau_code0_v find v(tau0) at=16.2u
 
 * edge through bridge and buffer
 meas tran fb_buffer_delay trig v(l_fb) val=vh rise=1 td=t1 targ v(fb) val=vh rise=1 td=t1
@@ -145,7 +146,6 @@ let arm_rise_cycles_code0 = (arm_rise0 - t1) / cycle
 let arm_fall_cycles_code0 = (arm_fall0 - t1) / cycle
 let xfer_fall_cycles_code0 = (xfer_fall0 - t1) / cycle
 let s2_fall_cycles_code0 = (s2_fall0 - t1) / cycle
-let valid_rise_cycles_code0 = (valid_rise0 - t1) / cycle
 let slot_cycles_code0 = (fb_fall0 - t1) / cycle
 let rst_fall_cycles_code7 = (rst_fall7 - t2) / cycle
 let pre_fall_cycles_code7 = (pre_fall7 - t2) / cycle
@@ -159,6 +159,7 @@ let arm_fall_cycles_code7 = (arm_fall7 - t2) / cycle
 let xfer_fall_cycles_code7 = (xfer_fall7 - t2) / cycle
 let s2_fall_cycles_code7 = (s2_fall7 - t2) / cycle
 let msb_rise_cycles_code7 = (msb_rise7 - t2) / cycle
+let valid_rise_cycles_code7 = (valid_rise7 - t2) / cycle
 let slot_cycles_code7 = (valid_fall7 - t2) / cycle
 
 * each edge within a tenth of a cycle of the table
@@ -190,8 +191,8 @@ let measured[11] = xfer_fall_cycles_code0
 let expected[11] = 15
 let measured[12] = s2_fall_cycles_code0
 let expected[12] = 20
-let measured[13] = valid_rise_cycles_code0
-let expected[13] = 20
+let measured[13] = valid_rise_cycles_code7
+let expected[13] = 160
 let measured[14] = slot_cycles_code0
 let expected[14] = 40
 let measured[15] = rst_fall_cycles_code7
@@ -222,7 +223,7 @@ let measured[27] = slot_cycles_code7
 let expected[27] = 320
 let phase_errors = mean(abs(measured - expected) gt 0.1) * length(measured)
 
-* highs and lows at 30 us, settled rail to rail
+* highs and lows at 42 us and at the end of slot 1, settled rail to rail
 let highs = vector(6)
 let highs[0] = fb_v
 let highs[1] = tau2_v
@@ -230,7 +231,7 @@ let highs[2] = tau1_v
 let highs[3] = tau0_v
 let highs[4] = msb_v
 let highs[5] = valid_v
-let lows = vector(11)
+let lows = vector(12)
 let lows[0] = rst_v
 let lows[1] = pre_v
 let lows[2] = clr_v
@@ -242,6 +243,7 @@ let lows[7] = s2_v
 let lows[8] = xfer_v
 let lows[9] = msb0_v
 let lows[10] = tau_code0_v
+let lows[11] = valid0_v
 let high_min_v = vecmin(highs)
 let low_max_v = vecmax(lows)
 let buffer_delay_ns = fb_buffer_delay * 1e9
@@ -260,7 +262,6 @@ echo "arm_rise_cycles_code0 = $&arm_rise_cycles_code0"
 echo "arm_fall_cycles_code0 = $&arm_fall_cycles_code0"
 echo "xfer_fall_cycles_code0 = $&xfer_fall_cycles_code0"
 echo "s2_fall_cycles_code0 = $&s2_fall_cycles_code0"
-echo "valid_rise_cycles_code0 = $&valid_rise_cycles_code0"
 echo "slot_cycles_code0 = $&slot_cycles_code0"
 echo "rst_fall_cycles_code7 = $&rst_fall_cycles_code7"
 echo "pre_fall_cycles_code7 = $&pre_fall_cycles_code7"
@@ -274,6 +275,7 @@ echo "arm_fall_cycles_code7 = $&arm_fall_cycles_code7"
 echo "xfer_fall_cycles_code7 = $&xfer_fall_cycles_code7"
 echo "s2_fall_cycles_code7 = $&s2_fall_cycles_code7"
 echo "msb_rise_cycles_code7 = $&msb_rise_cycles_code7"
+echo "valid_rise_cycles_code7 = $&valid_rise_cycles_code7"
 echo "slot_cycles_code7 = $&slot_cycles_code7"
 echo "phase_errors = $&phase_errors"
 echo "high_min_v = $&high_min_v"

@@ -2,7 +2,8 @@ residue gain of the whole channel, two 32 us slots below threshold after one lea
 .param code = 7
 .include $ROOT/benches/channel.inc
 
-* The first slot after the idle reads about 11 mV high at col, so a lead slot comes first.
+* The first slot after the idle reads about 11 mV high at col and the controller marks it not valid, so a lead
+* slot comes first.
 xpulse0 in sensor_pulse q=0 n=0
 xpulse1 in sensor_pulse q=2 n=1
 xpulse2 in sensor_pulse q=20 n=2
@@ -11,7 +12,7 @@ xpulse2 in sensor_pulse q=20 n=2
 
 .control
 set num_threads=1
-save col msb
+save col msb valid
 run
 compose charges values 0 2 20
 set roles = ( lead gain_low gain_high )

@@ -4,7 +4,7 @@ supply current at power-up, reset, then one idle 32 us slot
 .param tc = 100n
 .param u = {code+1}
 .param slot = {40*u*tc}
-.param t0 = 13050n
+.param t0 = 24050n
 .csparam t0 = {t0}
 .csparam slot = {slot}
 
@@ -16,9 +16,9 @@ vagnd agnd 0 0
 vpumpref vpump 0 {vpump}
 iiref vdd iref {iref}
 
-* controller held in reset through the ramp, run rises between clock edges so cycle 0 starts at t0
+* controller held in reset through the ramp, then idle for 120 cycles after rst_n, so cycle 0 starts at t0
 vreset rst_n 0 pwl(0 0 12u 0 12.001u {vdd})
-vrun run 0 pwl(0 0 13020n 0 13021n {vdd})
+vrun run 0 pwl(0 0 12u 0 12.001u {vdd})
 vselect2 slot_sel2 0 {vdd}
 vselect1 slot_sel1 0 {vdd}
 vselect0 slot_sel0 0 {vdd}

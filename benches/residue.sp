@@ -20,7 +20,7 @@ xpulse9 in sensor_pulse q=15 n=9
 
 .control
 set num_threads=1
-save col msb
+save col msb valid
 run
 compose charges values 0 (-2) 31 1 29 5 25 10 20 15
 set roles = ( lead line line line line line line line line line )

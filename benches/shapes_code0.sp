@@ -33,7 +33,7 @@ xsplit11 in sensor_split q=42 n=11
 
 .control
 set num_threads=1
-save col msb
+save col msb valid
 run
 compose charges values 0 2 20 42 10 27.5 35 42 10 27.5 35 42
 set roles = ( lead gain_low gain_high pump check check check check check check check check )

@@ -10,7 +10,7 @@ import numpy as np
 
 from chiq.model import CODES, FULL_SCALE_FC, GAIN_CHARGES_FC, Channel, ModelError, Parameters
 from chiq.noise import ACQUISITION, cds_capacitor_sizes, probe_lines
-from chiq.slots import SlotError, parse_slots
+from chiq.slots import SlotError, check_valid, parse_slots
 from chiq.threshold import TrialError, parse_trials, threshold
 from chiq.weighting import BOLTZMANN, ELECTRON
 
@@ -118,7 +118,7 @@ def slot_deck(charges, roles, extra_saves=""):
     pulses = [f"xpulse{n} in sensor_pulse q={charge:g} n={n}" for n, charge in enumerate(charges)]
     lines = [f".param code = {CODE}", *inline(ROOT / "benches" / "channel.inc"), *pulses,
              f".tran 20n {{t0+{len(charges)}*slot}}",
-             ".control", "set num_threads=1", f"save col msb {extra_saves}".strip(), "run",
+             ".control", "set num_threads=1", f"save col msb valid {extra_saves}".strip(), "run",
              "compose charges values " + " ".join(f"({charge:g})" for charge in charges),
              "set roles = ( " + " ".join(roles) + " )",
              *inline(ROOT / "benches" / "slot_readout.inc")]
@@ -143,7 +143,9 @@ HELD = re.compile(r"^held index=(\d+) y_v=(\S+)\s*$", re.M)
 
 
 def residue_line(text):
-    slots = {slot["role"]: slot for slot in parse_slots(text)}
+    parsed = parse_slots(text)
+    check_valid(parsed)
+    slots = {slot["role"]: slot for slot in parsed}
     held = {int(index): float(value) for index, value in HELD.findall(text)}
     if set(slots) != {"lead", "gain_low", "gain_high"} or set(held) != {0, 1, 2}:
         raise BenchError("the gain run did not read its three slots")
@@ -363,7 +365,9 @@ def main():
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         parameters, slot_text = measure(folder)
-        worst, rows = agreement(parameters, parse_slots(slot_text))
+        slots = parse_slots(slot_text)
+        check_valid(slots)
+        worst, rows = agreement(parameters, slots)
     except (KeyError, OSError, ValueError, BenchError, ModelError, SlotError, TrialError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1

@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from chiq.slots import FULL_SCALE_FC, SlotError, parse_slots
+from chiq.slots import FULL_SCALE_FC, SlotError, check_valid, parse_slots
 
 
 def role(slots, name):
@@ -69,6 +69,20 @@ def reconstruct(slots):
     }
 
 
+def first_valid(rows):
+    """The slot after the not-valid one that follows the start-up idle, the first that the controller gives."""
+    ordered = sorted(rows, key=lambda row: row["index"])
+    if [row["index"] for row in ordered] != list(range(len(ordered))):
+        raise SlotError("slot indices do not run from 0 without a gap")
+    if ordered[0]["valid"]:
+        raise SlotError("the slot after the idle reads valid")
+    if len(ordered) < 2 or not ordered[1]["valid"]:
+        raise SlotError("no valid slot follows the slot after the idle")
+    if ordered[1]["role"] in ("gain_low", "gain_high", "pump"):
+        raise SlotError(f"the first valid slot sets the {ordered[1]['role']} figure, so its error shows nothing")
+    return ordered[1]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="reconstructed charge of a run of slots")
     parser.add_argument("bench", choices=["typ", "chain", "gain", "nearmiss", "residue"])
@@ -78,6 +92,7 @@ def main(argv=None):
     try:
         with open(path) as handle:
             slots = parse_slots(handle.read())
+        check_valid(slots)
         if arguments.bench == "gain":
             gain, _ = residue_line(slots)
             print(f"gain_mv_fc = {gain * 1e3:.5g}")
@@ -88,15 +103,19 @@ def main(argv=None):
             print(f"linearity_pct = {100 * worst / FULL_SCALE_FC:.4g}")
             return 0
         result = reconstruct(slots)
+        first = first_valid(result["rows"]) if arguments.bench == "typ" else None
     except (OSError, SlotError) as error:
         print(f"reconstruct: {error}", file=sys.stderr)
         return 1
     for row in result["rows"]:
         print(f"  slot {row['index']:2d} {row['role']:9s} {row['charge_fc']:7.3f} fC msb {row['msb']} "
-              f"col {row['col_v']:.5f} V rebuilt {row['reconstructed_fc']:7.3f} fC error {row['error_fc']:+.3f} fC")
+              f"valid {row['valid']} col {row['col_v']:.5f} V rebuilt {row['reconstructed_fc']:7.3f} fC "
+              f"error {row['error_fc']:+.3f} fC")
     print(f"gain_mv_fc = {result['gain_mv_fc']:.5g}")
     print(f"pump_fc = {result['pump_fc']:.5g}")
     print(f"error_pct = {result['error_pct']:.4g}")
+    if first:
+        print(f"first_slot_error_pct = {100 * abs(first['error_fc']) / FULL_SCALE_FC:.4g}")
     return 0
 
 

@@ -13,7 +13,7 @@ def whole(text):
     return int(value)
 
 
-FIELDS = {"index": whole, "role": str, "charge_fc": float, "col_v": float, "msb": whole}
+FIELDS = {"index": whole, "role": str, "charge_fc": float, "col_v": float, "msb": whole, "valid": whole}
 
 
 class SlotError(ValueError):
@@ -33,8 +33,9 @@ def parse_slots(text):
             slot = {name: kind(fields[name]) for name, kind in FIELDS.items()}
         except ValueError as error:
             raise SlotError(f"line {number}: {error}") from None
-        if slot["msb"] not in (0, 1):
-            raise SlotError(f"line {number}: msb is {slot['msb']}")
+        for name in ("msb", "valid"):
+            if slot[name] not in (0, 1):
+                raise SlotError(f"line {number}: {name} is {slot[name]}")
         if slot["col_v"] != slot["col_v"]:
             raise SlotError(f"line {number}: col_v is not a number")
         slots.append(slot)
@@ -44,3 +45,12 @@ def parse_slots(text):
     if len(set(indices)) != len(indices):
         raise SlotError("a slot index appears twice")
     return slots
+
+
+def check_valid(slots):
+    """The lead slot follows the controller's idle and must read not valid, and every judged slot valid."""
+    for slot in slots:
+        if slot["role"] == "lead" and slot["valid"]:
+            raise SlotError(f"slot {slot['index']} is a lead slot and reads valid")
+        if slot["role"] != "lead" and not slot["valid"]:
+            raise SlotError(f"slot {slot['index']} ({slot['role']}) reads not valid")

@@ -23,7 +23,7 @@ module slot_tb;
 
     always @(posedge clr) pump_bit <= 1'b0;
 
-    // two slots of 320 cycles and the reset take 650 cycles
+    // the reset, the start-up idle of 120 cycles and two slots of 320 cycles take 763 cycles
     initial begin
         repeat (1000) @(posedge clk);
         $fatal(1, "no second slot within 1000 cycles");
@@ -33,11 +33,15 @@ module slot_tb;
         if (!$value$plusargs("vcd=%s", vcd)) $fatal(1, "no +vcd= given");
         repeat (2) @(negedge clk);
         rst_n = 1'b1;
-        @(negedge clk);
         run = 1'b1;
 
-        // record the second slot
-        @(negedge valid);
+        // the first slot after the idle pumps but reads not valid
+        @(negedge s2);
+        @(negedge clk);
+        if (valid !== 1'b0 || msb !== 1'b0) $fatal(1, "valid is %b and msb %b in the first slot", valid, msb);
+
+        // record the second slot, which starts as clr rises again
+        @(posedge clr);
         $dumpfile(vcd);
         $dumpvars(0, controller);
         @(posedge valid);

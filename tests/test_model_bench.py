@@ -7,6 +7,7 @@ import pytest
 from chiq.model import TYPICAL, Channel, Parameters
 from chiq.model_bench import (BenchError, agreement, amplifier_capacitance, figures, filter_taus, inline,
                               read_density, residue_line, series_fit)
+from chiq.slots import SlotError
 
 CASES = Path(__file__).parent / "cases"
 
@@ -57,9 +58,9 @@ def test_filter_taus_need_every_code():
 
 
 GAIN_LOG = """\
-slot index=0 role=lead charge_fc=0 col_v=0.4704 msb=0
-slot index=1 role=gain_low charge_fc=2 col_v=0.4945 msb=0
-slot index=2 role=gain_high charge_fc=20 col_v=0.8147 msb=0
+slot index=0 role=lead charge_fc=0 col_v=0.4704 msb=0 valid=0
+slot index=1 role=gain_low charge_fc=2 col_v=0.4945 msb=0 valid=1
+slot index=2 role=gain_high charge_fc=20 col_v=0.8147 msb=0 valid=1
 held index=0 y_v=0.06
 held index=1 y_v=0.08
 held index=2 y_v=0.44
@@ -78,6 +79,11 @@ def test_residue_line_fails_on_a_missing_slot_or_a_pump():
         residue_line(GAIN_LOG.replace("held index=2 y_v=0.44\n", ""))
     with pytest.raises(BenchError):
         residue_line(GAIN_LOG.replace("col_v=0.8147 msb=0", "col_v=0.8147 msb=1"))
+
+
+def test_residue_line_fails_on_a_valid_lead_slot():
+    with pytest.raises(SlotError, match="lead slot"):
+        residue_line(GAIN_LOG.replace("msb=0 valid=0", "msb=0 valid=1"))
 
 
 def slots_from_model(parameters, charges, shift_v=0.0):

@@ -2,8 +2,8 @@ from pathlib import Path
 
 import pytest
 
-from chiq.reconstruct import main, reconstruct, residue_line, residue_linearity
-from chiq.slots import SlotError, parse_slots
+from chiq.reconstruct import first_valid, main, reconstruct, residue_line, residue_linearity
+from chiq.slots import SlotError, check_valid, parse_slots
 
 CASES = Path(__file__).parent / "cases"
 GAIN = 0.017
@@ -11,9 +11,10 @@ OFFSET = 0.5
 PUMP = 21.0
 
 
-def slot(index, role, charge, msb, error_fc=0.0):
+def slot(index, role, charge, msb, error_fc=0.0, valid=1):
     residue = charge - msb * PUMP + error_fc
-    return {"index": index, "role": role, "charge_fc": charge, "col_v": OFFSET + GAIN * residue, "msb": msb}
+    return {"index": index, "role": role, "charge_fc": charge, "col_v": OFFSET + GAIN * residue, "msb": msb,
+            "valid": valid}
 
 
 def run(extra):
@@ -76,14 +77,77 @@ def test_garbled_and_missing_input_fail(tmp_path, capsys):
 
 def test_missing_field_fails():
     with pytest.raises(SlotError, match="fields"):
-        parse_slots("slot index=0 role=gain_low charge_fc=0 msb=0\n")
+        parse_slots("slot index=0 role=gain_low charge_fc=0 msb=0 valid=1\n")
+    with pytest.raises(SlotError, match="fields"):
+        parse_slots("slot index=0 role=gain_low charge_fc=0 col_v=0.5 msb=0\n")
+    with pytest.raises(SlotError, match="valid is 2"):
+        parse_slots("slot index=0 role=gain_low charge_fc=0 col_v=0.5 msb=0 valid=2\n")
+
+
+def printed(capsys):
+    return dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
 
 
 def test_command_prints_figures(capsys):
-    assert main(["typ", "--log", str(CASES / "slots_ideal.log")]) == 0
-    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert main(["chain", "--log", str(CASES / "slots_ideal.log")]) == 0
+    figures = printed(capsys)
     assert float(figures["error_pct"]) == pytest.approx(0.0, abs=1e-9)
     assert float(figures["gain_mv_fc"]) == pytest.approx(17.0)
+    assert "first_slot_error_pct" not in figures
+
+
+def test_typ_prints_the_first_valid_slot(capsys):
+    assert main(["typ", "--log", str(CASES / "slots_start.log")]) == 0
+    figures = printed(capsys)
+    assert float(figures["first_slot_error_pct"]) == pytest.approx(0.5, abs=1e-3)
+    assert float(figures["error_pct"]) == pytest.approx(0.5, abs=1e-3)
+    assert float(figures["pump_fc"]) == pytest.approx(21.0)
+
+
+def start_run(first_error_fc, later_error_fc):
+    return reconstruct([slot(0, "lead", 0, 0, error_fc=0.6, valid=0), slot(1, "first", 5, 0, first_error_fc),
+                        slot(2, "gain_low", 0, 0), slot(3, "gain_high", 20, 0), slot(4, "pump", 42, 1),
+                        slot(5, "check", 35, 1, later_error_fc)])["rows"]
+
+
+def test_first_valid_slot_in_either_order():
+    # the first valid slot's error is taken, not the worst, and the lead's is left out
+    for first_error, later_error in ((0.21, -0.42), (-0.42, 0.21)):
+        rows = start_run(first_error, later_error)
+        assert first_valid(rows)["error_fc"] == pytest.approx(first_error)
+        assert first_valid(rows[::-1])["error_fc"] == pytest.approx(first_error)
+
+
+def test_missing_lead_or_first_slot_fails():
+    rows = start_run(0.21, 0.0)
+    with pytest.raises(SlotError, match="gap"):
+        first_valid([row for row in rows if row["index"] != 1])
+    with pytest.raises(SlotError, match="gap"):
+        first_valid(rows[1:])
+    with pytest.raises(SlotError, match="no valid slot"):
+        first_valid(rows[:1])
+
+
+def test_first_valid_slot_must_be_judged_and_follow_a_not_valid_slot():
+    rows = start_run(0.0, 0.0)
+    rows[0]["valid"] = 1
+    with pytest.raises(SlotError, match="reads valid"):
+        first_valid(rows)
+    rows = reconstruct([slot(0, "lead", 0, 0, valid=0), slot(1, "gain_low", 0, 0), slot(2, "gain_high", 20, 0),
+                        slot(3, "pump", 42, 1)])["rows"]
+    with pytest.raises(SlotError, match="gain_low"):
+        first_valid(rows)
+
+
+def test_lead_must_read_not_valid_and_judged_slots_valid(tmp_path):
+    check_valid([slot(0, "lead", 0, 0, valid=0), slot(1, "check", 5, 0)])
+    with pytest.raises(SlotError, match="lead slot and reads valid"):
+        check_valid([slot(0, "lead", 0, 0, valid=1), slot(1, "check", 5, 0)])
+    with pytest.raises(SlotError, match="reads not valid"):
+        check_valid([slot(0, "lead", 0, 0, valid=0), slot(1, "check", 5, 0, valid=0)])
+    log = tmp_path / "run.log"
+    log.write_text((CASES / "slots_start.log").read_text().replace("valid=0", "valid=1"))
+    assert main(["typ", "--log", str(log)]) == 1
 
 
 def test_lead_slot_is_printed_but_not_judged():
