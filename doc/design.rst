@@ -144,7 +144,7 @@ from the first cycle given to the cycle before the second.
    * - msb, valid
      - 20u
      - 40u
-     - readout window
+     - readout window, low through the first slot after an idle
 
 During rst the preamplifier sits in unity feedback. Its sink gate, pmos cascode gate and booster load gate,
 and the column source gate, sample their bias and then hold it through the slot, so the bias network's noise
@@ -184,12 +184,14 @@ A part that is out rests with both plates on one node, C1's on the filter output
 no charge, and no plate is left floating where a change of code with a residue held could take a switch
 junction outside the supplies.
 
-The controller holds the channel in reset, with rst high, while run is low, and starts its first slot on the
-first clock edge with run high. It makes no idle of its own after rst_n. The reference charges the 5 pF sink
-gate at its own 2 uA and then settles with a time constant near 1 us at ss_cold, so the benches hold run low
-for the first 12 us after power-up. The first slot after that idle reads about 11 mV high at col at tt
-(0.6 fC), because the filter and the CDS start from the idle state rather than from a previous slot. An array
-discards it, and every slot run of the benches begins with a lead slot that is printed and not judged.
+After rst_n the controller holds the channel in reset, with rst high, for 120 cycles whatever run does (see
+Controller). The reference charges the 5 pF sink gate at its own 2 uA and then settles with a time constant
+near 1 us at ss_cold, and the held gates settle with it during that idle. The first slot after the idle reads
+about 10 mV high at col at tt (0.60 fC), because the filter and the CDS start from the idle state rather than
+from a previous slot, so the controller marks it not valid. The slot after it reads a 5 fC charge within
+0.001 fC (typ bench on the extracted core at tt, commit c187207). Every slot run of the benches raises run
+with rst_n and begins with that first slot as a lead slot, which is printed with its valid flag and not
+judged.
 
 Bias levels
 -----------
@@ -359,17 +361,51 @@ that the bench printed at tt, which the records of ``make enc``, ``make photons`
 Controller
 ----------
 
-rtl/chiq_ctrl.sv is the slot controller of the architecture's table. Its bench (tests/ctrl/controller_bench.py,
-cocotb on Icarus) runs 37 slots at 10 MHz, every code three times with random charges, and checks every output
-at every cycle against the table. The model answers each slot with its comparator edge, and a bench gate sets
-pump_bit only while arm is high. The bench also changes the slot select twice in every slot, drops run in mid
-slot, sends comparator edges outside arm, and asserts rst_n at power-up and between edges, after which every
-output must be known and idle. ``python3 -m chiq.logic`` runs it and prints the failures, the checks and the
-outputs found unknown.
+rtl/chiq_ctrl.sv is the slot controller of the architecture's table. After rst_n rises it holds the channel
+idle for 120 cycles of its clock, 12 us at 10 MHz, whatever run does. The idle outputs are those of reset,
+with rst, pre and clr high and every other output low. The slot's cycle register counts the idle, and a flag
+that only rst_n clears marks its end, so the wait and the not-valid first slot add one register each. Slots
+then start on the first clock edge with run high. The first slot after an idle runs the whole table, xfer and
+arm included, but its valid and msb stay low throughout, because its filter and CDS start from the idle state.
+Later slots are valid from cycle 20u to the end of the slot.
+
+A fall of run returns the channel to the idle on the next clock edge, and the slot under way is lost. When
+run rises again the next slot starts on the first clock edge with run high, without a second wait of 12 us,
+and it reads not valid. The wait serves the bias, which runs from power-up whatever run does, and rst stays
+high through the idle, so the held gates keep sampling their bias while run is low. An array that pauses
+between frames therefore loses one slot rather than 12 us. A low rst_n returns the controller to the idle at
+once and starts the wait again.
+
+The controller's bench (tests/ctrl/controller_bench.py, cocotb on Icarus) runs 37 slots at 10 MHz, every code
+three times with random charges, and checks every output at every cycle against the table. The model answers
+each slot with its comparator edge, and a bench gate sets pump_bit only while arm is high. run is high before
+rst_n rises, and the bench checks the idle levels at every cycle of the start-up idle, the first slot's start
+on the 121st clock edge after rst_n, and valid and msb low through that slot, which pumps. The bench also
+changes the slot select twice in every slot, drops run in mid slot, sends comparator edges outside arm, and
+asserts rst_n at power-up and between edges, after which every output must be known and idle. After each reset
+in mid slot it drops run for a while, once inside the 120 cycles and once past them, and the next slot must
+start on the 121st edge or on the first edge with run high after it. ``python3 -m chiq.logic`` runs it and
+prints the failures, the checks and the outputs found unknown.
 
 flow/run.py takes the controller through the kit's stock OpenROAD flow for sky130hd at 10 MHz to detailed
 routing, then times the routed design with OpenSTA at the slow (ss, 100 C, 1.60 V, high RC) and fast (ff,
 -40 C, 1.95 V, low RC) Liberty corners, one at a time, with a 5% derate. Outputs must settle within a tenth of
 the cycle, the tolerance of the phase edges at the switches, so their budget is 10 ns. The power comes from
-the routed netlist simulated in Icarus through one 32 us slot at the typical corner.
+the routed netlist simulated in Icarus through one 32 us slot at the typical corner, the second after the
+start-up idle, since the first reads not valid.
 
+Power-up
+~~~~~~~~
+
+The channel needs its supplies and its reference before the controller leaves reset. vdd, agnd, vpump and the
+2 uA into iref must be present before rst_n rises, and the 10 MHz clock must run from then on, since the idle
+is counted in its cycles. The controller itself makes the 12 us that the bias and the held gates need before
+the first slot, and that slot's data is not valid and is discarded. run may rise with rst_n or at any time
+after it. The slot benches start with the supplies and iref present and raise rst_n and run together at
+200 ns, so cycle 0 of the first slot falls at 12.25 us. The power bench ramps vdd over 10 us and raises
+rst_n and run at 12 us.
+
+The 32 us slot needs little of the idle. With the count cut to 10 cycles by hand, the typ bench's first
+valid slot read its 5 fC 0.018 fC low against 0.001 fC with the full idle (extracted core at tt, commit
+c187207 with that one change). The 4 us slot is the one that needs it, since a 1 us idle left chain_code0
+6.2% out (Design failures, Bias not settled after power-up).

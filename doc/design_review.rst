@@ -185,10 +185,12 @@ Where the fix belongs to later work, the test column says that it is not built y
      - The controller starts its slots on the first clock edge with run high, so the 12 us that the held gates
        need to settle comes only from the benches. A 1 us idle left chain_code0 far outside its limit at tt
        (Design failures, Bias not settled after power-up), and the first slot after the idle reads high.
-     - The plan has the controller idle with rst high for at least 12 us after rst_n whatever run does, and
-       mark the first slot after the idle as not valid.
-     - Not built yet. The controller bench with run high from power-up, and a channel run whose run rises with
-       rst_n.
+     - The controller idles with rst high for 120 cycles, 12 us, after rst_n whatever run does, and marks the
+       first slot after any idle not valid. The slot benches raise run with rst_n.
+     - The controller bench with run high from power-up checks every output through the idle and valid and
+       msb low through the first slot (98,018 checks, none failed, commit c187207). The typ bench raises run
+       with rst_n, and its row start_up_first_slot judges the first valid slot, whose 5 fC reads within 0.002%
+       of 42 fC at tt on the extracted core (commit c187207).
    * - DR20
      - serious
      - The model's only nonlinearity is the finite gain, so its linearity record prints an INL of 0.025% of

@@ -289,6 +289,12 @@ Bias not settled after power-up
    is low but makes no idle of its own, so the benches that run it now hold run low for the first 12 us after
    power-up. The phase-driven benches start from an operating point with rst high.
 
+Start-up idle left to the benches
+   The fix above put the 12 us in the benches, which held run low, so an array that raised run with rst_n
+   would have started its first slot on a bias still settling (the design review, DR19). The controller now
+   idles 120 cycles after rst_n whatever run does and marks the first slot after any idle not valid, and the
+   slot benches raise run with rst_n.
+
 res_high_po below its stated resistance
    The signoff notes first gave res_high_po_0p35 as 1112 Ohm for each um plus 590 Ohm. A dc run of l=10 and
    l=100 at tt gives 995 Ohm for each um plus 963 Ohm, so the bias resistors sized by the first figure were up

@@ -23,12 +23,11 @@ module chiq_ctrl (
 
     logic       active;
     logic       first;
+    logic       settled;
     logic [8:0] cycle;
     logic [2:0] code;
     logic [1:0] pump_sync;
-    logic [6:0] idle_cycles;
 
-    logic       settled;
     logic       slot_start;
     logic       next_first;
     logic [8:0] next_cycle;
@@ -38,11 +37,10 @@ module chiq_ctrl (
     logic [8:0] next_reset_end;
 
     // The bias and the preamp's held gates settle for 12 us after rst_n, 120 cycles, before the first slot.
-    localparam logic [6:0] START_IDLE = 7'd120;
+    localparam logic [8:0] START_IDLE = 9'd120;
 
     // position of the next cycle in its slot
     always_comb begin
-        settled    = idle_cycles == START_IDLE;
         u          = 9'(code) + 9'd1;
         slot_start = !active || cycle == u * 9'd40 - 9'd1;
         next_first = slot_start ? !active : first;
@@ -61,12 +59,6 @@ module chiq_ctrl (
         return n >= rise_at && n < fall_at;
     endfunction
 
-    // start-up idle, counted whatever run does
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n)                         idle_cycles <= '0;
-        else if (idle_cycles != START_IDLE) idle_cycles <= idle_cycles + 7'd1;
-    end
-
     // pump bit synchroniser
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) pump_sync <= 2'b00;
@@ -76,11 +68,15 @@ module chiq_ctrl (
     // phase registers, set for the cycle that begins at this edge
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            {active, first, cycle, code, tau} <= '0;
+            {active, first, settled, cycle, code, tau} <= '0;
             {rst, pre, fb, clr, arm, refclr, refchg, s1, s2, xfer, msb, valid} <= IDLE;
         end else if (!run || !settled) begin
-            {active, first, cycle, code, tau} <= '0;
+            {active, first, code, tau} <= '0;
             {rst, pre, fb, clr, arm, refclr, refchg, s1, s2, xfer, msb, valid} <= IDLE;
+
+            // cycle counts the start-up idle after rst_n, whatever run does, and rests at 0 once it has ended
+            settled <= settled || cycle == START_IDLE - 9'd1;
+            cycle   <= settled ? 9'd0 : cycle + 9'd1;
         end else begin
             active <= 1'b1;
             first  <= next_first;
