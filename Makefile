@@ -9,7 +9,7 @@ PYTHON = $(VENV)/bin/python3
 PYTHON_PACKAGES = numpy scipy pytest matplotlib cocotb~=2.1
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv rtl typ mc ctrl ctrl-bench ctrl-flow enc photons linearity datasheet test check clean
+.PHONY: all venv rtl typ mc corners ctrl ctrl-bench ctrl-flow enc photons linearity datasheet test check clean
 
 all: rtl
 
@@ -42,6 +42,12 @@ typ: rtl venv core
 mc: rtl venv core
 	$(SIGNOFF) sim signoff/chiq.toml threshold pump --corner tt --samples 30
 	$(SIGNOFF) sim signoff/chiq.toml threshold --corner ss_hot --samples 30
+
+# The project rows that CI runs only at their bounding corners, here at every corner, with their record.
+CORNER_BENCHES = residue settle chain_code0 nearmiss
+
+corners: rtl venv core
+	$(PYTHON) -m chiq.corners --signoff $(SIGNOFF) $(CORNER_BENCHES)
 
 # model records
 enc: venv rtl core

@@ -14,7 +14,7 @@ xpulse6 in sensor_pulse q=12 n=6
 xpulse7 in sensor_pulse q=28 n=7
 xpulse8 in sensor_pulse q=24 n=8
 
-.tran 20n {t0+9*slot}
+.tran 20n {t0+9*slot} 0 50n
 
 .control
 set num_threads=1

@@ -313,7 +313,11 @@ Simulation settings
 Every run uses trtol=1 and chgtol=1e-16 with a 20 ns output step. With ngspice's defaults the comparator's
 edge crossed in one time step and the pump latch missed it, because the flip-flop's internal charges lie below
 the default charge tolerance. The threshold and near-miss benches, whose figure is the latch's decision,
-also cap the step at 10 ns.
+also cap the step at 10 ns. The benches that run the controller cap it at 50 ns, since the clock's edges every
+50 ns set their time points anyway, and the settle bench, which runs on phase sources, caps it at 100 ns and
+fails its row when the pumped slot did not pump. At tt the gain bench gave the same column levels to 2 uV with
+either cap, and the settle bench the same drifts to 0.02 mV and the same unsettled signal to 0.002% of a step
+(hand runs on the extracted core of commit 7b07746, the settle bench already in its one-transient form).
 
 The controller's clock is a digital oscillator in the benches that run it through d_cosim. An analog clock
 source put about twenty time points on each edge, which was most of a slot's run time on the extracted core.
