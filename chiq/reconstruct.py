@@ -53,6 +53,19 @@ def residue_linearity(slots):
     return gain, float(np.max(np.abs(deviation)))
 
 
+def lag(slots):
+    """Charge read in an empty slot after a full-scale slot less that read in one after an empty slot, in fC."""
+    gain, _ = residue_line(slots)
+    if not role(slots, "full")["msb"]:
+        raise SlotError("the full-scale slot did not pump")
+    after_full, after_empty = role(slots, "after_full"), role(slots, "after_empty")
+    if after_full["msb"] or after_empty["msb"]:
+        raise SlotError("an empty slot pumped")
+    if after_full["charge_fc"] != after_empty["charge_fc"]:
+        raise SlotError("the two slots compared must carry the same charge")
+    return (after_full["col_v"] - after_empty["col_v"]) / gain
+
+
 def reconstruct(slots):
     gain, offset = residue_line(slots)
     height = pump_height(slots, gain, offset)
@@ -71,7 +84,7 @@ def reconstruct(slots):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="reconstructed charge of a run of slots")
-    parser.add_argument("bench", choices=["typ", "chain", "gain", "nearmiss", "residue"])
+    parser.add_argument("bench", choices=["typ", "chain", "gain", "nearmiss", "residue", "lag"])
     parser.add_argument("--log", help="run log, default $SIGNOFF_DIR/run.log")
     arguments = parser.parse_args(argv)
     path = arguments.log or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "run.log")
@@ -86,6 +99,13 @@ def main(argv=None):
             gain, worst = residue_linearity(slots)
             print(f"gain_mv_fc = {gain * 1e3:.5g}")
             print(f"linearity_pct = {100 * worst / FULL_SCALE_FC:.4g}")
+            return 0
+        if arguments.bench == "lag":
+            gain, _ = residue_line(slots)
+            difference = lag(slots)
+            print(f"gain_mv_fc = {gain * 1e3:.5g}")
+            print(f"lag_fc = {difference:.4g}")
+            print(f"lag_pct = {100 * difference / FULL_SCALE_FC:.4g}")
             return 0
         result = reconstruct(slots)
     except (OSError, SlotError) as error:

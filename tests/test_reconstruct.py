@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from chiq.reconstruct import main, reconstruct, residue_line, residue_linearity
+from chiq.reconstruct import lag, main, reconstruct, residue_line, residue_linearity
 from chiq.slots import SlotError, parse_slots
 
 CASES = Path(__file__).parent / "cases"
@@ -136,3 +136,72 @@ def test_falling_line_fails():
         item["col_v"] = 2 * OFFSET - item["col_v"]
     with pytest.raises(SlotError, match="not positive"):
         residue_linearity(slots)
+
+
+def lag_run(after_empty=0.0, after_full=0.0):
+    return [
+        slot(0, "lead", 0, 0, error_fc=0.3),
+        slot(1, "gain_low", 0, 0),
+        slot(2, "after_empty", 0, 0, error_fc=after_empty),
+        slot(3, "full", 42, 1),
+        slot(4, "after_full", 0, 0, error_fc=after_full),
+        slot(5, "gain_high", 20, 0),
+    ]
+
+
+def test_known_lag():
+    assert lag(lag_run(after_full=0.05)) == pytest.approx(0.05)
+    assert lag(lag_run(after_full=0.1)) == pytest.approx(0.1)
+    assert lag(lag_run()) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_lag_is_full_less_empty():
+    slots = lag_run(after_full=0.05)
+    slots[2]["col_v"], slots[4]["col_v"] = slots[4]["col_v"], slots[2]["col_v"]
+    assert lag(slots) == pytest.approx(-0.05)
+    assert lag(lag_run(after_empty=0.05)) == pytest.approx(-0.05)
+    assert lag(lag_run(after_empty=0.02, after_full=0.07)) == pytest.approx(0.05)
+
+
+def test_lag_takes_the_run_gain():
+    slots = lag_run(after_full=0.05)
+    for item in slots:
+        item["col_v"] = OFFSET + 2 * (item["col_v"] - OFFSET)
+    assert lag(slots) == pytest.approx(0.05)
+
+
+def test_missing_lag_slot_fails():
+    slots = [item for item in lag_run() if item["role"] != "after_full"]
+    with pytest.raises(SlotError, match="role after_full"):
+        lag(slots)
+    slots = [item for item in lag_run() if item["role"] != "after_empty"]
+    with pytest.raises(SlotError, match="role after_empty"):
+        lag(slots)
+
+
+def test_unpumped_full_slot_fails():
+    slots = lag_run()
+    slots[3]["msb"] = 0
+    with pytest.raises(SlotError, match="did not pump"):
+        lag(slots)
+
+
+def test_pumped_empty_slot_fails():
+    slots = lag_run()
+    slots[4]["msb"] = 1
+    with pytest.raises(SlotError, match="empty slot pumped"):
+        lag(slots)
+
+
+def test_lag_command_prints_percent(tmp_path, capsys):
+    log = tmp_path / "run.log"
+    lines = [f"slot index={item['index']} role={item['role']} charge_fc={item['charge_fc']} "
+             f"col_v={item['col_v']:.9f} msb={item['msb']}" for item in lag_run(after_full=0.21)]
+    log.write_text("\n".join(lines) + "\n")
+    assert main(["lag", "--log", str(log)]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(figures["lag_pct"]) == pytest.approx(0.5, abs=1e-4)
+    assert float(figures["gain_mv_fc"]) == pytest.approx(17.0)
+    log.write_text("\n".join(lines[:4]) + "\n")
+    assert main(["lag", "--log", str(log)]) == 1
+    assert "lag_pct" not in capsys.readouterr().out
