@@ -40,10 +40,12 @@ xr_preplica_source preplica_source vss vss sky130_fd_pr__res_high_po_0p35 l=196.
 
 * vpre string
 * vpre sits a fixed step over a replica of the regulated sink drain, so it follows the booster's Vgs at
-* every corner.
-xm_string_source vpre vthreshold vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.46 l=18.6 m=7 ad=1 as=1 pd=7.5 ps=7.5 $ seven I_th copies at their size, 1 uA from long quiet devices
-xr_vpre vpre replica_drain vss sky130_fd_pr__res_high_po_0p35 l=135.0 $ 135 kOhm with the contact term, vpre about 0.17 V over the sink drain at 1.08 uA, as low as the nmos cascode allows at vpre - 50 mV so the top of the swing keeps its gain at 1.7 V
-xm_boost_replica replica_drain replica_drain vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ the preamp booster at its current
+* every corner. At the start of each slot the parked filter and the plate of Cf bring the last residue onto
+* vpre, and at code 0 pre falls 300 ns later, so the string runs at twice the unit current and half the
+* resistance to return vpre within that time whatever the last slot held.
+xm_string_source vpre vthreshold vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.46 l=18.6 m=14 ad=1 as=1 pd=7.5 ps=7.5 $ fourteen I_th copies at their size, 2.16 uA from long quiet devices
+xr_vpre vpre replica_drain vss sky130_fd_pr__res_high_po_0p35 l=67.0 $ 67.6 kOhm with the contact term, vpre about 0.17 V over the sink drain at 2.16 uA, as low as the nmos cascode allows at vpre - 50 mV so the top of the swing keeps its gain at 1.7 V
+xm_boost_replica replica_drain replica_drain vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ twice the width at twice the current, so its Vgs stays that of the booster
 xc_vpre vpre vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF absorbs the plate and filter charge at reset
 
 
