@@ -49,8 +49,8 @@ Blocks
    * - chiq_bias
      - The degenerated 2 uA reference of two sink units, mirror gates, a dedicated diode of seven I_th copies
        for the threshold current, the pmos cascode replica, and vpre a fixed step over a replica of the
-       booster.
-     - 7 uA with iref
+       booster, on a string of 2.16 uA.
+     - 8 uA with iref
 
 Ports of chiq_channel
 ---------------------
@@ -168,6 +168,28 @@ reference took a baseline still 35 mV off its final level when refclr fell at cy
 extracted core, run by hand on commit a5888c3). With fb at cycle 4 the worst drift over every code and corner
 is 5.1 mV, at code 0 and ff_hot, and rst closes for 200 ns, which brings the input within 0.10 mV of its
 operating point at every corner (settle and reset benches in the CI run of commit 2f7feb4).
+
+The plate of Cf takes vpre's level as the baseline when pre falls, 300 ns into the 4 us slot. When fb opens,
+the parked filter and C_r, and a cycle later the plate, bring the last slot's levels onto vpre, so vpre must
+return within that time whatever the last slot held, or an empty slot after a bright one reads a different
+charge from one after an empty slot. The vpre string therefore carries 2.16 uA through 67.6 kOhm (Design
+failures, Lag after bright slots at code 0). The lag bench runs the whole channel under its controller
+through six 4 us slots and compares an empty slot after a pumped 42 fC slot with one after an empty slot, in
+% of 42 fC with the gain line of its own slots. It gives 0.010%, 0.008%, 0.028% and 0.069% at tt, ss_cold,
+ss_hot and ff_hot against 0.1% either way, where the string at 1.08 uA gave up to 0.114% at ff_hot (lag
+bench on the extracted core, commits 64b7e0a and e454d22).
+
+The reset bench releases rst both from an idle
+start with the output at the top of the swing and after a pumped 42 fC slot at code 0, and prints the worse
+of the two with its sign. After the pumped slot the input stood 0.016 mV from its operating point at ff_hot
+and -0.044 mV at ss_cold, against 0.103 mV and -0.029 mV from idle (reset bench on the extracted core,
+commit 64b7e0a), so the reset row holds from both states. The stronger string keeps the 4 us rows at ss_cold
+and ff_hot. The settle bench's worst reference drift is 2.2 mV at ss_cold and 7.3 mV at ff_hot, the latter at code
+0, where the old string gave 5.1 mV. Its worst clamp drift is 3.6 and 4.0 mV and its worst unsettled signal
+0.020% and 0.064%. The
+4 us slots reconstruct within 0.036% and 0.158% of 42 fC, and the 4 us threshold is 25.58 and 25.18 fC
+(settle, chain_code0 and threshold_code0 benches on the extracted core, commit 64b7e0a, and settle at
+commit e454d22). The other corners and the 32 us rows were not rerun with it.
 
 The CDS capacitors follow the slot code, as the filter's do. A kit or3 gate on the buffered tau lines drives
 long_slot, which adds the larger parts of C1 and C2 at codes 1 to 7. At code 0 the preamplifier output drives

@@ -221,6 +221,37 @@ Filter too slow at codes 0 and 1
    The first string with a 44 kOhm base settled 504 ns at ss_hot for code 0 against a 400 ns window. The
    base was cut and the short codes drop the filter capacitor.
 
+Lag after bright slots at code 0
+--------------------------------
+
+vpre kicked by the last residue
+   An empty 4 us slot after a pumped 42 fC slot read 0.114% of 42 fC more than one after an empty slot at
+   ff_hot, against 0.1%, and 0.025%, 0.021% and 0.053% at tt, ss_cold and ss_hot (lag bench, extracted
+   core, commit e454d22). The input was within 0.15 mV of its idle level when rst fell after either slot, so
+   the reset itself was not the cause. When fb opens, the parked filter and C_r, and a cycle later the plate
+   of Cf, bring the last slot's levels onto vpre, which returns through the 135 kOhm string with a time
+   constant near 230 ns, while pre falls 300 ns into the 4 us slot. At ff_hot vpre stood 38 mV higher when
+   pre fell after a full-scale slot than after an empty one, the baseline after fb stood 57 mV higher, and
+   it settled differently under the CDS (the lag bench's deck run by hand with every node saved, commit
+   e454d22). With vpre held by an ideal 1 uF capacitor the lag was -0.030%, and with only the filter parked
+   on an ideal copy of vpre it was 0.020%. A 24 fC slot below the threshold left the same baseline as a
+   pumped 42 fC slot, so the pump's return plays no part.
+
+rst one cycle longer at code 0
+   rst to cycle 3, pre to cycle 4 and fb from cycle 5, with the controller built aside, gave a lag of 0.149%
+   at ff_hot (lag bench, commit e454d22). The preamp output then drifted 23 mV between the falls of refclr
+   and arm in an empty slot, against 10 mV, because fb comes a cycle nearer refclr. It was dropped.
+
+vpre string at twice the current
+   The string carries 2.16 uA through 67.6 kOhm over a replica of twice the width, so vpre keeps its level
+   and returns twice as fast. The lag fell to 0.069% at ff_hot, 0.028% at ss_hot, 0.010% at tt and 0.008% at
+   ss_cold (lag bench, extracted core, commit 64b7e0a). The supply current at tt rose from 58.9 uA in the
+   CI run of commit 7b07746 to 60.1 uA (power bench, commit 64b7e0a). A string at four times the current
+   gave 0.004% at ff_hot (the lag bench's deck run by hand) but takes 3.2 uA more than the first string,
+   most of what the column converter has left, so the string at twice the current is kept. The code 0
+   reference drift at ff_hot rose from 5.1 to 7.3 mV under its 10 mV limit (settle bench, commits e454d22
+   and 64b7e0a).
+
 Layout
 ------
 
