@@ -189,7 +189,9 @@ and ff_hot. The settle bench's worst reference drift is 2.2 mV at ss_cold and 7.
 0.020% and 0.064%. The
 4 us slots reconstruct within 0.036% and 0.158% of 42 fC, and the 4 us threshold is 25.58 and 25.18 fC
 (settle, chain_code0 and threshold_code0 benches on the extracted core, commit 64b7e0a, and settle at
-commit e454d22). The other corners and the 32 us rows were not rerun with it.
+commit e454d22). The 32 us threshold stays at 24.79 fC at ff_hot and 26.92 fC at ss_hot, and the supply
+current at tt is 60.1 uA (threshold and power benches, commit 64b7e0a). The other 32 us rows, and the 4 us
+rows at tt and ss_hot, were not rerun with it.
 
 The CDS capacitors follow the slot code, as the filter's do. A kit or3 gate on the buffered tau lines drives
 long_slot, which adds the larger parts of C1 and C2 at codes 1 to 7. At code 0 the preamplifier output drives
