@@ -179,19 +179,31 @@ through six 4 us slots and compares an empty slot after a pumped 42 fC slot with
 ss_hot and ff_hot against 0.1% either way, where the string at 1.08 uA gave up to 0.114% at ff_hot (lag
 bench on the extracted core, commits 64b7e0a and e454d22).
 
-The reset bench releases rst both from an idle
-start with the output at the top of the swing and after a pumped 42 fC slot at code 0, and prints the worse
-of the two with its sign. After the pumped slot the input stood 0.016 mV from its operating point at ff_hot
-and -0.044 mV at ss_cold, against 0.103 mV and -0.029 mV from idle (reset bench on the extracted core,
-commit 64b7e0a), so the reset row holds from both states. The stronger string keeps the 4 us rows at ss_cold
-and ff_hot. The settle bench's worst reference drift is 2.2 mV at ss_cold and 7.3 mV at ff_hot, the latter at code
-0, where the old string gave 5.1 mV. Its worst clamp drift is 3.6 and 4.0 mV and its worst unsettled signal
-0.020% and 0.064%. The
-4 us slots reconstruct within 0.036% and 0.158% of 42 fC, and the 4 us threshold is 25.58 and 25.18 fC
-(settle, chain_code0 and threshold_code0 benches on the extracted core, commit 64b7e0a, and settle at
-commit e454d22). The 32 us threshold stays at 24.79 fC at ff_hot and 26.92 fC at ss_hot, and the supply
-current at tt is 60.1 uA (threshold and power benches, commit 64b7e0a). The other 32 us rows, and the 4 us
-rows at tt and ss_hot, were not rerun with it.
+The reset bench releases rst both from an idle start with the output at the top of the swing and after a
+pumped 42 fC slot at code 0, and prints the worse of the two with its sign. After the pumped slot the input
+stood 0.016 mV from its operating point at ff_hot and -0.044 mV at ss_cold, against 0.103 mV and -0.029 mV
+from idle (reset bench on the extracted core, commit 64b7e0a), so the reset row holds from both states.
+
+The stronger string leaves the 4 us rows met at every locked corner, as the table shows for commit 64b7e0a
+(lag, settle, chain_code0 and threshold_code0 benches on the extracted core). The settle figures are the
+worst over the slot codes. With the old string at commit e454d22 the reference drift at ff_hot was 5.1 mV
+and the 4 us reconstruction at ss_hot 0.183%, so the string costs 2.2 mV of the drift's margin at ff_hot
+and moves the 26.5 fC slot just above the threshold at ss_hot by 0.05 fC. The 32 us threshold is 24.79 fC
+at ff_hot and 26.92 fC at ss_hot, the ENC 103.9 e- at tt and 129.9 e- at ff_hot, the residue's distance
+from its line 0.247% of 42 fC at ff_hot against 0.245% with the old string, the 32 us reconstruction 0.143%
+at ff_hot, and the supply current at tt 60.1 uA (threshold, noise, residue, chain and power benches, commit
+64b7e0a). The 32 us rows were not rerun at the other corners.
+
+=====================================  ========  ========  ========  ========
+Figure                                 tt        ss_cold   ss_hot    ff_hot
+=====================================  ========  ========  ========  ========
+lag after a full-scale slot            0.010%    0.008%    0.028%    0.069%
+reference drift, worst code            1.27 mV   2.17 mV   0.63 mV   7.28 mV
+clamp drift, worst code                2.33 mV   3.59 mV   1.63 mV   3.98 mV
+signal unsettled at s2, worst code     0.009%    0.020%    0.120%    0.064%
+4 us reconstruction                    0.051%    0.036%    0.298%    0.158%
+4 us threshold                         25.13 fC  25.58 fC  26.42 fC  25.18 fC
+=====================================  ========  ========  ========  ========
 
 The CDS capacitors follow the slot code, as the filter's do. A kit or3 gate on the buffered tau lines drives
 long_slot, which adds the larger parts of C1 and C2 at codes 1 to 7. At code 0 the preamplifier output drives
