@@ -233,14 +233,15 @@ vpre kicked by the last residue
    constant near 230 ns, while pre falls 300 ns into the 4 us slot. At ff_hot vpre stood 38 mV higher when
    pre fell after a full-scale slot than after an empty one, the baseline after fb stood 57 mV higher, and
    it settled differently under the CDS (the lag bench's deck run by hand with every node saved, commit
-   e454d22). With vpre held by an ideal 1 uF capacitor the lag was -0.030%, and with only the filter parked
-   on an ideal copy of vpre it was 0.020%. A 24 fC slot below the threshold left the same baseline as a
-   pumped 42 fC slot, so the pump's return plays no part.
+   e454d22). In hand runs of the same deck at ff_hot, vpre held by an ideal 1 uF capacitor gave a lag of
+   -0.030%, only the filter parked on an ideal copy of vpre gave 0.020%, and slots of 24 fC below the
+   threshold left the same baseline as pumped 42 fC slots, so the pump's return plays no part.
 
 rst one cycle longer at code 0
    rst to cycle 3, pre to cycle 4 and fb from cycle 5, with the controller built aside, gave a lag of 0.149%
-   at ff_hot (lag bench, commit e454d22). The preamp output then drifted 23 mV between the falls of refclr
-   and arm in an empty slot, against 10 mV, because fb comes a cycle nearer refclr. It was dropped.
+   at ff_hot (lag bench, commit e454d22). In a hand run of ten slots on the same deck the preamp output
+   then drifted 23 mV between the falls of refclr and arm in an empty slot, against 10 mV, because fb comes
+   a cycle nearer refclr. It was dropped.
 
 vpre string at twice the current
    The string carries 2.16 uA through 67.6 kOhm over a replica of twice the width, so vpre keeps its level
