@@ -49,8 +49,8 @@ Blocks
    * - chiq_bias
      - The degenerated 2 uA reference of two sink units, mirror gates, a dedicated diode of seven I_th copies
        for the threshold current, the pmos cascode replica, and vpre a fixed step over a replica of the
-       booster.
-     - 7 uA with iref
+       booster, on a string of 2.16 uA.
+     - 8 uA with iref
 
 Ports of chiq_channel
 ---------------------
@@ -168,6 +168,42 @@ reference took a baseline still 35 mV off its final level when refclr fell at cy
 extracted core, run by hand on commit a5888c3). With fb at cycle 4 the worst drift over every code and corner
 is 5.1 mV, at code 0 and ff_hot, and rst closes for 200 ns, which brings the input within 0.10 mV of its
 operating point at every corner (settle and reset benches in the CI run of commit 2f7feb4).
+
+The plate of Cf takes vpre's level as the baseline when pre falls, 300 ns into the 4 us slot. When fb opens,
+the parked filter and C_r, and a cycle later the plate, bring the last slot's levels onto vpre, so vpre must
+return within that time whatever the last slot held, or an empty slot after a bright one reads a different
+charge from one after an empty slot. The vpre string therefore carries 2.16 uA through 67.6 kOhm (Design
+failures, Lag after bright slots at code 0). The lag bench runs the whole channel under its controller
+through six 4 us slots and compares an empty slot after a pumped 42 fC slot with one after an empty slot, in
+% of 42 fC with the gain line of its own slots. It gives 0.010%, 0.008%, 0.028% and 0.069% at tt, ss_cold,
+ss_hot and ff_hot against 0.1% either way, where the string at 1.08 uA gave up to 0.114% at ff_hot (lag
+bench on the extracted core, commits 64b7e0a and e454d22).
+
+The reset bench releases rst both from an idle start with the output at the top of the swing and after a
+pumped 42 fC slot at code 0, and prints the worse of the two with its sign. After the pumped slot the input
+stood 0.016 mV from its operating point at ff_hot and -0.044 mV at ss_cold, against 0.103 mV and -0.029 mV
+from idle (reset bench on the extracted core, commit 64b7e0a), so the reset row holds from both states.
+
+The stronger string leaves the 4 us rows met at every locked corner, as the table shows for commit 64b7e0a
+(lag, settle, chain_code0 and threshold_code0 benches on the extracted core). The settle figures are the
+worst over the slot codes. With the old string at commit e454d22 the reference drift at ff_hot was 5.1 mV
+and the 4 us reconstruction at ss_hot 0.183%, so the string costs 2.2 mV of the drift's margin at ff_hot
+and moves the 26.5 fC slot just above the threshold at ss_hot by 0.05 fC. The 32 us threshold is 24.79 fC
+at ff_hot and 26.92 fC at ss_hot, the ENC 103.9 e- at tt and 129.9 e- at ff_hot, the residue's distance
+from its line 0.247% of 42 fC at ff_hot against 0.245% with the old string, the 32 us reconstruction 0.143%
+at ff_hot, and the supply current at tt 60.1 uA (threshold, noise, residue, chain and power benches, commit
+64b7e0a). The 32 us rows were not rerun at the other corners.
+
+=====================================  ========  ========  ========  ========
+Figure                                 tt        ss_cold   ss_hot    ff_hot
+=====================================  ========  ========  ========  ========
+lag after a full-scale slot            0.010%    0.008%    0.028%    0.069%
+reference drift, worst code            1.27 mV   2.17 mV   0.63 mV   7.28 mV
+clamp drift, worst code                2.33 mV   3.59 mV   1.63 mV   3.98 mV
+signal unsettled at s2, worst code     0.009%    0.020%    0.120%    0.064%
+4 us reconstruction                    0.051%    0.036%    0.298%    0.158%
+4 us threshold                         25.13 fC  25.58 fC  26.42 fC  25.18 fC
+=====================================  ========  ========  ========  ========
 
 The CDS capacitors follow the slot code, as the filter's do. A kit or3 gate on the buffered tau lines drives
 long_slot, which adds the larger parts of C1 and C2 at codes 1 to 7. At code 0 the preamplifier output drives
