@@ -330,7 +330,7 @@ residue gain between 14.6 and 20.4 mV/fC, and the phase margin at least 90.4 deg
 design's preamp, CDS and threshold devices and were not repeated, except as below.
 
 The low supply with low MIM capacitance is the one crossing where the release failed a row, since 31 fC needs
-0.81 V over vpre at 1.7 V, and signoff/crossing.toml now runs the residue and loop benches there in CI, cold,
+0.81 V over vpre at 1.7 V, and signoff/crossing.toml now runs the residue and ladder benches there in CI, cold,
 where the headroom bench found the least gain at the top. In the CI run of commit 2f7feb4 the residue holds its
 line within 0.087% of 42 fC against 0.25% (0.31% on the release), and the open-loop gain is 63.0 dB at 29 fC
 and 50.5 dB at 31 fC, which stay in signoff/pending. The chain bench at ss_cold_passives_low, run by hand on
@@ -360,6 +360,44 @@ source put about twenty time points on each edge, which was most of a slot's run
 A triangle source with a corner on each clock edge keeps an analog time point there, because Icarus cannot
 step back when ngspice rejects a time point after the clock has moved. The chain bench at tt gave the same
 figures both ways (0.067% against 0.066%, gain 17.791 mV/fC, pump 22.63 fC) in a quarter of the time.
+
+Sign-off run time
+-----------------
+
+A CI run signs off the three configurations in signoff/ side by side, with their planted faults, and must end
+within 30 minutes on 8 cores and 180 CPU-minutes in all, because a later machine may have 2 cores and CI stops
+at two hours. Today's content has 140 CPU-minutes of that and the counter mode and column converter 20 each.
+.ci/run prints the cores it had, its wall time and the user and system time of ``make check``.
+``python3 -m chiq.runtime chiq core crossing`` then sums each bench's run minutes from its run folders, from
+the command file that signoff writes as a run starts to the last file the run writes. Runs that wait for a core
+still count their minutes, so the sum exceeds the CPU time while more runs stand than cores, and the table
+below scales it to the measured CPU-minutes.
+
+The time goes where the whole channel is simulated many times, and these measures keep it in the budget.
+
+* The threshold bisection starts from a bracket of 3.2 fC about the nominal 26 fC, which holds every corner's
+  threshold and three sigma of the mismatch spread, and stops at 0.1 fC, which adds under 0.03 fC rms to a
+  spread of about 0.4 fC. A threshold takes five trials instead of seven. The near-miss bench starts from the
+  same bracket and stops at 0.05 fC, since its slots lie 0.05 fC either side of the threshold.
+* The settle bench runs each code's lead, empty and pumped slots in one transient instead of two, and the step
+  caps of the previous section trim the slot runs.
+* ngspice's subcircuit expansion grows faster than the netlist, and the loop bench's fourteen fixtures took
+  about 100 s of it at every run, twice over since its second sweep starts with a reset. The loop bench now
+  holds the five fixtures and the fb gates that the phase margin needs, and the ladder bench the nine at the
+  top of the swing, whose open-loop gain it reads at 1 Hz from one operating point. At ss_cold the two took
+  11 s and 15 s of CPU against about 170 s for the single bench, and the crossing's configuration runs the
+  ladder alone.
+* signoff starts the runs in the order of the rows, the locked rows first, so the project's longest rows
+  (residue, settle, chain_code0 and nearmiss) lead the project's own.
+* Those four benches run in CI at ss_hot and ff_hot only, which bound each of their rows. ``make corners`` runs
+  them at every corner, writes doc/records/corners.md, and refuses a row whose highest figure falls at a
+  corner that CI does not run. The residue leaves its line most at ff_hot, at the bottom of the swing, and
+  next at ss_hot, at the top. The baseline drifts are largest at ff_hot and the settling of the signal at
+  ss_hot, where the filter is slowest, and the slot runs at code 0 and near the threshold err most at the hot
+  corners, where the leakage is largest.
+* Each planted fault reruns its row at every corner, so each is aimed at a short bench. The threshold fault's
+  row stays on the 32 us threshold bench, since a bisection in the 4 us slot took twice as long at tt (77 s
+  against 35 s).
 
 Model
 -----
