@@ -30,6 +30,8 @@ class Parameters:
     open_loop_gain_29fc_db: float
     column_gain: float
     column_offset_v: float
+    column_quadratic_per_v: float
+    column_cubic_per_v2: float
     threshold_fc: float
     pump_fc: float
     comparator_delay_ns: float
@@ -89,6 +91,8 @@ TYPICAL = dict(
     open_loop_gain_29fc_db=81.072,
     column_gain=0.87053,
     column_offset_v=0.45828,
+    column_quadratic_per_v=0.0,
+    column_cubic_per_v2=0.0,
     threshold_fc=26.043,
     pump_fc=22.622,
     comparator_delay_ns=30.208,
@@ -167,8 +171,11 @@ class Channel:
 
     # residue and reconstruction
     def column_v(self, residue_fc):
+        """Column level of a residue, a cubic in the preamp output that carries the filter, CDS and follower."""
         p = self.parameters
-        return p.column_offset_v + p.column_gain * self.preamp_output_v(residue_fc)
+        output = self.preamp_output_v(residue_fc)
+        bent = output + p.column_quadratic_per_v * output**2 + p.column_cubic_per_v2 * output**3
+        return p.column_offset_v + p.column_gain * bent
 
     def slot(self, charge_fc):
         """Column level and pump bit of one slot."""

@@ -10,7 +10,8 @@ import numpy as np
 
 from chiq.model import CODES, FULL_SCALE_FC, GAIN_CHARGES_FC, Channel, ModelError, Parameters
 from chiq.noise import ACQUISITION, cds_capacitor_sizes, probe_lines
-from chiq.slots import SlotError, parse_slots
+from chiq.reconstruct import residue_linearity
+from chiq.slots import SlotError, parse_slots, whole
 from chiq.threshold import TrialError, parse_trials, threshold
 from chiq.weighting import BOLTZMANN, ELECTRON
 
@@ -27,6 +28,8 @@ FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 # The model is compared in 16 us slots, which take half the time of 32 us slots on the extracted core.
 CODE = 3
 AGREEMENT_CHARGES = (0, 3, 12, 21, 25, 27.5, 33, 41)
+TRANSFER_CHARGES_FC = (-2.0, 2.0, 10.0, 20.0, 26.0, 31.0)
+READ_END_CYCLES = 37
 NOISE_SENSORS_PF = (2, 4)
 NOISE_BAND_HZ = (1e3, 1e6)
 THRESHOLD_RESOLUTION_FC = 0.05
@@ -113,11 +116,14 @@ def figures(text, names):
     return found
 
 
-def slot_deck(charges, roles, extra_saves=""):
+def slot_deck(charges, roles, extra_saves="", armed=True):
     """The whole channel under its controller, read out as the chain bench reads it."""
     pulses = [f"xpulse{n} in sensor_pulse q={charge:g} n={n}" for n, charge in enumerate(charges)]
-    lines = [f".param code = {CODE}", *inline(ROOT / "benches" / "channel.inc"), *pulses,
-             f".tran 20n {{t0+{len(charges)}*slot}}",
+    disarm = [] if armed else [".param armed = 0"]
+
+    # the run ends a little after the last slot's readout, since nothing later is read
+    lines = [f".param code = {CODE}", *inline(ROOT / "benches" / "channel.inc"), *disarm, *pulses,
+             f".tran 20n {{t0+{len(charges) - 1}*slot+{READ_END_CYCLES}*u*cycle}}",
              ".control", "set num_threads=1", f"save col msb {extra_saves}".strip(), "run",
              "compose charges values " + " ".join(f"({charge:g})" for charge in charges),
              "set roles = ( " + " ".join(roles) + " )",
@@ -125,10 +131,11 @@ def slot_deck(charges, roles, extra_saves=""):
     return lines
 
 
-def gain_deck():
-    """Two slots below the threshold after a lead slot, with the hold node read beside the column."""
-    charges = (0.0, *GAIN_CHARGES_FC)
-    lines = slot_deck(charges, ("lead", "gain_low", "gain_high"), "xchannel.xcds.y")
+def transfer_deck():
+    """The residue over its range with the pump disarmed after a lead slot, the hold node read beside the column."""
+    charges = (0.0, *TRANSFER_CHARGES_FC)
+    roles = ("lead", *("transfer" for _ in TRANSFER_CHARGES_FC))
+    lines = slot_deck(charges, roles, "xchannel.xcds.y", armed=False)
     lines += ["let index = 0",
               "foreach charge " + " ".join(f"{charge:g}" for charge in charges),
               "  let at = t0 + index*slot + 36*u*cycle",
@@ -136,28 +143,64 @@ def gain_deck():
               "  echo \"held index=$&index y_v=$&held\"",
               "  let index = index + 1",
               "end", ".endc"]
-    return deck("model bench, residue gain, offset and follower gain", lines)
+    return deck("model bench, residue transfer with the pump disarmed, and follower gain", lines)
 
 
-HELD = re.compile(r"^held index=(\d+) y_v=(\S+)\s*$", re.M)
+HELD = re.compile(r"^held index=(\S+) y_v=(\S+)\s*$", re.M)
 
 
-def residue_line(text):
-    slots = {slot["role"]: slot for slot in parse_slots(text)}
-    held = {int(index): float(value) for index, value in HELD.findall(text)}
-    if set(slots) != {"lead", "gain_low", "gain_high"} or set(held) != {0, 1, 2}:
-        raise BenchError("the gain run did not read its three slots")
-    if slots["gain_low"]["msb"] or slots["gain_high"]["msb"]:
-        raise BenchError("a gain slot pumped")
-    low, high = slots["gain_low"], slots["gain_high"]
-    span = high["charge_fc"] - low["charge_fc"]
-    gain = (high["col_v"] - low["col_v"]) / span
-    if held[2] == held[1]:
+def residue_transfer(text):
+    """The transfer slots in order of charge, and the follower's gain between the two gain slots."""
+    slots = parse_slots(text)
+    transfer = sorted((slot for slot in slots if slot["role"] == "transfer"), key=lambda slot: slot["charge_fc"])
+    leads = [slot for slot in slots if slot["role"] == "lead"]
+    charges = [slot["charge_fc"] for slot in transfer]
+    if len(leads) != 1 or len(slots) != len(leads) + len(transfer):
+        raise BenchError("the transfer run needs one lead slot and transfer slots only")
+    if not np.allclose(charges, sorted(TRANSFER_CHARGES_FC), rtol=0, atol=1e-9):
+        raise BenchError(f"the transfer run read the charges {charges}, not {sorted(TRANSFER_CHARGES_FC)}")
+    if any(slot["msb"] for slot in slots):
+        raise BenchError("a slot pumped, so the pump was not disarmed")
+    if not all(math.isfinite(slot["col_v"]) for slot in transfer):
+        raise BenchError("a transfer slot's column level is not a number")
+
+    held = {}
+    for index, value in HELD.findall(text):
+        try:
+            held[whole(index)] = float(value)
+        except ValueError:
+            raise BenchError(f"cannot read the hold node of slot {index}: {value}") from None
+    low, high = (min(transfer, key=lambda slot: abs(slot["charge_fc"] - charge)) for charge in GAIN_CHARGES_FC)
+    if set(held) != {slot["index"] for slot in slots} or not all(math.isfinite(v) for v in held.values()):
+        raise BenchError("the transfer run did not read the hold node in every slot")
+    if held[high["index"]] == held[low["index"]]:
         raise BenchError("the hold node did not move between the gain slots")
-    follower = (high["col_v"] - low["col_v"]) / (held[2] - held[1])
-    if not gain > 0 or not 0 < follower <= 1.05:
-        raise BenchError(f"residue gain {gain:.4g} V/fC or follower gain {follower:.4g} is out of range")
-    return low, high, gain, follower
+    follower = (high["col_v"] - low["col_v"]) / (held[high["index"]] - held[low["index"]])
+    if not 0 < follower <= 1.05:
+        raise BenchError(f"follower gain {follower:.4g} is out of range")
+    return transfer, follower
+
+
+def fit_transfer(channel, charges_fc, columns_v):
+    """Offset, gain and the quadratic and cubic terms of the column in the model's preamp output, by least
+    squares, and the worst slot's distance from the fit in fC along the chord through the gain slots."""
+    charges = np.asarray(charges_fc, dtype=float)
+    columns = np.asarray(columns_v, dtype=float)
+    if charges.ndim != 1 or charges.shape != columns.shape or charges.size < 5:
+        raise BenchError("the transfer needs five or more slots, each with its charge and column level")
+    if not (np.all(np.isfinite(charges)) and np.all(np.isfinite(columns))):
+        raise BenchError("a transfer slot is not a number")
+    output = np.array([channel.preamp_output_v(charge) for charge in charges])
+    basis = np.column_stack([np.ones_like(output), output, output**2, output**3])
+    (offset, gain, quadratic, cubic), *_ = np.linalg.lstsq(basis, columns, rcond=None)
+    if not gain > 0:
+        raise BenchError(f"the column's gain {gain:.4g} in the preamp output is not positive")
+    fitted = basis @ np.array([offset, gain, quadratic, cubic])
+    low, high = (np.argmin(np.abs(charges - charge)) for charge in GAIN_CHARGES_FC)
+    chord = (fitted[high] - fitted[low]) / (charges[high] - charges[low])
+    worst = float(np.max(np.abs(columns - fitted)) / chord)
+    return dict(column_offset_v=offset, column_gain=gain, column_quadratic_per_v=quadratic / gain,
+                column_cubic_per_v2=cubic / gain), worst
 
 
 NOISE_CONTROL = """\
@@ -299,7 +342,7 @@ def measure(folder):
     # the slots take longest, so they run beside the block runs
     roles = ["lead"] + ["check"] * (len(AGREEMENT_CHARGES) - 1)
     slots = start(folder, "slots", deck("model bench, whole channel", slot_deck(AGREEMENT_CHARGES, roles) + [".endc"]))
-    gain = start(folder, "gain", gain_deck())
+    transfer_run = start(folder, "transfer", transfer_deck())
 
     pump = figures(run(folder, "pump", project_deck("pump")), ("pump_fc",))
     comparator = figures(run(folder, "comparator", project_deck("comparator")), ("trip_delay_ns",))
@@ -310,7 +353,7 @@ def measure(folder):
     white_first, flicker_first = series_fit(*read_density(folder / "input_noise_first"))
     white_second, _ = series_fit(*read_density(folder / "input_noise_second"))
     amplifier_pf = amplifier_capacitance(white_first, white_second, *NOISE_SENSORS_PF)
-    low, high, residue_gain, follower = residue_line(finish(folder, "gain", gain))
+    transfer, follower = residue_transfer(finish(folder, "transfer", transfer_run))
 
     # series densities referred back to a voltage at the input through the total capacitance
     total_f = (NOISE_SENSORS_PF[0] + amplifier_pf) * 1e-12
@@ -318,28 +361,31 @@ def measure(folder):
     # 1/G = Cf + Ctot/A for a charge gain G, so Cf follows from the measured gain
     open_loop = 10 ** (preamp["gain_rest_db"] / 20)
     feedback_ff = preamp["cf_effective_ff"] - total_f * 1e15 / open_loop
-    kelvin = temperature + 273.15
-    sampled_v2 = BOLTZMANN * kelvin * (1 / (preamp["hold_pf"] * 1e-12)
-                                       + 1 / ((preamp["clamp_pf"] + preamp["hold_pf"]) * 1e-12))
-    sampled_e = math.sqrt(sampled_v2) * follower / (residue_gain * 1e15) / ELECTRON
 
     values = dict(
         sensor_pf=float(NOISE_SENSORS_PF[0]), amplifier_pf=amplifier_pf, feedback_ff=feedback_ff,
         open_loop_gain_db=preamp["gain_rest_db"], open_loop_gain_29fc_db=preamp["gain_29fc_db"],
-        column_gain=1.0, column_offset_v=0.0, threshold_fc=threshold(trials, THRESHOLD_RESOLUTION_FC),
+        column_gain=1.0, column_offset_v=0.0, column_quadratic_per_v=0.0, column_cubic_per_v2=0.0,
+        threshold_fc=threshold(trials, THRESHOLD_RESOLUTION_FC),
         pump_fc=pump["pump_fc"], comparator_delay_ns=comparator["trip_delay_ns"], leakage_pa=leakage_pa,
         series_white_nv=math.sqrt(white_first) / total_f * 1e9,
         series_flicker_nv=math.sqrt(flicker_first) / total_f * 1e9,
-        preamp_tau_ns_per_pf=preamp["preamp_tau_ns"] / (total_f * 1e12), sampled_e=sampled_e,
+        preamp_tau_ns_per_pf=preamp["preamp_tau_ns"] / (total_f * 1e12), sampled_e=0.0,
         filter_tau_ns=filter_taus(noise_text), temperature_c=temperature)
 
-    # the column gain and offset carry the measured residue line through the model's preamp
-    preamp = Channel(Parameters.from_mapping(values), CODE)
-    rise = preamp.preamp_output_v(high["charge_fc"]) - preamp.preamp_output_v(low["charge_fc"])
-    values["column_gain"] = (high["col_v"] - low["col_v"]) / rise
-    values["column_offset_v"] = low["col_v"] - values["column_gain"] * preamp.preamp_output_v(low["charge_fc"])
+    # the column's terms carry the measured residue through the model's preamp
+    preamp_only = Channel(Parameters.from_mapping(values), CODE)
+    column, fit_fc = fit_transfer(preamp_only, [slot["charge_fc"] for slot in transfer],
+                                  [slot["col_v"] for slot in transfer])
+    values.update(column)
+    residue_gain = Channel(Parameters.from_mapping(values), CODE).residue_line[0]
+
+    kelvin = temperature + 273.15
+    sampled_v2 = BOLTZMANN * kelvin * (1 / (preamp["hold_pf"] * 1e-12)
+                                       + 1 / ((preamp["clamp_pf"] + preamp["hold_pf"]) * 1e-12))
+    values["sampled_e"] = math.sqrt(sampled_v2) * follower / (residue_gain * 1e15) / ELECTRON
     parameters = Parameters.from_mapping(values)
-    return parameters, finish(folder, "slots", slots)
+    return parameters, transfer, fit_fc, finish(folder, "slots", slots)
 
 
 def agreement(parameters, slots, code=CODE):
@@ -359,11 +405,23 @@ def agreement(parameters, slots, code=CODE):
     return max(abs(row["difference_fc"]) for row in rows), rows
 
 
+def line_distance_pct(charges_fc, columns_v):
+    """Worst distance of a residue from the least-squares line through all, the residue bench's figure."""
+    slots = [dict(role="line", charge_fc=charge, col_v=column, msb=0) for charge, column in zip(charges_fc, columns_v)]
+    return 100 * residue_linearity(slots)[1] / FULL_SCALE_FC
+
+
 def main():
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
-        parameters, slot_text = measure(folder)
+        parameters, transfer, fit_fc, slot_text = measure(folder)
         worst, rows = agreement(parameters, parse_slots(slot_text))
+        channel = Channel(parameters, CODE)
+        charges = [slot["charge_fc"] for slot in transfer]
+        measured = [slot["col_v"] for slot in transfer]
+        modelled = [channel.column_v(charge) for charge in charges]
+        transistor_line = line_distance_pct(charges, measured)
+        model_line = line_distance_pct(charges, modelled)
     except (KeyError, OSError, ValueError, BenchError, ModelError, SlotError, TrialError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1
@@ -372,10 +430,17 @@ def main():
     for name, value in vars(parameters).items():
         shown = ", ".join(f"{tau:.4g}" for tau in value) if name == "filter_tau_ns" else f"{value:.5g}"
         print(f"  {name}: {shown}")
+    print("residue transfer with the pump disarmed")
+    for slot, column in zip(transfer, modelled):
+        print(f"  slot {slot['index']} {slot['charge_fc']:6.2f} fC: transistors col {slot['col_v']:.5f} V, "
+              f"model col {column:.5f} V")
+    print(f"  worst distance from its line, transistors {transistor_line:.4f}%, model {model_line:.4f}% of 42 fC")
+    print("reconstructed charge with the pump armed")
     for row in rows:
         print(f"  slot {row['index']} {row['charge_fc']:6.2f} fC: transistors col {row['col_v']:.5f} V msb "
               f"{row['msb']} gives {row['transistors_fc']:.3f} fC, model col {row['model_col_v']:.5f} V msb "
               f"{row['model_msb']} gives {row['model_fc']:.3f} fC")
+    print(f"transfer_fit_pct = {100 * fit_fc / FULL_SCALE_FC:.4g}")
     print(f"enc_model_e = {Channel(parameters, 7).enc_e():.4g}")
     print(f"agreement_pct = {100 * worst / FULL_SCALE_FC:.4g}")
     return 0
