@@ -50,8 +50,8 @@ enc: venv rtl core
 photons: venv
 	$(PYTHON) -m chiq.photons
 
-linearity: venv
-	$(PYTHON) -m chiq.linearity
+linearity: venv rtl core
+	$(PYTHON) -m chiq.linearity --signoff $(SIGNOFF)
 
 # from the last sign-off run of signoff/chiq.toml, which a fresh clone makes first, and the model records
 datasheet: venv rtl core

@@ -173,6 +173,40 @@ def figure(rows, name, corner="tt"):
     return float(found[0]["value"])
 
 
+def worst_figure(rows, name):
+    """Corner and value of a row's figure of largest magnitude over the run's corners, refusing a garbled one."""
+    found = [row for row in rows if row["row"] == name]
+    if not found:
+        raise DatasheetError(f"the run has no figure of {name}")
+    values = []
+    for row in found:
+        try:
+            value = float(row["value"])
+        except ValueError:
+            raise DatasheetError(f"{name} at {row['where']} is {row['value']!r}, not a number") from None
+        if value != value:
+            raise DatasheetError(f"{name} at {row['where']} is not a number")
+        values.append((abs(value), row["where"], value))
+    _, corner, value = max(values)
+    return corner, value
+
+
+def transistor_figures(rows):
+    """The sign-off run's ENC and residue linearity at tt and at their worst corner, worded for the records."""
+    enc_tt = figure(rows, "enc")
+    enc_corner, enc_worst = worst_figure(rows, "enc")
+    line_tt = figure(rows, "residue_linearity")
+    line_corner, line_worst = worst_figure(rows, "residue_linearity")
+    enc = (f"Beside the model's ENC, the noise bench of the sign-off run gives {enc_tt:.1f} e- at tt with the 2 pF "
+           f"sensor in 32 us slots, and {enc_worst:.1f} e- at {enc_corner}, the worst corner (transistors on the "
+           "extracted core, estimates from .noise, row enc).")
+    linearity = (f"Beside the model's INL, the residue bench of the sign-off run holds the residue within "
+                 f"{line_tt:.4g}% of 42 fC of its line at tt, and {line_worst:.4g}% at {line_corner}, the worst "
+                 "corner, from -2 to 31 fC with the pump disarmed (transistors on the extracted core, row "
+                 "residue_linearity).")
+    return enc, linearity
+
+
 def controller_power_uw(run):
     logs = sorted((run / "spec" / "flow").glob("*/command.log"))
     values = [float(match) for log in logs for match in POWER_LINE.findall(log.read_text())]
@@ -228,6 +262,7 @@ def write(run, output):
     verdict = read_verdict(run / "report.json")
     supply_ua = figure(rows, "supply_current")
     controller_uw = controller_power_uw(run)
+    enc_beside, linearity_beside = transistor_figures(rows)
     records = {name: record_summary(name) for name in RECORDS}
     FIGURES.mkdir(parents=True, exist_ok=True)
     transfer_plot(FIGURES / "transfer.png")
@@ -266,10 +301,12 @@ def write(run, output):
         "model at its typical parameters, with the checks against the transistors that each record names.",
         "ENC against sensor capacitance and slot, from `make enc`:",
         records["enc"],
+        enc_beside,
         "The 8 keV line and a line at the pump threshold, from `make photons`:",
         records["photons"],
         "Linearity over 1024 levels, from `make linearity`:",
         records["linearity"],
+        linearity_beside,
         "## Plots",
         "![Residue and pump bit against input charge](datasheet/transfer.png)",
         "![Nonlinearity of the reconstructed charge](records/linearity.png)",

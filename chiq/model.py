@@ -82,7 +82,8 @@ class Parameters:
 
 
 # The typical channel, as the model bench printed it at tt on the extracted core (signoff sim signoff/chiq.toml
-# model --corner tt).
+# model --corner tt --samples 0).
+TYPICAL_RUN = "the model bench's figures at tt on the extracted core of commit PENDING"
 TYPICAL = dict(
     sensor_pf=2.0,
     amplifier_pf=0.5514,

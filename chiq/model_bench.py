@@ -28,8 +28,15 @@ FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 # The model is compared in 16 us slots, which take half the time of 32 us slots on the extracted core.
 CODE = 3
 AGREEMENT_CHARGES = (0, 3, 12, 21, 25, 27.5, 33, 41)
-TRANSFER_CHARGES_FC = (-2.0, 2.0, 10.0, 20.0, 26.0, 31.0)
 READ_END_CYCLES = 37
+
+# The first slot after the idle reads about 19 mV high and the second still 1 to 2 mV, so the residue's
+# transfer is read from the third slot on.
+TRANSFER_LEADS = 2
+TRANSFER_CHARGES_FC = (-2.0, 2.0, 10.0, 20.0, 31.0)
+
+# the threshold lies near 26 fC at every corner, so the bisection starts on a bracket of 3.2 fC around it
+THRESHOLD_BRACKET = {"let low = 23": "let low = 24.4", "let high = 29.35": "let high = 27.6"}
 NOISE_SENSORS_PF = (2, 4)
 NOISE_BAND_HZ = (1e3, 1e6)
 THRESHOLD_RESOLUTION_FC = 0.05
@@ -71,8 +78,14 @@ def project_deck(name):
 
 
 def threshold_deck():
-    """The threshold bisection of the project's threshold bench, in a slot of the compared code."""
+    """The threshold bisection of the project's threshold bench in a slot of the compared code, from a narrower
+    bracket, which the bisection moves on by its width if the threshold lies outside."""
     lines = [f".param u = {CODE + 1}", ".param lead = 0", *inline(ROOT / "benches" / "threshold_slot.inc")]
+    for old, new in THRESHOLD_BRACKET.items():
+        found = [index for index, line in enumerate(lines) if line.strip() == old]
+        if len(found) != 1:
+            raise BenchError(f"the threshold bisection has {len(found)} lines {old!r}, not one")
+        lines[found[0]] = new
     return deck(f"model bench, pump threshold in a slot of code {CODE}", lines)
 
 
@@ -123,7 +136,7 @@ def slot_deck(charges, roles, extra_saves="", armed=True):
 
     # the run ends a little after the last slot's readout, since nothing later is read
     lines = [f".param code = {CODE}", *inline(ROOT / "benches" / "channel.inc"), *disarm, *pulses,
-             f".tran 20n {{t0+{len(charges) - 1}*slot+{READ_END_CYCLES}*u*cycle}}",
+             f".tran 20n {{t0+{len(charges) - 1}*slot+{READ_END_CYCLES}*u*tc}}",
              ".control", "set num_threads=1", f"save col msb {extra_saves}".strip(), "run",
              "compose charges values " + " ".join(f"({charge:g})" for charge in charges),
              "set roles = ( " + " ".join(roles) + " )",
@@ -132,9 +145,10 @@ def slot_deck(charges, roles, extra_saves="", armed=True):
 
 
 def transfer_deck():
-    """The residue over its range with the pump disarmed after a lead slot, the hold node read beside the column."""
-    charges = (0.0, *TRANSFER_CHARGES_FC)
-    roles = ("lead", *("transfer" for _ in TRANSFER_CHARGES_FC))
+    """The residue over its range with the pump disarmed after the lead slots, the hold node read beside the
+    column."""
+    charges = (*(0.0 for _ in range(TRANSFER_LEADS)), *TRANSFER_CHARGES_FC)
+    roles = (*("lead" for _ in range(TRANSFER_LEADS)), *("transfer" for _ in TRANSFER_CHARGES_FC))
     lines = slot_deck(charges, roles, "xchannel.xcds.y", armed=False)
     lines += ["let index = 0",
               "foreach charge " + " ".join(f"{charge:g}" for charge in charges),
@@ -155,8 +169,8 @@ def residue_transfer(text):
     transfer = sorted((slot for slot in slots if slot["role"] == "transfer"), key=lambda slot: slot["charge_fc"])
     leads = [slot for slot in slots if slot["role"] == "lead"]
     charges = [slot["charge_fc"] for slot in transfer]
-    if len(leads) != 1 or len(slots) != len(leads) + len(transfer):
-        raise BenchError("the transfer run needs one lead slot and transfer slots only")
+    if len(leads) != TRANSFER_LEADS or len(slots) != len(leads) + len(transfer):
+        raise BenchError(f"the transfer run needs {TRANSFER_LEADS} lead slots and transfer slots only")
     if not np.allclose(charges, sorted(TRANSFER_CHARGES_FC), rtol=0, atol=1e-9):
         raise BenchError(f"the transfer run read the charges {charges}, not {sorted(TRANSFER_CHARGES_FC)}")
     if any(slot["msb"] for slot in slots):

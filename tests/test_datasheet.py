@@ -1,7 +1,7 @@
 import pytest
 
 from chiq.datasheet import (DatasheetError, controller_power_uw, figure, read_table, read_values, read_verdict,
-                            reword_statuses, row_benches)
+                            reword_statuses, row_benches, transistor_figures, worst_figure)
 
 LIMITS = """\
 [[spec]]
@@ -72,6 +72,36 @@ def test_a_figure_missing_or_twice_fails(tmp_path):
         figure(rows, "supply_current")
     with pytest.raises(DatasheetError):
         figure(rows, "pump_threshold")
+
+
+TRANSISTORS = [
+    "enc,tt,103.9,e-,schematic",
+    "enc,ss_cold,129.9,e-,schematic",
+    "enc,ff_hot,89.6,e-,schematic",
+    "residue_linearity,tt,0.07683,% of 42 fC,schematic",
+    "residue_linearity,ff_hot,0.245,% of 42 fC,schematic",
+    "residue_linearity,ss_cold,0.12,% of 42 fC,schematic",
+]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_transistor_figures_at_tt_and_their_worst_corner(tmp_path, order):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\n" + "\n".join(TRANSISTORS[::order]) + "\n")
+    enc, linearity = transistor_figures(read_values(path))
+    assert "103.9 e- at tt" in enc and "129.9 e- at ss_cold" in enc and "row enc" in enc
+    assert "0.07683% of 42 fC of its line at tt" in linearity and "0.245% at ff_hot" in linearity
+    assert "residue_linearity" in linearity
+
+
+def test_transistor_figures_missing_or_garbled_fail(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\n" + "\n".join(TRANSISTORS[:3]) + "\n")
+    with pytest.raises(DatasheetError, match="residue_linearity"):
+        transistor_figures(read_values(path))
+    path.write_text("row,where,value,unit,netlist\n" + "\n".join(TRANSISTORS).replace("0.245", "0.2x5") + "\n")
+    with pytest.raises(DatasheetError, match="not a number"):
+        worst_figure(read_values(path), "residue_linearity")
 
 
 def test_values_missing_or_garbled_fail(tmp_path):

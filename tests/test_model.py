@@ -8,7 +8,7 @@ from chiq.model import TYPICAL, Channel, ModelError, Parameters, enc_fit
 
 # an ideal channel, so every answer is known in closed form
 IDEAL = dict(TYPICAL, open_loop_gain_db=300.0, open_loop_gain_29fc_db=300.0, feedback_ff=50.0, column_gain=0.5,
-             column_offset_v=0.4, threshold_fc=25.0, pump_fc=20.0, comparator_delay_ns=30.0, leakage_pa=0.0,
+             column_offset_v=0.4, column_quadratic_per_v=0.0, column_cubic_per_v2=0.0, threshold_fc=25.0, pump_fc=20.0, comparator_delay_ns=30.0, leakage_pa=0.0,
              preamp_tau_ns_per_pf=0.0)
 
 
@@ -52,6 +52,27 @@ def test_lower_gain_at_the_top_of_the_swing_bends_the_transfer():
     ratio_low = channel.preamp_output_v(2.0) / 2.0
     ratio_high = channel.preamp_output_v(29.0) / 29.0
     assert ratio_high < ratio_low
+
+
+def test_column_bends_by_its_quadratic_and_cubic_terms():
+    channel = Channel(ideal(column_quadratic_per_v=0.1, column_cubic_per_v2=-0.2))
+    output = 20.0 / 50.0
+    assert channel.column_v(20.0) == pytest.approx(0.4 + 0.5 * (output + 0.1 * output**2 - 0.2 * output**3),
+                                                   abs=1e-9)
+    assert channel.column_v(-2.0) == pytest.approx(0.4 + 0.5 * (-0.04 + 0.1 * 0.0016 + 0.2 * 0.000064), abs=1e-9)
+
+
+@pytest.mark.parametrize("quadratic", [0.1, -0.1])
+def test_a_quadratic_column_leaves_the_chord_with_its_sign(quadratic):
+    channel = Channel(ideal(column_quadratic_per_v=quadratic))
+    gain, offset = channel.residue_line
+    middle, top = 11.0, 31.0
+
+    # between the gain slots a convex transfer lies under its chord, beyond them over it
+    assert np.sign(channel.column_v(middle) - (offset + gain * middle)) == -np.sign(quadratic)
+    assert np.sign(channel.column_v(top) - (offset + gain * top)) == np.sign(quadratic)
+    assert channel.column_v(top) - (offset + gain * top) == pytest.approx(
+        0.5 * quadratic * (31 - 2) * (31 - 20) / 50.0**2, rel=1e-9)
 
 
 def test_crossing_inside_and_outside_the_arm_window():

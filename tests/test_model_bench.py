@@ -1,12 +1,14 @@
 import math
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from chiq.model import TYPICAL, Channel, Parameters
-from chiq.model_bench import (BenchError, agreement, amplifier_capacitance, figures, filter_taus, inline,
-                              read_density, residue_line, series_fit)
+from chiq.model_bench import (CODE, BenchError, agreement, amplifier_capacitance, figures, filter_taus, fit_transfer,
+                              inline, read_density, residue_transfer, series_fit)
+from chiq.slots import SlotError
 
 CASES = Path(__file__).parent / "cases"
 
@@ -56,28 +58,108 @@ def test_filter_taus_need_every_code():
         filter_taus("".join(f"tau code={code} tau_ns=10\n" for code in range(7)))
 
 
-GAIN_LOG = """\
-slot index=0 role=lead charge_fc=0 col_v=0.4704 msb=0
-slot index=1 role=gain_low charge_fc=2 col_v=0.4945 msb=0
-slot index=2 role=gain_high charge_fc=20 col_v=0.8147 msb=0
-held index=0 y_v=0.06
-held index=1 y_v=0.08
-held index=2 y_v=0.44
-"""
+TRANSFER_CHARGES = (2, 10, 20, 26, 31, -2)
 
 
-def test_residue_line_known_gain_and_follower():
-    low, high, gain, follower = residue_line(GAIN_LOG)
-    assert gain == pytest.approx((0.8147 - 0.4945) / 18)
-    assert follower == pytest.approx((0.8147 - 0.4945) / (0.44 - 0.08))
-    assert low["charge_fc"] == 2 and high["charge_fc"] == 20
+def transfer_log(parameters, charges=TRANSFER_CHARGES, msb=0):
+    """Slot and hold lines of a transfer run made by the model, the hold node at twice the column's rise."""
+    channel = Channel(parameters, CODE)
+    lines = ["slot index=0 role=lead charge_fc=0 col_v=0.47 msb=0"]
+    for index, charge in enumerate(charges, 1):
+        lines.append(f"slot index={index} role=transfer charge_fc={charge:g} col_v={channel.column_v(charge):.9f} "
+                     f"msb={msb}")
+    lines.append("held index=0 y_v=0.05")
+    for index, charge in enumerate(charges, 1):
+        lines.append(f"held index={index} y_v={0.05 + 2 * (channel.column_v(charge) - channel.column_v(0)):.9f}")
+    return "\n".join(lines) + "\n"
 
 
-def test_residue_line_fails_on_a_missing_slot_or_a_pump():
+def bent(quadratic, cubic, gain_db=300.0):
+    return Parameters(**dict(TYPICAL, open_loop_gain_db=gain_db, open_loop_gain_29fc_db=gain_db, column_gain=0.8,
+                             column_offset_v=0.46, column_quadratic_per_v=quadratic, column_cubic_per_v2=cubic))
+
+
+def test_transfer_of_a_recorded_run_and_its_follower_gain():
+    transfer, follower = residue_transfer((CASES / "model_transfer.log").read_text())
+    assert [slot["charge_fc"] for slot in transfer] == sorted(TRANSFER_CHARGES)
+    low, high = transfer[1], transfer[3]
+    assert follower == pytest.approx((high["col_v"] - low["col_v"]) / (HELD_20 - HELD_2), rel=1e-9)
+
+
+def test_transfer_follower_gain_of_a_known_hold_swing():
+    _, follower = residue_transfer(transfer_log(bent(0.0, 0.0)))
+    assert follower == pytest.approx(0.5, rel=1e-6)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("slot index=3 role=transfer charge_fc=10 ", "slot index=3 role=transfer charge_fc=11 "),
+    ("held index=4 ", "held index=40 "),
+    ("role=lead", "role=transfer"),
+    ("charge_fc=31 col_v=", "charge_fc=31 col_v=x"),
+    ("held index=2 y_v=", "held index=2 y_v=nan"),
+    ("held index=2 y_v=", "held index=2 y_v=x"),
+])
+def test_a_missing_or_garbled_residue_point_fails(old, new):
+    text = (CASES / "model_transfer.log").read_text()
+    assert old in text
+    with pytest.raises((BenchError, SlotError)):
+        residue_transfer(text.replace(old, new, 1))
+
+
+def test_a_dropped_residue_point_fails():
+    lines = (CASES / "model_transfer.log").read_text().splitlines()
+    for dropped in [line for line in lines if "role=transfer" in line]:
+        with pytest.raises(BenchError):
+            residue_transfer("\n".join(line for line in lines if line != dropped))
+
+
+def test_a_slot_that_pumps_fails_the_transfer():
+    with pytest.raises(BenchError, match="disarmed"):
+        residue_transfer(transfer_log(bent(0.0, 0.0), msb=1))
+
+
+@pytest.mark.parametrize("quadratic, cubic", [(0.06, 0.0), (-0.06, 0.0), (0.03, -0.05), (-0.03, 0.05)])
+def test_fit_recovers_a_known_bend(quadratic, cubic):
+    parameters = bent(quadratic, cubic, gain_db=80.0)
+    transfer, _ = residue_transfer(transfer_log(parameters))
+    straight = Channel(replace(parameters, column_gain=1.0, column_offset_v=0.0, column_quadratic_per_v=0.0,
+                               column_cubic_per_v2=0.0), CODE)
+    column, worst = fit_transfer(straight, [slot["charge_fc"] for slot in transfer],
+                                 [slot["col_v"] for slot in transfer])
+    assert column["column_offset_v"] == pytest.approx(0.46, abs=1e-7)
+    assert column["column_gain"] == pytest.approx(0.8, rel=1e-6)
+    assert column["column_quadratic_per_v"] == pytest.approx(quadratic, abs=1e-5)
+    assert column["column_cubic_per_v2"] == pytest.approx(cubic, abs=1e-4)
+    assert worst < 1e-5
+
+
+def test_fit_of_a_straight_transfer_has_no_bend():
+    channel = Channel(bent(0.0, 0.0), CODE)
+    charges = np.array(sorted(TRANSFER_CHARGES), dtype=float)
+    column, worst = fit_transfer(channel, charges, 0.3 + 0.02 * charges)
+    assert column["column_quadratic_per_v"] == pytest.approx(0.0, abs=1e-9)
+    assert column["column_cubic_per_v2"] == pytest.approx(0.0, abs=1e-9)
+    assert worst == pytest.approx(0.0, abs=1e-9)
+
+
+def test_fit_reports_a_point_off_a_quadratic():
+    channel = Channel(bent(0.0, 0.0), CODE)
+    charges = np.array([-2, 2, 6, 10, 14, 18, 22, 26, 31], dtype=float)
+    columns = 0.3 + 0.02 * charges
+    columns[4] += 0.001
+    _, worst = fit_transfer(channel, charges, columns)
+    assert 0.5 * 0.001 / 0.02 < worst <= 0.001 / 0.02
+
+
+@pytest.mark.parametrize("charges, columns", [
+    ((-2, 2, 10, 20), (0.4, 0.5, 0.6, 0.7)),
+    ((-2, 2, 10, 20, 31), (0.4, 0.5, float("nan"), 0.7, 0.9)),
+    ((-2, 2, 10, 20, 31), (0.4, 0.5, 0.6, 0.7)),
+    ((-2, 2, 10, 20, 31), (0.9, 0.7, 0.6, 0.5, 0.4)),
+])
+def test_fit_of_garbled_points_fails(charges, columns):
     with pytest.raises(BenchError):
-        residue_line(GAIN_LOG.replace("held index=2 y_v=0.44\n", ""))
-    with pytest.raises(BenchError):
-        residue_line(GAIN_LOG.replace("col_v=0.8147 msb=0", "col_v=0.8147 msb=1"))
+        fit_transfer(Channel(bent(0.0, 0.0), CODE), charges, columns)
 
 
 def slots_from_model(parameters, charges, shift_v=0.0):

@@ -7,7 +7,8 @@ import pytest
 import chiq.noise as noise
 from chiq.enc import (EncError, check_extracted, drawn_leaves, fit_line, model_rows, noise_figure, slot_us,
                       taken_figure)
-from chiq.linearity import ScanError, nonlinearity, worst
+from chiq.linearity import (RESIDUE_CHARGES_FC, ScanError, bench_figure, line_distances_pct, model_residue,
+                            nonlinearity, scan, worst)
 from chiq.model import ELECTRON, TYPICAL, Channel, Parameters, enc_fit
 from chiq.noise import NoiseError, sensor_pf
 from chiq.photons import (FANO, FWHM_PER_SIGMA, LineError, draw_charges_fc, fitted_fwhm, lowest_pumping_fc,
@@ -18,7 +19,8 @@ CASES = Path(__file__).parent / "cases"
 LEVELS = np.linspace(0.0, 42.0, 1024)
 
 # a channel without gain error or leakage, so its threshold and steps are known exactly
-IDEAL = dict(TYPICAL, open_loop_gain_db=300.0, open_loop_gain_29fc_db=300.0, leakage_pa=0.0)
+IDEAL = dict(TYPICAL, open_loop_gain_db=300.0, open_loop_gain_29fc_db=300.0, column_quadratic_per_v=0.0,
+             column_cubic_per_v2=0.0, leakage_pa=0.0)
 
 
 # line width
@@ -109,6 +111,56 @@ def test_worst_picks_the_largest_magnitude_with_its_sign(values, expected):
 def test_garbled_scan_fails(charges, reconstructed):
     with pytest.raises(ScanError):
         nonlinearity(charges, reconstructed)
+
+
+def test_a_straight_transfer_gives_no_inl():
+    channel = Channel(Parameters(**IDEAL))
+    reconstructed, bits = scan(channel, LEVELS)
+    inl, dnl, slope, _ = nonlinearity(LEVELS, reconstructed)
+    assert bits.any() and not bits.all()
+    assert slope == pytest.approx(1.0, abs=1e-9)
+    assert np.max(np.abs(inl)) < 1e-9 and np.max(np.abs(dnl)) < 1e-9
+    assert np.max(np.abs(line_distances_pct(RESIDUE_CHARGES_FC, model_residue(channel)))) < 1e-9
+
+
+@pytest.mark.parametrize("quadratic", [0.06, -0.06])
+def test_a_quadratic_transfer_leaves_its_line_by_the_known_amount(quadratic):
+    parameters = Parameters(**dict(IDEAL, column_quadratic_per_v=quadratic))
+    channel = Channel(parameters, 7)
+    step = 10.0
+    charges = (0.0, step, 2 * step)
+
+    # three even points of a x^2 leave their least-squares line by 2/3 a h^2 in the middle and 1/3 at the ends
+    output = step / parameters.feedback_ff
+    bend_v = parameters.column_gain * quadratic * output**2
+    slope_v = parameters.column_gain / parameters.feedback_ff * (1 + 2 * quadratic * output)
+    middle = 100 * (-2 / 3 * bend_v / slope_v) / 42.0
+    distances = line_distances_pct(charges, model_residue(channel, charges))
+    assert distances == pytest.approx([-middle / 2, middle, -middle / 2], rel=1e-6)
+    assert worst(distances) == (1, pytest.approx(middle, rel=1e-6))
+
+
+@pytest.mark.parametrize("charges, columns", [
+    ((-2.0, 10.0, 31.0), (0.4, 0.6)),
+    ((-2.0, 31.0), (0.4, 0.9)),
+    ((-2.0, 10.0, 31.0), (0.9, 0.6, 0.4)),
+])
+def test_a_missing_or_garbled_residue_fails(charges, columns):
+    with pytest.raises(ScanError):
+        line_distances_pct(charges, columns)
+
+
+def test_the_residue_figure_must_be_printed_and_taken_once():
+    post = "gain_mv_fc = 16.661\nlinearity_pct = 0.07683\n"
+    sim = "residue tt: column=0.42822..0.97785, bit=0, gain_mv_fc=16.661, linearity_pct=0.07683\n"
+    assert bench_figure(post, sim) == pytest.approx(0.07683)
+    for garbled_post, garbled_sim in [(post, sim.replace("0.07683", "0.1537")),
+                                      (post.replace("linearity_pct = 0.07683\n", ""), sim),
+                                      (post + post, sim),
+                                      (post.replace("0.07683", "0.0x683"), sim),
+                                      (post, "residue tt: the command of bench residue exited with 1\n")]:
+        with pytest.raises(ScanError):
+            bench_figure(garbled_post, garbled_sim)
 
 
 def test_worst_of_nothing_fails():
