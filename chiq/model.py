@@ -81,28 +81,28 @@ class Parameters:
         return replace(self, sensor_pf=sensor_pf)
 
 
-# The typical channel, as the model bench printed it at tt on the extracted core (signoff sim signoff/chiq.toml
-# model --corner tt --samples 0).
-TYPICAL_RUN = "the model bench's figures at tt on the extracted core of commit PENDING"
+# The typical channel, as the model bench printed it at tt on the extracted core of commit 1e918db, which holds the
+# design of commit 7b07746 (signoff sim signoff/chiq.toml model --corner tt --samples 0).
+TYPICAL_RUN = "the model bench's figures at tt on the extracted core of commit 1e918db"
 TYPICAL = dict(
     sensor_pf=2.0,
-    amplifier_pf=0.5514,
-    feedback_ff=48.857,
-    open_loop_gain_db=84.964,
-    open_loop_gain_29fc_db=81.072,
-    column_gain=0.87053,
-    column_offset_v=0.45828,
-    column_quadratic_per_v=0.0,
-    column_cubic_per_v2=0.0,
-    threshold_fc=26.043,
+    amplifier_pf=0.5515,
+    feedback_ff=48.843,
+    open_loop_gain_db=84.209,
+    open_loop_gain_29fc_db=82.466,
+    column_gain=0.81146,
+    column_offset_v=0.46029,
+    column_quadratic_per_v=0.021123,
+    column_cubic_per_v2=-0.014292,
+    threshold_fc=26.0,
     pump_fc=22.622,
-    comparator_delay_ns=30.208,
+    comparator_delay_ns=31.147,
     leakage_pa=10.0,
-    series_white_nv=5.6712,
-    series_flicker_nv=1228.5,
-    preamp_tau_ns_per_pf=24.534,
-    sampled_e=45.256,
-    filter_tau_ns=(2.371, 52.87, 83.04, 187.9, 265.5, 329.9, 395.7, 460.1),
+    series_white_nv=5.8235,
+    series_flicker_nv=1214.6,
+    preamp_tau_ns_per_pf=37.42,
+    sampled_e=36.136,
+    filter_tau_ns=(1.579, 68.57, 102.3, 222.1, 322.9, 387.2, 453.0, 517.3),
 )
 
 
@@ -172,7 +172,7 @@ class Channel:
 
     # residue and reconstruction
     def column_v(self, residue_fc):
-        """Column level of a residue, a cubic in the preamp output that carries the filter, CDS and follower."""
+        """Column level of a residue, a cubic in the preamp output fitted to the transistors' residue."""
         p = self.parameters
         output = self.preamp_output_v(residue_fc)
         bent = output + p.column_quadratic_per_v * output**2 + p.column_cubic_per_v2 * output**3

@@ -171,7 +171,8 @@ def residue_transfer(text):
     charges = [slot["charge_fc"] for slot in transfer]
     if len(leads) != TRANSFER_LEADS or len(slots) != len(leads) + len(transfer):
         raise BenchError(f"the transfer run needs {TRANSFER_LEADS} lead slots and transfer slots only")
-    if not np.allclose(charges, sorted(TRANSFER_CHARGES_FC), rtol=0, atol=1e-9):
+    if len(charges) != len(TRANSFER_CHARGES_FC) or not np.allclose(charges, sorted(TRANSFER_CHARGES_FC), rtol=0,
+                                                                   atol=1e-9):
         raise BenchError(f"the transfer run read the charges {charges}, not {sorted(TRANSFER_CHARGES_FC)}")
     if any(slot["msb"] for slot in slots):
         raise BenchError("a slot pumped, so the pump was not disarmed")

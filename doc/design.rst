@@ -336,7 +336,9 @@ series_white_nv               series white density at the input, nV/sqrt(Hz)    
 series_flicker_nv             series 1/f density at 1 Hz, nV/sqrt(Hz)                      .noise at 2 pF
 sampled_e                     kT/C2 and the clamp's kT/C referred to the input, e- rms     MIM probes, gain
 filter_tau_ns                 filter time constant of each code                            ac, filtered/out
-column_gain, column_offset_v  col against the preamplifier output                          three slots
+column_gain, column_offset_v  gain and offset of col in the preamplifier output v          transfer slots
+column_quadratic_per_v        v^2 term of col over its gain, per V                         transfer slots
+column_cubic_per_v2           v^3 term of col over its gain, per V^2                       transfer slots
 threshold_fc                  pump threshold                                               bisection
 pump_fc                       pump height                                                  pump deck
 comparator_delay_ns           comparator delay at 10 mV overdrive                          comparator deck
@@ -345,9 +347,13 @@ leakage_pa                    sensor leakage                                    
 
 The preamplifier's output for a charge Q is Q / (Cf (1 + Ctot / (A Cf))), with 1/A taken as linear in the
 output level between the two loop points. A slot pumps when the charge pulse of 100 ns and the leakage reach
-the threshold, plus the comparator's delay, within the arm window of u + 2 cycles. The column level is the
-offset plus the column gain times the preamplifier output of the residue. Reconstruction uses the line
-through the slots at 2 and 20 fC and the pump height, as the transistor benches do. The ENC is the quadrature
+the threshold, plus the comparator's delay, within the arm window of u + 2 cycles. The column level of a
+residue whose preamplifier output is v is offset + gain (v + a v^2 + b v^3). The model bench fits these four
+terms by least squares to five slots of 16 us with the pump disarmed, at -2, 2, 10, 20 and 31 fC, so the model
+carries the curvature that the transistors' residue has over its whole range beyond the two loop points.
+These slots follow two empty lead slots, because the slot after the first lead still reads 1 to 2 mV high.
+The bench prints the fit's worst slot as transfer_fit_pct. Reconstruction uses the line through the slots at
+2 and 20 fC and the pump height, as the transistor benches do. The ENC is the quadrature
 sum of the series terms, weighted by the filter's single pole and the CDS difference over 8u cycles and
 scaled by the whole input capacitance, the leakage's shot noise over the same interval, and the sampled term.
 

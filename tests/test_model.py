@@ -8,8 +8,8 @@ from chiq.model import TYPICAL, Channel, ModelError, Parameters, enc_fit
 
 # an ideal channel, so every answer is known in closed form
 IDEAL = dict(TYPICAL, open_loop_gain_db=300.0, open_loop_gain_29fc_db=300.0, feedback_ff=50.0, column_gain=0.5,
-             column_offset_v=0.4, column_quadratic_per_v=0.0, column_cubic_per_v2=0.0, threshold_fc=25.0, pump_fc=20.0, comparator_delay_ns=30.0, leakage_pa=0.0,
-             preamp_tau_ns_per_pf=0.0)
+             column_offset_v=0.4, column_quadratic_per_v=0.0, column_cubic_per_v2=0.0, threshold_fc=25.0, pump_fc=20.0,
+             comparator_delay_ns=30.0, leakage_pa=0.0, preamp_tau_ns_per_pf=0.0)
 
 
 def ideal(**changes):

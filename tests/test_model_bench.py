@@ -6,8 +6,8 @@ import numpy as np
 import pytest
 
 from chiq.model import TYPICAL, Channel, Parameters
-from chiq.model_bench import (CODE, BenchError, agreement, amplifier_capacitance, figures, filter_taus, fit_transfer,
-                              inline, read_density, residue_transfer, series_fit)
+from chiq.model_bench import (CODE, TRANSFER_CHARGES_FC, BenchError, agreement, amplifier_capacitance, figures,
+                              filter_taus, fit_transfer, inline, read_density, residue_transfer, series_fit)
 from chiq.slots import SlotError
 
 CASES = Path(__file__).parent / "cases"
@@ -58,18 +58,22 @@ def test_filter_taus_need_every_code():
         filter_taus("".join(f"tau code={code} tau_ns=10\n" for code in range(7)))
 
 
-TRANSFER_CHARGES = (2, 10, 20, 26, 31, -2)
+TRANSFER_CHARGES = (-2, 2, 10, 20, 31)
+
+# the hold node in the 2 and 20 fC slots of the recorded transfer run
+HELD_2, HELD_20 = 0.0341284, 0.349367
 
 
 def transfer_log(parameters, charges=TRANSFER_CHARGES, msb=0):
     """Slot and hold lines of a transfer run made by the model, the hold node at twice the column's rise."""
     channel = Channel(parameters, CODE)
-    lines = ["slot index=0 role=lead charge_fc=0 col_v=0.47 msb=0"]
-    for index, charge in enumerate(charges, 1):
+    lines = ["slot index=0 role=lead charge_fc=0 col_v=0.49 msb=0",
+             "slot index=1 role=lead charge_fc=0 col_v=0.47 msb=0"]
+    for index, charge in enumerate(charges, 2):
         lines.append(f"slot index={index} role=transfer charge_fc={charge:g} col_v={channel.column_v(charge):.9f} "
                      f"msb={msb}")
-    lines.append("held index=0 y_v=0.05")
-    for index, charge in enumerate(charges, 1):
+    lines += ["held index=0 y_v=0.06", "held index=1 y_v=0.05"]
+    for index, charge in enumerate(charges, 2):
         lines.append(f"held index={index} y_v={0.05 + 2 * (channel.column_v(charge) - channel.column_v(0)):.9f}")
     return "\n".join(lines) + "\n"
 
@@ -81,7 +85,8 @@ def bent(quadratic, cubic, gain_db=300.0):
 
 def test_transfer_of_a_recorded_run_and_its_follower_gain():
     transfer, follower = residue_transfer((CASES / "model_transfer.log").read_text())
-    assert [slot["charge_fc"] for slot in transfer] == sorted(TRANSFER_CHARGES)
+    assert TRANSFER_CHARGES_FC == TRANSFER_CHARGES
+    assert [slot["charge_fc"] for slot in transfer] == list(TRANSFER_CHARGES)
     low, high = transfer[1], transfer[3]
     assert follower == pytest.approx((high["col_v"] - low["col_v"]) / (HELD_20 - HELD_2), rel=1e-9)
 
@@ -92,9 +97,10 @@ def test_transfer_follower_gain_of_a_known_hold_swing():
 
 
 @pytest.mark.parametrize("old, new", [
-    ("slot index=3 role=transfer charge_fc=10 ", "slot index=3 role=transfer charge_fc=11 "),
+    ("slot index=4 role=transfer charge_fc=10 ", "slot index=4 role=transfer charge_fc=11 "),
     ("held index=4 ", "held index=40 "),
     ("role=lead", "role=transfer"),
+    ("slot index=1 role=lead", "slot index=1 role=check"),
     ("charge_fc=31 col_v=", "charge_fc=31 col_v=x"),
     ("held index=2 y_v=", "held index=2 y_v=nan"),
     ("held index=2 y_v=", "held index=2 y_v=x"),
@@ -135,7 +141,7 @@ def test_fit_recovers_a_known_bend(quadratic, cubic):
 
 def test_fit_of_a_straight_transfer_has_no_bend():
     channel = Channel(bent(0.0, 0.0), CODE)
-    charges = np.array(sorted(TRANSFER_CHARGES), dtype=float)
+    charges = np.array(TRANSFER_CHARGES, dtype=float)
     column, worst = fit_transfer(channel, charges, 0.3 + 0.02 * charges)
     assert column["column_quadratic_per_v"] == pytest.approx(0.0, abs=1e-9)
     assert column["column_cubic_per_v2"] == pytest.approx(0.0, abs=1e-9)
