@@ -32,6 +32,7 @@ class Parameters:
     column_offset_v: float
     column_quadratic_per_v: float
     column_cubic_per_v2: float
+    column_quartic_per_v3: float
     threshold_fc: float
     pump_fc: float
     comparator_delay_ns: float
@@ -94,6 +95,7 @@ TYPICAL = dict(
     column_offset_v=0.46029,
     column_quadratic_per_v=0.021123,
     column_cubic_per_v2=-0.014292,
+    column_quartic_per_v3=0.0,
     threshold_fc=26.0,
     pump_fc=22.622,
     comparator_delay_ns=31.147,
@@ -172,10 +174,11 @@ class Channel:
 
     # residue and reconstruction
     def column_v(self, residue_fc):
-        """Column level of a residue, a cubic in the preamp output fitted to the transistors' residue."""
+        """Column level of a residue, a quartic in the preamp output fitted to the transistors' residue."""
         p = self.parameters
         output = self.preamp_output_v(residue_fc)
-        bent = output + p.column_quadratic_per_v * output**2 + p.column_cubic_per_v2 * output**3
+        bent = (output + p.column_quadratic_per_v * output**2 + p.column_cubic_per_v2 * output**3
+                + p.column_quartic_per_v3 * output**4)
         return p.column_offset_v + p.column_gain * bent
 
     def slot(self, charge_fc):

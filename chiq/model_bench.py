@@ -33,10 +33,11 @@ READ_END_CYCLES = 37
 # The first slot after the idle reads about 19 mV high and the second still 1 to 2 mV, so the residue's
 # transfer is read from the third slot on.
 TRANSFER_LEADS = 2
-TRANSFER_CHARGES_FC = (-2.0, 2.0, 10.0, 20.0, 31.0)
+TRANSFER_CHARGES_FC = (-2.0, 2.0, 10.0, 20.0, 26.0, 31.0)
 
-# the threshold lies near 26 fC at every corner, so the bisection starts on a bracket of 3.2 fC around it
-THRESHOLD_BRACKET = {"let low = 23": "let low = 24.4", "let high = 29.35": "let high = 27.6"}
+# The threshold lies near 26 fC at every corner, so the bisection starts on a bracket around it that six
+# halvings take under 0.05 fC.
+THRESHOLD_BRACKET = {"let low = 23": "let low = 24.4", "let high = 29.35": "let high = 27.59"}
 NOISE_SENSORS_PF = (2, 4)
 NOISE_BAND_HZ = (1e3, 1e6)
 THRESHOLD_RESOLUTION_FC = 0.05
@@ -197,25 +198,26 @@ def residue_transfer(text):
 
 
 def fit_transfer(channel, charges_fc, columns_v):
-    """Offset, gain and the quadratic and cubic terms of the column in the model's preamp output, by least
-    squares, and the worst slot's distance from the fit in fC along the chord through the gain slots."""
+    """Offset, gain and the square, cube and fourth-power terms of the column in the model's preamp output, by
+    least squares, and the worst slot's distance from the fit in fC along the chord through the gain slots."""
     charges = np.asarray(charges_fc, dtype=float)
     columns = np.asarray(columns_v, dtype=float)
-    if charges.ndim != 1 or charges.shape != columns.shape or charges.size < 5:
-        raise BenchError("the transfer needs five or more slots, each with its charge and column level")
+    if charges.ndim != 1 or charges.shape != columns.shape or charges.size < 6:
+        raise BenchError("the transfer needs six or more slots, each with its charge and column level")
     if not (np.all(np.isfinite(charges)) and np.all(np.isfinite(columns))):
         raise BenchError("a transfer slot is not a number")
     output = np.array([channel.preamp_output_v(charge) for charge in charges])
-    basis = np.column_stack([np.ones_like(output), output, output**2, output**3])
-    (offset, gain, quadratic, cubic), *_ = np.linalg.lstsq(basis, columns, rcond=None)
+    basis = np.column_stack([output**power for power in range(5)])
+    terms, *_ = np.linalg.lstsq(basis, columns, rcond=None)
+    offset, gain, quadratic, cubic, quartic = terms
     if not gain > 0:
         raise BenchError(f"the column's gain {gain:.4g} in the preamp output is not positive")
-    fitted = basis @ np.array([offset, gain, quadratic, cubic])
+    fitted = basis @ terms
     low, high = (np.argmin(np.abs(charges - charge)) for charge in GAIN_CHARGES_FC)
     chord = (fitted[high] - fitted[low]) / (charges[high] - charges[low])
     worst = float(np.max(np.abs(columns - fitted)) / chord)
     return dict(column_offset_v=offset, column_gain=gain, column_quadratic_per_v=quadratic / gain,
-                column_cubic_per_v2=cubic / gain), worst
+                column_cubic_per_v2=cubic / gain, column_quartic_per_v3=quartic / gain), worst
 
 
 NOISE_CONTROL = """\
@@ -381,7 +383,7 @@ def measure(folder):
         sensor_pf=float(NOISE_SENSORS_PF[0]), amplifier_pf=amplifier_pf, feedback_ff=feedback_ff,
         open_loop_gain_db=preamp["gain_rest_db"], open_loop_gain_29fc_db=preamp["gain_29fc_db"],
         column_gain=1.0, column_offset_v=0.0, column_quadratic_per_v=0.0, column_cubic_per_v2=0.0,
-        threshold_fc=threshold(trials, THRESHOLD_RESOLUTION_FC),
+        column_quartic_per_v3=0.0, threshold_fc=threshold(trials, THRESHOLD_RESOLUTION_FC),
         pump_fc=pump["pump_fc"], comparator_delay_ns=comparator["trip_delay_ns"], leakage_pa=leakage_pa,
         series_white_nv=math.sqrt(white_first) / total_f * 1e9,
         series_flicker_nv=math.sqrt(flicker_first) / total_f * 1e9,
