@@ -296,9 +296,10 @@ def write(run, output):
         f"the columns of an array and is given apart. The routed controller draws {controller_uw:.1f} uW at 10 MHz "
         f"in the kit's typical Liberty corner, {controller_uw / SUPPLY_V:.1f} uA at 1.8 V (flow bench).",
         "## Model records",
-        "The model carries each corner's measured gain, pump height, threshold and noise, and the model bench "
-        "compares its reconstructed charge with the transistors at every corner. The records below come from the "
-        "model at its typical parameters, with the checks against the transistors that each record names.",
+        "The model carries each corner's measured gain and curvature, pump height, threshold and noise, and the "
+        "model bench compares its reconstructed charge with the transistors at every corner. The records below "
+        "come from the model at its typical parameters, with the checks against the transistors that each record "
+        "names.",
         "ENC against sensor capacitance and slot, from `make enc`:",
         records["enc"],
         enc_beside,

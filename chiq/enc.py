@@ -236,6 +236,7 @@ def main(argv=None):
 
     checks = []
     try:
+        commit = tree_commit(ROOT)
         for sensor in CHECK_SENSORS_PF:
             model = rows[CODES.index(CHECK_CODE)]["values"][SENSORS_PF.index(sensor)]
             checks.append((sensor, model, transistor_enc(arguments.signoff, sensor)))
@@ -247,11 +248,6 @@ def main(argv=None):
         print(f"{sensor:g} pF: model {model:.1f} e-, transistors {measured:.1f} e-, "
               f"difference {100 * (model - measured) / measured:+.1f}%")
 
-    try:
-        commit = tree_commit(ROOT)
-    except OSError as error:
-        print(f"enc: {error}", file=sys.stderr)
-        return 1
     RECORD.parent.mkdir(parents=True, exist_ok=True)
     RECORD.write_text(record(rows, checks, commit))
     plot(PLOT, rows, checks)

@@ -167,6 +167,14 @@ def figures(charges, reconstructed, bits, inl, dnl):
     ]
 
 
+def compare(model, transistors):
+    """The model's figure against the transistors', in % of 42 fC, as words."""
+    difference = model - transistors
+    if abs(difference) < 5e-5:
+        return "the same as"
+    return f"{abs(difference):.4f}% of 42 fC {'over' if difference > 0 else 'under'}"
+
+
 def record(parameters, channel, charges, bits, dnl, rows, slope, intercept, residue):
     first = int(np.argmax(bits))
     table = "\n".join(f"| {name} | {value:+.4f} | {charge} |" for name, value, charge in rows)
@@ -175,7 +183,6 @@ def record(parameters, channel, charges, bits, dnl, rows, slope, intercept, resi
     else:
         largest = "The largest step is not the one at which the pump first fires."
     model_worst = worst(residue["model"])[1]
-    bench_worst = worst(residue["bench"])[1]
     inl_worst = rows[0][1]
     residue_rows = "\n".join(f"| {charge:g} | {model:+.4f} | {bench:+.4f} |" for charge, model, bench
                               in zip(RESIDUE_CHARGES_FC, residue["model"], residue["bench"]))
@@ -187,7 +194,7 @@ def record(parameters, channel, charges, bits, dnl, rows, slope, intercept, resi
         f"{LEVELS} evenly spaced levels from 0 to {FULL_SCALE_FC:g} fC, one noiseless 32 us slot (code {CODE}) "
         "each. It uses the column level, the pump bit, the residue line through the slots at 2 and 20 fC "
         f"({1e3 * channel.residue_line[0]:.2f} mV/fC) and the pump height ({parameters.pump_fc:g} fC). The "
-        "column level is a cubic in the preamplifier's output whose terms the model bench fitted to the "
+        "column level is a polynomial of fourth order in the preamplifier's output whose terms the model bench fitted to the "
         "transistors' residue with the pump disarmed, so the scan carries the transistors' curvature. Every "
         "figure in this section comes from the model.",
         "INL is taken against the least-squares line through all levels, whose slope is "
@@ -198,16 +205,17 @@ def record(parameters, channel, charges, bits, dnl, rows, slope, intercept, resi
         "column's transfer, so the error bows between the gain slots and grows past them, and it falls back "
         "when the pump returns the residue towards the rest level.",
         "## Against the transistors",
-        f"The residue bench at tt (`signoff sim {CONFIG} residue --corner tt --samples 0`, commit "
+        f"The residue bench at tt (`signoff sim {CONFIG} residue --corner tt --samples 0` on commit "
         f"{residue['commit']}) holds the pump disarmed and reads nine 32 us slots from -2 to 31 fC. It simulates "
         "the extracted netlists of the drawn leaves (preamp, reset, pump cell and comparator) and the schematics "
         "of the filter, CDS and bias. Its figure is the worst distance of a residue from the least-squares line "
         f"through all nine, {residue['figure']:.4f}% of 42 fC. The model gives {abs(model_worst):.4f}% at the same "
-        f"charges in the same slot, {abs(model_worst) - residue['figure']:+.4f}% of 42 fC from the transistors. "
+        f"charges in the same slot, {compare(abs(model_worst), residue['figure'])} the transistors' figure.",
         f"The model's worst INL over the scan above, {inl_worst:+.4f}%, is "
-        f"{abs(inl_worst) - residue['figure']:+.4f}% of 42 fC from the residue bench's figure. It is smaller "
-        "because the pump keeps the residue of a charge above the threshold in the lower part of the swing, "
-        "where the transfer is straighter, and the scan never reaches the ends of the residue's range.",
+        f"{compare(abs(inl_worst), residue['figure'])} the residue bench's figure. The two are not the same "
+        f"measure. The scan's residues stay between 0 and {charges[first - 1]:.0f} fC, because the pump returns "
+        "larger charges to the lower part of the swing, while the residue bench's figure includes the ends of "
+        "the residue's range at -2 and 31 fC.",
         "The distance of each residue from its line, in % of 42 fC, is as follows. The model was fitted in "
         "16 us slots (code 3), the residue bench reads 32 us slots, and a difference between the two columns "
         "includes that change of slot.",
@@ -241,11 +249,11 @@ def main(argv=None):
         print(f"{name}: {value:+.4f}% at {charge} fC")
 
     try:
+        commit = tree_commit(ROOT)
         columns, figure = bench_residue(arguments.signoff)
         bench = line_distances_pct(RESIDUE_CHARGES_FC, columns)
         if not math.isclose(abs(worst(bench)[1]), figure, rel_tol=2e-3, abs_tol=2e-4):
             raise ScanError(f"the residue bench's slots give {abs(worst(bench)[1]):.4f}%, not its {figure}%")
-        commit = tree_commit(ROOT)
     except (OSError, ValueError, ScanError) as error:
         print(f"linearity: {error}", file=sys.stderr)
         return 1

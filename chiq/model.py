@@ -82,28 +82,28 @@ class Parameters:
         return replace(self, sensor_pf=sensor_pf)
 
 
-# The typical channel, as the model bench printed it at tt on the extracted core of commit 1e918db, which holds the
+# The typical channel, as the model bench printed it at tt on the extracted core of commit 9e8b914, which holds the
 # design of commit 7b07746 (signoff sim signoff/chiq.toml model --corner tt --samples 0).
-TYPICAL_RUN = "the model bench's figures at tt on the extracted core of commit 1e918db"
+TYPICAL_RUN = "the model bench's figures at tt on the extracted core of commit 9e8b914"
 TYPICAL = dict(
     sensor_pf=2.0,
     amplifier_pf=0.5515,
     feedback_ff=48.843,
     open_loop_gain_db=84.209,
     open_loop_gain_29fc_db=82.466,
-    column_gain=0.81146,
-    column_offset_v=0.46029,
-    column_quadratic_per_v=0.021123,
-    column_cubic_per_v2=-0.014292,
-    column_quartic_per_v3=0.0,
-    threshold_fc=26.0,
+    column_gain=0.81091,
+    column_offset_v=0.46027,
+    column_quadratic_per_v=0.029814,
+    column_cubic_per_v2=-0.038771,
+    column_quartic_per_v3=0.019206,
+    threshold_fc=25.995,
     pump_fc=22.622,
     comparator_delay_ns=31.147,
     leakage_pa=10.0,
     series_white_nv=5.8235,
     series_flicker_nv=1214.6,
     preamp_tau_ns_per_pf=37.42,
-    sampled_e=36.136,
+    sampled_e=36.131,
     filter_tau_ns=(1.579, 68.57, 102.3, 222.1, 322.9, 387.2, 453.0, 517.3),
 )
 

@@ -339,6 +339,7 @@ filter_tau_ns                 filter time constant of each code                 
 column_gain, column_offset_v  gain and offset of col in the preamplifier output v          transfer slots
 column_quadratic_per_v        v^2 term of col over its gain, per V                         transfer slots
 column_cubic_per_v2           v^3 term of col over its gain, per V^2                       transfer slots
+column_quartic_per_v3         v^4 term of col over its gain, per V^3                       transfer slots
 threshold_fc                  pump threshold                                               bisection
 pump_fc                       pump height                                                  pump deck
 comparator_delay_ns           comparator delay at 10 mV overdrive                          comparator deck
@@ -348,19 +349,21 @@ leakage_pa                    sensor leakage                                    
 The preamplifier's output for a charge Q is Q / (Cf (1 + Ctot / (A Cf))), with 1/A taken as linear in the
 output level between the two loop points. A slot pumps when the charge pulse of 100 ns and the leakage reach
 the threshold, plus the comparator's delay, within the arm window of u + 2 cycles. The column level of a
-residue whose preamplifier output is v is offset + gain (v + a v^2 + b v^3). The model bench fits these four
-terms by least squares to five slots of 16 us with the pump disarmed, at -2, 2, 10, 20 and 31 fC, so the model
-carries the curvature that the transistors' residue has over its whole range beyond the two loop points.
-These slots follow two empty lead slots, because the slot after the first lead still reads 1 to 2 mV high.
-The bench prints the fit's worst slot as transfer_fit_pct. Reconstruction uses the line through the slots at
-2 and 20 fC and the pump height, as the transistor benches do. The ENC is the quadrature
-sum of the series terms, weighted by the filter's single pole and the CDS difference over 8u cycles and
-scaled by the whole input capacitance, the leakage's shot noise over the same interval, and the sampled term.
+residue whose preamplifier output is v is offset + gain (v + a v^2 + b v^3 + c v^4). The model bench fits
+these five terms by least squares to six slots of 16 us with the pump disarmed, at -2, 2, 10, 20, 26 and 31
+fC, so the model carries the curvature of the transistors' residue over its whole range, the bend at the
+bottom of the swing at ff_hot included. These slots follow two empty lead slots, because the slot after the
+first lead still reads 1 to 2.5 mV high. The bench prints the fit's worst slot as transfer_fit_pct.
+Reconstruction uses the line through the slots at 2 and 20 fC and the pump height, as the transistor benches
+do. The ENC is the quadrature sum of the series terms, weighted by the filter's single pole and the CDS
+difference over 8u cycles and scaled by the whole input capacitance, the leakage's shot noise over the same
+interval, and the sampled term.
 
 The model bench then runs the whole channel under its controller through eight slots of 16 us over 0 to 42 fC
 and compares the reconstructed charge of each slot with the model's on the same charge. The 16 us slot takes
 half the run time of the 32 us slot and exercises the same blocks. chiq/model.py holds the typical parameters
-that the bench printed at tt, which the records of ``make enc``, ``make photons`` and ``make linearity`` use.
+that the bench printed at tt on the extracted core of commit 9e8b914, which the records of ``make enc``,
+``make photons`` and ``make linearity`` use.
 
 Controller
 ----------

@@ -401,3 +401,15 @@ Noise spectrum not found after ac runs
    With the eight filter sweeps run first, ``setplot noise1`` found no plot after the noise analysis. The noise
    analyses now run straight after the operating point, ahead of every ac sweep.
 
+Transfer fitted through the second slot after the idle
+   The first fit of the column's curvature read six disarmed 16 us slots after one lead slot, and its cubic
+   missed the transistors by 0.043% of 42 fC at tt and 0.17% at ss_cold. Swapping the order of the slots
+   moved the miss with them: whichever charge came second after the idle read 1.1 mV high at tt and 1.8 to
+   2.0 mV high at ss_cold, while the third slot on agreed with its other runs to 0.06 mV. The transfer run
+   now starts with two lead slots, and the cubic through -2, 2, 10, 20 and 31 fC missed by 0.007% at tt and
+   0.011% at ss_cold (model bench on the extracted core, commit 1e918db).
+
+Cubic transfer at ff_hot
+   The same cubic missed by 0.035% of 42 fC at ff_hot, where the residue bends at the bottom of the swing.
+   The column's transfer now has a fourth-power term fitted through six slots, 26 fC added, and misses by
+   0.004% at tt and 0.014% at ff_hot (model bench on the extracted core, commit 9e8b914).

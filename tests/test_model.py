@@ -8,8 +8,8 @@ from chiq.model import TYPICAL, Channel, ModelError, Parameters, enc_fit
 
 # an ideal channel, so every answer is known in closed form
 IDEAL = dict(TYPICAL, open_loop_gain_db=300.0, open_loop_gain_29fc_db=300.0, feedback_ff=50.0, column_gain=0.5,
-             column_offset_v=0.4, column_quadratic_per_v=0.0, column_cubic_per_v2=0.0, threshold_fc=25.0, pump_fc=20.0,
-             comparator_delay_ns=30.0, leakage_pa=0.0, preamp_tau_ns_per_pf=0.0)
+             column_offset_v=0.4, column_quadratic_per_v=0.0, column_cubic_per_v2=0.0, column_quartic_per_v3=0.0,
+             threshold_fc=25.0, pump_fc=20.0, comparator_delay_ns=30.0, leakage_pa=0.0, preamp_tau_ns_per_pf=0.0)
 
 
 def ideal(**changes):
@@ -54,12 +54,13 @@ def test_lower_gain_at_the_top_of_the_swing_bends_the_transfer():
     assert ratio_high < ratio_low
 
 
-def test_column_bends_by_its_quadratic_and_cubic_terms():
-    channel = Channel(ideal(column_quadratic_per_v=0.1, column_cubic_per_v2=-0.2))
+def test_column_bends_by_its_square_cube_and_fourth_power_terms():
+    channel = Channel(ideal(column_quadratic_per_v=0.1, column_cubic_per_v2=-0.2, column_quartic_per_v3=0.3))
     output = 20.0 / 50.0
-    assert channel.column_v(20.0) == pytest.approx(0.4 + 0.5 * (output + 0.1 * output**2 - 0.2 * output**3),
-                                                   abs=1e-9)
-    assert channel.column_v(-2.0) == pytest.approx(0.4 + 0.5 * (-0.04 + 0.1 * 0.0016 + 0.2 * 0.000064), abs=1e-9)
+    expected = 0.4 + 0.5 * (output + 0.1 * output**2 - 0.2 * output**3 + 0.3 * output**4)
+    assert channel.column_v(20.0) == pytest.approx(expected, abs=1e-9)
+    expected = 0.4 + 0.5 * (-0.04 + 0.1 * 0.0016 + 0.2 * 0.000064 + 0.3 * 0.00000256)
+    assert channel.column_v(-2.0) == pytest.approx(expected, abs=1e-9)
 
 
 @pytest.mark.parametrize("quadratic", [0.1, -0.1])

@@ -58,7 +58,7 @@ def test_filter_taus_need_every_code():
         filter_taus("".join(f"tau code={code} tau_ns=10\n" for code in range(7)))
 
 
-TRANSFER_CHARGES = (-2, 2, 10, 20, 31)
+TRANSFER_CHARGES = (-2, 2, 10, 20, 26, 31)
 
 # the hold node in the 2 and 20 fC slots of the recorded transfer run
 HELD_2, HELD_20 = 0.0341284, 0.349367
@@ -78,9 +78,10 @@ def transfer_log(parameters, charges=TRANSFER_CHARGES, msb=0):
     return "\n".join(lines) + "\n"
 
 
-def bent(quadratic, cubic, gain_db=300.0):
+def bent(quadratic, cubic, quartic=0.0, gain_db=300.0):
     return Parameters(**dict(TYPICAL, open_loop_gain_db=gain_db, open_loop_gain_29fc_db=gain_db, column_gain=0.8,
-                             column_offset_v=0.46, column_quadratic_per_v=quadratic, column_cubic_per_v2=cubic))
+                             column_offset_v=0.46, column_quadratic_per_v=quadratic, column_cubic_per_v2=cubic,
+                             column_quartic_per_v3=quartic))
 
 
 def test_transfer_of_a_recorded_run_and_its_follower_gain():
@@ -124,18 +125,21 @@ def test_a_slot_that_pumps_fails_the_transfer():
         residue_transfer(transfer_log(bent(0.0, 0.0), msb=1))
 
 
-@pytest.mark.parametrize("quadratic, cubic", [(0.06, 0.0), (-0.06, 0.0), (0.03, -0.05), (-0.03, 0.05)])
-def test_fit_recovers_a_known_bend(quadratic, cubic):
-    parameters = bent(quadratic, cubic, gain_db=80.0)
+@pytest.mark.parametrize("quadratic, cubic, quartic", [
+    (0.06, 0.0, 0.0), (-0.06, 0.0, 0.0), (0.03, -0.05, 0.0), (-0.03, 0.05, 0.0), (0.02, -0.04, 0.08),
+    (-0.02, 0.04, -0.08)])
+def test_fit_recovers_a_known_bend(quadratic, cubic, quartic):
+    parameters = bent(quadratic, cubic, quartic, gain_db=80.0)
     transfer, _ = residue_transfer(transfer_log(parameters))
     straight = Channel(replace(parameters, column_gain=1.0, column_offset_v=0.0, column_quadratic_per_v=0.0,
-                               column_cubic_per_v2=0.0), CODE)
+                               column_cubic_per_v2=0.0, column_quartic_per_v3=0.0), CODE)
     column, worst = fit_transfer(straight, [slot["charge_fc"] for slot in transfer],
                                  [slot["col_v"] for slot in transfer])
     assert column["column_offset_v"] == pytest.approx(0.46, abs=1e-7)
     assert column["column_gain"] == pytest.approx(0.8, rel=1e-6)
-    assert column["column_quadratic_per_v"] == pytest.approx(quadratic, abs=1e-5)
-    assert column["column_cubic_per_v2"] == pytest.approx(cubic, abs=1e-4)
+    assert column["column_quadratic_per_v"] == pytest.approx(quadratic, abs=1e-4)
+    assert column["column_cubic_per_v2"] == pytest.approx(cubic, abs=1e-3)
+    assert column["column_quartic_per_v3"] == pytest.approx(quartic, abs=2e-3)
     assert worst < 1e-5
 
 
@@ -145,6 +149,7 @@ def test_fit_of_a_straight_transfer_has_no_bend():
     column, worst = fit_transfer(channel, charges, 0.3 + 0.02 * charges)
     assert column["column_quadratic_per_v"] == pytest.approx(0.0, abs=1e-9)
     assert column["column_cubic_per_v2"] == pytest.approx(0.0, abs=1e-9)
+    assert column["column_quartic_per_v3"] == pytest.approx(0.0, abs=1e-8)
     assert worst == pytest.approx(0.0, abs=1e-9)
 
 
@@ -158,10 +163,10 @@ def test_fit_reports_a_point_off_a_quadratic():
 
 
 @pytest.mark.parametrize("charges, columns", [
-    ((-2, 2, 10, 20), (0.4, 0.5, 0.6, 0.7)),
-    ((-2, 2, 10, 20, 31), (0.4, 0.5, float("nan"), 0.7, 0.9)),
-    ((-2, 2, 10, 20, 31), (0.4, 0.5, 0.6, 0.7)),
-    ((-2, 2, 10, 20, 31), (0.9, 0.7, 0.6, 0.5, 0.4)),
+    ((-2, 2, 10, 20, 31), (0.4, 0.5, 0.6, 0.7, 0.9)),
+    ((-2, 2, 10, 20, 26, 31), (0.4, 0.5, float("nan"), 0.7, 0.8, 0.9)),
+    ((-2, 2, 10, 20, 26, 31), (0.4, 0.5, 0.6, 0.7, 0.8)),
+    ((-2, 2, 10, 20, 26, 31), (0.9, 0.8, 0.7, 0.6, 0.5, 0.4)),
 ])
 def test_fit_of_garbled_points_fails(charges, columns):
     with pytest.raises(BenchError):

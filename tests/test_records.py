@@ -20,7 +20,7 @@ LEVELS = np.linspace(0.0, 42.0, 1024)
 
 # a channel without gain error or leakage, so its threshold and steps are known exactly
 IDEAL = dict(TYPICAL, open_loop_gain_db=300.0, open_loop_gain_29fc_db=300.0, column_quadratic_per_v=0.0,
-             column_cubic_per_v2=0.0, leakage_pa=0.0)
+             column_cubic_per_v2=0.0, column_quartic_per_v3=0.0, leakage_pa=0.0)
 
 
 # line width
