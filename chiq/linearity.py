@@ -194,9 +194,9 @@ def record(parameters, channel, charges, bits, dnl, rows, slope, intercept, resi
         f"{LEVELS} evenly spaced levels from 0 to {FULL_SCALE_FC:g} fC, one noiseless 32 us slot (code {CODE}) "
         "each. It uses the column level, the pump bit, the residue line through the slots at 2 and 20 fC "
         f"({1e3 * channel.residue_line[0]:.2f} mV/fC) and the pump height ({parameters.pump_fc:g} fC). The "
-        "column level is a polynomial of fourth order in the preamplifier's output whose terms the model bench fitted to the "
-        "transistors' residue with the pump disarmed, so the scan carries the transistors' curvature. Every "
-        "figure in this section comes from the model.",
+        "column level is a polynomial of fourth order in the preamplifier's output whose terms the model bench "
+        "fitted to the transistors' residue with the pump disarmed, so the scan carries the transistors' "
+        "curvature. Every figure in this section comes from the model.",
         "INL is taken against the least-squares line through all levels, whose slope is "
         f"{slope:.5f} and whose offset is {intercept * 1e-15 / ELECTRON:+.1f} e-. DNL is each step's departure "
         f"from that line's step. Both are given in % of {FULL_SCALE_FC:g} fC.",

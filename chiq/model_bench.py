@@ -30,7 +30,7 @@ CODE = 3
 AGREEMENT_CHARGES = (0, 3, 12, 21, 25, 27.5, 33, 41)
 READ_END_CYCLES = 37
 
-# The first slot after the idle reads about 19 mV high and the second still 1 to 2 mV, so the residue's
+# The first slot after the idle reads about 19 mV high and the second still 1 to 2.5 mV, so the residue's
 # transfer is read from the third slot on.
 TRANSFER_LEADS = 2
 TRANSFER_CHARGES_FC = (-2.0, 2.0, 10.0, 20.0, 26.0, 31.0)

@@ -7,8 +7,8 @@ import pytest
 import chiq.noise as noise
 from chiq.enc import (EncError, check_extracted, drawn_leaves, fit_line, model_rows, noise_figure, slot_us,
                       taken_figure)
-from chiq.linearity import (RESIDUE_CHARGES_FC, ScanError, bench_figure, line_distances_pct, model_residue,
-                            nonlinearity, scan, worst)
+from chiq.linearity import (RESIDUE_CHARGES_FC, ScanError, bench_figure, compare, line_distances_pct,
+                            model_residue, nonlinearity, scan, worst)
 from chiq.model import ELECTRON, TYPICAL, Channel, Parameters, enc_fit
 from chiq.noise import NoiseError, sensor_pf
 from chiq.photons import (FANO, FWHM_PER_SIGMA, LineError, draw_charges_fc, fitted_fwhm, lowest_pumping_fc,
@@ -148,6 +148,12 @@ def test_a_quadratic_transfer_leaves_its_line_by_the_known_amount(quadratic):
 def test_a_missing_or_garbled_residue_fails(charges, columns):
     with pytest.raises(ScanError):
         line_distances_pct(charges, columns)
+
+
+def test_the_model_is_worded_over_or_under_the_transistors():
+    assert compare(0.05, 0.07) == "0.0200% of 42 fC under"
+    assert compare(0.07, 0.05) == "0.0200% of 42 fC over"
+    assert compare(0.07, 0.07) == "the same as"
 
 
 def test_the_residue_figure_must_be_printed_and_taken_once():
