@@ -35,9 +35,9 @@ READ_END_CYCLES = 37
 TRANSFER_LEADS = 2
 TRANSFER_CHARGES_FC = (-2.0, 2.0, 10.0, 20.0, 26.0, 31.0)
 
-# The threshold lies near 26 fC at every corner, so the bisection starts on a bracket around it that six
-# halvings take under 0.05 fC.
-THRESHOLD_BRACKET = {"let low = 23": "let low = 24.4", "let high = 29.35": "let high = 27.59"}
+# The threshold in 16 us slots lies between 25.4 and 27.6 fC over the corners, so the bisection starts on a
+# bracket around them that six halvings take under 0.05 fC.
+THRESHOLD_BRACKET = {"let low = 23": "let low = 24.9", "let high = 29.35": "let high = 28.09"}
 NOISE_SENSORS_PF = (2, 4)
 NOISE_BAND_HZ = (1e3, 1e6)
 THRESHOLD_RESOLUTION_FC = 0.05
