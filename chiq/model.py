@@ -82,9 +82,9 @@ class Parameters:
         return replace(self, sensor_pf=sensor_pf)
 
 
-# The typical channel, as the model bench printed it at tt on the extracted core of commit 9e8b914, which holds the
+# The typical channel, as the model bench printed it at tt on the extracted core of commit 895cf5d, which holds the
 # design of commit 7b07746 (signoff sim signoff/chiq.toml model --corner tt --samples 0).
-TYPICAL_RUN = "the model bench's figures at tt on the extracted core of commit 9e8b914"
+TYPICAL_RUN = "the model bench's figures at tt on the extracted core of commit 895cf5d"
 TYPICAL = dict(
     sensor_pf=2.0,
     amplifier_pf=0.5515,
@@ -96,7 +96,7 @@ TYPICAL = dict(
     column_quadratic_per_v=0.029814,
     column_cubic_per_v2=-0.038771,
     column_quartic_per_v3=0.019206,
-    threshold_fc=25.995,
+    threshold_fc=25.997,
     pump_fc=22.622,
     comparator_delay_ns=31.147,
     leakage_pa=10.0,

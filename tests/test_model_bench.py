@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+import chiq.model_bench as bench
 from chiq.model import TYPICAL, Channel, Parameters
 from chiq.model_bench import (CODE, TRANSFER_CHARGES_FC, BenchError, agreement, amplifier_capacitance, figures,
                               filter_taus, fit_transfer, inline, read_density, residue_transfer, series_fit)
@@ -250,3 +251,19 @@ def test_a_dead_controller_fails_the_run():
 def test_the_controller_is_read_beside_the_deck():
     lines = inline(Path(__file__).parents[1] / "benches" / "controller.inc")
     assert any('sim_args=["./controller.vvp"]' in line for line in lines)
+
+
+def test_the_threshold_bisection_starts_on_the_narrow_bracket(monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "PDK_ROOT"):
+        monkeypatch.setenv(name, "x")
+    lines = bench.threshold_deck().splitlines()
+    assert "let low = 24.9" in lines and "let high = 28.09" in lines
+    assert "let low = 23" not in lines and "let high = 29.35" not in lines
+
+    # six halvings must close the bracket under the resolution, which a width of exactly 3.2 fC misses in floats
+    assert (28.09 - 24.9) / 2**6 < 0.05
+
+    original = bench.inline
+    monkeypatch.setattr(bench, "inline", lambda path: [line for line in original(path) if line != "let low = 23"])
+    with pytest.raises(BenchError, match="let low = 23"):
+        bench.threshold_deck()
