@@ -30,6 +30,9 @@ class Parameters:
     open_loop_gain_29fc_db: float
     column_gain: float
     column_offset_v: float
+    column_quadratic_per_v: float
+    column_cubic_per_v2: float
+    column_quartic_per_v3: float
     threshold_fc: float
     pump_fc: float
     comparator_delay_ns: float
@@ -79,25 +82,29 @@ class Parameters:
         return replace(self, sensor_pf=sensor_pf)
 
 
-# The typical channel, as the model bench printed it at tt on the extracted core (signoff sim signoff/chiq.toml
-# model --corner tt).
+# The typical channel, as the model bench printed it at tt on the extracted core of commit 895cf5d, which holds the
+# design of commit 7b07746 (signoff sim signoff/chiq.toml model --corner tt --samples 0).
+TYPICAL_RUN = "the model bench's figures at tt on the extracted core of commit 895cf5d"
 TYPICAL = dict(
     sensor_pf=2.0,
-    amplifier_pf=0.5514,
-    feedback_ff=48.857,
-    open_loop_gain_db=84.964,
-    open_loop_gain_29fc_db=81.072,
-    column_gain=0.87053,
-    column_offset_v=0.45828,
-    threshold_fc=26.043,
+    amplifier_pf=0.5515,
+    feedback_ff=48.843,
+    open_loop_gain_db=84.209,
+    open_loop_gain_29fc_db=82.466,
+    column_gain=0.81091,
+    column_offset_v=0.46027,
+    column_quadratic_per_v=0.029814,
+    column_cubic_per_v2=-0.038771,
+    column_quartic_per_v3=0.019206,
+    threshold_fc=25.997,
     pump_fc=22.622,
-    comparator_delay_ns=30.208,
+    comparator_delay_ns=31.147,
     leakage_pa=10.0,
-    series_white_nv=5.6712,
-    series_flicker_nv=1228.5,
-    preamp_tau_ns_per_pf=24.534,
-    sampled_e=45.256,
-    filter_tau_ns=(2.371, 52.87, 83.04, 187.9, 265.5, 329.9, 395.7, 460.1),
+    series_white_nv=5.8235,
+    series_flicker_nv=1214.6,
+    preamp_tau_ns_per_pf=37.42,
+    sampled_e=36.131,
+    filter_tau_ns=(1.579, 68.57, 102.3, 222.1, 322.9, 387.2, 453.0, 517.3),
 )
 
 
@@ -167,8 +174,12 @@ class Channel:
 
     # residue and reconstruction
     def column_v(self, residue_fc):
+        """Column level of a residue, a quartic in the preamp output fitted to the transistors' residue."""
         p = self.parameters
-        return p.column_offset_v + p.column_gain * self.preamp_output_v(residue_fc)
+        output = self.preamp_output_v(residue_fc)
+        bent = (output + p.column_quadratic_per_v * output**2 + p.column_cubic_per_v2 * output**3
+                + p.column_quartic_per_v3 * output**4)
+        return p.column_offset_v + p.column_gain * bent
 
     def slot(self, charge_fc):
         """Column level and pump bit of one slot."""
