@@ -156,6 +156,9 @@ def main(argv=None):
         config = read_config(ROOT / CONFIG)
         rows = bench_rows(config, arguments.benches)
         corners = [corner["name"] for corner in config["corner"]]
+
+        # the commit is read before the runs, since the tree may change while they run
+        revision = commit()
         RUNS.mkdir(parents=True, exist_ok=True)
         runs = [(bench, corner) for bench in arguments.benches for corner in corners]
         with ThreadPoolExecutor(arguments.jobs) as pool:
@@ -174,7 +177,7 @@ def main(argv=None):
             if missing:
                 raise CornerError(f"row {row['name']} is bounded at {', '.join(sorted(missing))}, "
                                   f"which CI does not run")
-        text = record(rows, corners, figures, arguments.benches, commit())
+        text = record(rows, corners, figures, arguments.benches, revision)
     except (OSError, CornerError) as error:
         print(f"corners: {error}", file=sys.stderr)
         return 1
