@@ -195,15 +195,16 @@ def transistor_figures(rows):
     """The sign-off run's ENC and residue linearity at tt and at their worst corner, worded for the records."""
     enc_tt = figure(rows, "enc")
     enc_corner, enc_worst = worst_figure(rows, "enc")
-    line_tt = figure(rows, "residue_linearity")
     line_corner, line_worst = worst_figure(rows, "residue_linearity")
+    line_corners = sorted({row["where"] for row in rows if row["row"] == "residue_linearity"})
     enc = (f"Beside the model's ENC, the noise bench of the sign-off run gives {enc_tt:.1f} e- at tt with the 2 pF "
            f"sensor in 32 us slots, and {enc_worst:.1f} e- at {enc_corner}, the worst corner (transistors on the "
            "extracted core, estimates from .noise, row enc).")
-    linearity = (f"Beside the model's INL, the residue bench of the sign-off run holds the residue within "
-                 f"{line_tt:.4g}% of 42 fC of its line at tt, and {line_worst:.4g}% at {line_corner}, the worst "
-                 "corner, from -2 to 31 fC with the pump disarmed (transistors on the extracted core, row "
-                 "residue_linearity).")
+    linearity = (f"Beside the model's INL, the residue bench of the sign-off run, at {' and '.join(line_corners)}, "
+                 f"holds the residue within {line_worst:.4g}% of 42 fC of its line at {line_corner}, the worst of "
+                 "them, from -2 to 31 fC with the pump disarmed (transistors on the extracted core, row "
+                 "residue_linearity). The record of `make corners` gives every corner, and the linearity record "
+                 "the residue bench at tt beside the model.")
     return enc, linearity
 
 

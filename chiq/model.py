@@ -82,29 +82,29 @@ class Parameters:
         return replace(self, sensor_pf=sensor_pf)
 
 
-# The typical channel, as the model bench printed it at tt on the extracted core of commit 895cf5d, which holds the
-# design of commit 7b07746 (signoff sim signoff/chiq.toml model --corner tt --samples 0).
-TYPICAL_RUN = "the model bench's figures at tt on the extracted core of commit 895cf5d"
+# The typical channel, as the model bench printed it at tt on the extracted core of commit 7eac046, with the vpre
+# string at twice the current (signoff sim signoff/chiq.toml model --corner tt --samples 0).
+TYPICAL_RUN = "the model bench's figures at tt on the extracted core of commit 7eac046"
 TYPICAL = dict(
     sensor_pf=2.0,
-    amplifier_pf=0.5515,
+    amplifier_pf=0.55147,
     feedback_ff=48.843,
-    open_loop_gain_db=84.209,
-    open_loop_gain_29fc_db=82.466,
-    column_gain=0.81091,
-    column_offset_v=0.46027,
-    column_quadratic_per_v=0.029814,
-    column_cubic_per_v2=-0.038771,
-    column_quartic_per_v3=0.019206,
-    threshold_fc=25.997,
+    open_loop_gain_db=84.184,
+    open_loop_gain_29fc_db=82.477,
+    column_gain=0.81117,
+    column_offset_v=0.46029,
+    column_quadratic_per_v=0.024718,
+    column_cubic_per_v2=-0.029223,
+    column_quartic_per_v3=0.01512,
+    threshold_fc=26.0,
     pump_fc=22.622,
     comparator_delay_ns=31.147,
     leakage_pa=10.0,
     series_white_nv=5.8235,
     series_flicker_nv=1214.6,
-    preamp_tau_ns_per_pf=37.42,
-    sampled_e=36.131,
-    filter_tau_ns=(1.579, 68.57, 102.3, 222.1, 322.9, 387.2, 453.0, 517.3),
+    preamp_tau_ns_per_pf=37.635,
+    sampled_e=36.149,
+    filter_tau_ns=(1.578, 68.56, 102.3, 222.0, 322.9, 387.2, 453.0, 517.3),
 )
 
 

@@ -196,16 +196,18 @@ Where the fix belongs to later work, the test column says that it is not built y
      - The model's only nonlinearity is the finite gain, so its linearity record prints an INL of 0.025% of
        42 fC at tt while the transistors' residue leaves its line by up to 0.24% (residue bench, CI run of
        a2333e2, extracted core). The datasheet prints the model's figure.
-     - The plan has the model take the curvature of the column transfer from its own slots at each corner, and
-       the record compare its INL with the residue bench at the same corner.
-     - Not built yet. The model bench and ``make linearity``.
+     - The model's column level is a quartic in the preamp output, fitted at each corner to six slots from -2
+       to 31 fC with the pump disarmed, and the linearity record compares its INL with the residue bench at tt.
+     - The model bench, with row model_transfer_fit (the fit within 0.05% of 42 fC at every corner), and
+       ``make linearity``. At tt the model puts the residue 0.066% of 42 fC from its line where the residue
+       bench gives 0.077% (records of commit dfc7250).
    * - DR21
      - serious
      - The CI run of 5ab263b used about 240 CPU-minutes, which on a 2-core machine reaches CI's limit of
        120 minutes before the plan adds any bench.
      - A budget of 180 CPU-minutes in all, from the cuts that the plan names and an allowance for each new
        bench, with .ci/run to print the cores it had and the CPU-minutes it used.
-     - Not built yet. The CI script's own report of its cores and CPU-minutes.
+     - .ci/run's own report of its cores, wall time and CPU-minutes, under DR29.
    * - DR22
      - serious
      - In the plan's counter mode a pump could follow a trip sample taken before the previous pump had acted.
@@ -261,3 +263,56 @@ Where the fix belongs to later work, the test column says that it is not built y
        sink's rows, so the channel as drawn fits no column pitch under about 140 um.
      - None yet. The column pitch is part of drawing the rest of the channel.
      - Not built yet.
+
+The headroom work, commit 7b07746, was reviewed by reading its changes, by a CI run on a clean clone and by
+runs that the project had not made: charge shapes, lag from slot to slot and runs of bright slots at code 0,
+at the locked corners and at the crossing of 1.7 V with low MIM. The plan of the column converter was then
+reviewed by one reviewer who read only the specification and the plan. The rows below keep what was found on
+the design, and the converter's own findings stay with its plan until it is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 30 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - DR29
+     - serious
+     - The CI run of 7b07746 took 50.7 minutes on 8 cores and 354 CPU-minutes on the review's machine, so a
+       2-core machine would pass CI's two hours, and the counter mode and converter add about 40 CPU-minutes.
+     - A threshold bracket of 3.2 fC about 26 fC to 0.1 fC, settle's slots in one transient, step caps on the
+       slot runs, the loop bench split in two, the long project rows first, and four project benches in CI at
+       their bounding corners with ``make corners`` for every corner.
+     - .ci/run's report and the per-bench table in the design notes (Sign-off run time). @CI_TIME@
+   * - DR30
+     - moderate
+     - The model's typical parameters and records predated the headroom work, so the datasheet printed 112.6 e-
+       from the model where the noise bench gave 103.9 e- at tt.
+     - The typical parameters come from the model bench at tt on this design, and each record names that run.
+     - ``make enc``, ``make photons`` and ``make linearity``. @MODEL_RUN@
+   * - DR31
+     - moderate
+     - The six open-loop gain rows stood in signoff/pending after three recorded attempts without out_of_reach,
+       so no release could be cut, while the residue rows judge the linearity that the gain was asked for.
+     - out_of_reach on those rows of signoff/chiq.toml and signoff/crossing.toml, each with its three
+       attempts. They stay printed as unmet and in signoff/pending.
+     - Reading, and ``signoff run --release`` once the rest of the specification is built.
+   * - DR32
+     - minor
+     - A design failure note still called the long codes' reference drift pending after the parked C_r had
+       closed it, and the threshold spread at ss_hot predated the preamp and CDS changes.
+     - The note corrected, and ``make mc`` rerun on the final design.
+     - Reading, and ``make mc``. @MC@
+   * - DR33
+     - moderate
+     - At code 0 an empty slot after a pumped 42 fC slot read 0.05 fC above one after an empty slot at ff_hot.
+       The cause lay in vpre rather than in the reset, since vpre recovered from the last slot's levels through
+       its 135 kOhm string with a time constant near 230 ns and pre falls 300 ns into the 4 us slot.
+     - The vpre string runs at twice the current through half the resistance, which costs about 1.1 uA of
+       supply. rst one cycle longer drifted 23 mV under the reference and was dropped (Design failures).
+     - Bench lag, row lag_code0 (within 0.1% of 42 fC either way, every corner), and the reset bench judged
+       from idle and after a pumped 42 fC slot. Before the fix the lag was 0.114% at ff_hot and after it
+       0.069% (hand runs on the extracted core, commits e454d22 and 64b7e0a). @LAG@

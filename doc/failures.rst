@@ -409,6 +409,19 @@ CI run time
    of them in the channel's benches. A 50 ns step cap with a breakpoint every 10 ns over the arm window
    saved only 6% of a threshold bisection and was dropped. The aim stays open in signoff/pending.
 
+Sign-off run over its budget after the headroom work
+   The clean-clone CI run of commit 7b07746 took 41 to 51 minutes on 8 cores and 276 to 354 CPU-minutes,
+   against 22 minutes and 140 CPU-minutes for today's content. A run of ``make check`` with the narrower
+   threshold bracket, settle in one transient and the step caps took 138 CPU-minutes and 35 minutes, with other
+   simulations sharing the machine and the model bench failing early on a bisection resolution it did not yet
+   expect. Its run folders showed the loop benches of the three configurations at about a tenth of the run,
+   most of it ngspice's subcircuit expansion of the fourteen fixtures, done twice since the second sweep
+   starts with a reset. Split into the loop and ladder benches, the same work took 26 s at ss_cold against
+   about 170 s. Two other cuts were tried and dropped. The threshold fault aimed at the 4 us slot's threshold
+   took longer, since a bisection there took 77 s at tt against 35 s for the 32 us slot, whose trials have
+   fewer edges a microsecond. ngspice's snapshot commands (snsave, then snload and resume in each trial) would
+   have let the bisection's trials share the slot up to xfer, but the resumed run started again from time 0.
+
 Model
 -----
 

@@ -78,19 +78,18 @@ TRANSISTORS = [
     "enc,tt,103.9,e-,schematic",
     "enc,ss_cold,129.9,e-,schematic",
     "enc,ff_hot,89.6,e-,schematic",
-    "residue_linearity,tt,0.07683,% of 42 fC,schematic",
     "residue_linearity,ff_hot,0.245,% of 42 fC,schematic",
-    "residue_linearity,ss_cold,0.12,% of 42 fC,schematic",
+    "residue_linearity,ss_hot,0.12,% of 42 fC,schematic",
 ]
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_transistor_figures_at_tt_and_their_worst_corner(tmp_path, order):
+def test_transistor_figures_at_their_worst_corner(tmp_path, order):
     path = tmp_path / "values.csv"
     path.write_text("row,where,value,unit,netlist\n" + "\n".join(TRANSISTORS[::order]) + "\n")
     enc, linearity = transistor_figures(read_values(path))
     assert "103.9 e- at tt" in enc and "129.9 e- at ss_cold" in enc and "row enc" in enc
-    assert "0.07683% of 42 fC of its line at tt" in linearity and "0.245% at ff_hot" in linearity
+    assert "at ff_hot and ss_hot" in linearity and "0.245% of 42 fC of its line at ff_hot" in linearity
     assert "residue_linearity" in linearity
 
 
