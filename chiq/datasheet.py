@@ -79,7 +79,11 @@ CONDITIONS = """\
 | sensor | 2 pF with 10 pA of leakage |
 | clock | 10 MHz |
 | slot | 4(k+1) us for slot code k of 0 to 7 |
-| full scale | 42 fC, 262 ke- |"""
+| full scale | 42 fC, 262 ke- |
+| power-up | vdd, agnd, vpump and the 2 uA reference present, and the 10 MHz clock running, before rst_n rises |
+| start-up | the controller holds the channel in reset for 12 us (120 clock cycles) after rst_n, whatever run does |
+| first slot | the first slot after rst_n, and the first after run rises again, reads not valid, and its data is discarded |
+| run | may rise with rst_n or at any time after it, and a fall of run ends the slot under way and returns the channel to reset |"""
 
 
 class DatasheetError(RuntimeError):

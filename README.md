@@ -103,13 +103,15 @@ doc/core.png shows the four cells, drawn by layout/plot.py.
 
 ## Model and controller
 
-chiq/model.py carries each corner's measured gain, pump height, threshold and noise. The model bench measures
-them at every corner from short block runs, runs the whole channel through eight 16 us slots over 0 to 42 fC,
-and holds the two reconstructions to 1% of 42 fC. The records that only the model can make are in doc/records
-(ENC against sensor capacitance and slot, the 8 keV line, and a 1024-level linearity scan), and
-doc/datasheet.md gathers them with the sign-off table. The controller has its own self-checking cocotb bench
-around the model, which also holds the reset test, and flow/run.py takes it through the kit's stock OpenROAD
-flow to a routed design timed at the slow and fast corners. doc/design.rst describes both.
+chiq/model.py carries each corner's measured gain and curvature, pump height, threshold and noise. The model
+bench measures them at every corner from short block runs, fits the column transfer to six residue slots with
+the pump disarmed, runs the whole channel through eight 16 us slots over 0 to 42 fC, and holds the two
+reconstructions to 1% of 42 fC. The records that only the model can make are in doc/records (ENC against
+sensor capacitance and slot, the 8 keV line, and a 1024-level linearity scan beside the residue bench at tt),
+and doc/datasheet.md gathers them with the sign-off table. The controller makes its own 12 us idle after rst_n
+and marks the first slot after it not valid. It has its own self-checking cocotb bench around the model, which
+also holds the reset test, and flow/run.py takes it through the kit's stock OpenROAD flow to a routed design
+timed at the slow and fast corners. doc/design.rst describes both.
 
 ## Setting up and running
 
@@ -124,15 +126,16 @@ environment in build/venv with numpy, scipy, pytest, matplotlib and cocotb.
 | `make typ` | builds the controller and the core and runs the whole channel at tt through nine 32 us slots of 0 to 42 fC |
 | `make check` | the tests of the measurement code, then `signoff run` on each configuration in signoff/, side by side |
 | `make mc` | the threshold and pump benches over 30 fixed-seed mismatch samples at tt, and the threshold bench again at ss_hot, with their spreads |
+| `make corners` | runs the project rows that CI runs only at their bounding corners (residue, settle, chain_code0, nearmiss) at every corner, and writes doc/records/corners.md |
 | `make core` | draws the four core leaves with Magic into build/layout |
 | `make pex` | extracts them into build/extracted with `signoff extract` |
 | `make enc` | fits the model's ENC as a + b per pF over 1, 2 and 4 pF and 8, 16 and 32 us slots, and checks 1 and 4 pF against .noise at tt |
 | `make photons` | draws 20,000 events of the 8 keV line and of a line at the threshold through the model, with their FWHM |
-| `make linearity` | scans 0 to 42 fC in 1024 levels on the model, with INL and DNL |
+| `make linearity` | scans 0 to 42 fC in 1024 levels on the model, with INL and DNL, and compares the residue's distance from its line with the residue bench at tt |
 | `make ctrl` | the controller's bench and reset test in Icarus, then its OpenROAD flow and timing |
 | `make datasheet` | writes doc/datasheet.md from the last `signoff run signoff/chiq.toml` and the model's records |
 
-`.ci/run` checks that the tools are there, runs `make check` and prints signoff/pending.
+`.ci/run` checks that the tools are there, runs `make check`, prints the cores it had, its wall time and the CPU-minutes of `make check`, and prints signoff/pending.
 
 ## Layout of the repository
 
