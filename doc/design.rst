@@ -442,7 +442,7 @@ interval, and the sampled term.
 The model bench then runs the whole channel under its controller through eight slots of 16 us over 0 to 42 fC
 and compares the reconstructed charge of each slot with the model's on the same charge. The 16 us slot takes
 half the run time of the 32 us slot and exercises the same blocks. chiq/model.py holds the typical parameters
-that the bench printed at tt on the extracted core of commit 895cf5d, which the records of ``make enc``,
+that the bench printed at tt on the extracted core of commit 7eac046, which the records of ``make enc``,
 ``make photons`` and ``make linearity`` use.
 
 Controller
