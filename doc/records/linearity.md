@@ -26,12 +26,11 @@ falls back when the pump returns the residue towards the rest level.
 
 ## Against the transistors
 
-The residue bench at tt (`signoff sim signoff/chiq.toml residue --corner tt --samples 0` on commit
-94b4564-dirty) holds the pump disarmed and reads nine 32 us slots from -2 to 31 fC. It simulates the extracted
-netlists of the drawn leaves (preamp, reset, pump cell and comparator) and the schematics of the filter, CDS
-and bias. Its figure is the worst distance of a residue from the least-squares line through all nine, 0.0833%
-of 42 fC. The model gives 0.0663% at the same charges in the same slot, 0.0170% of 42 fC under the
-transistors' figure.
+The residue bench at tt (`signoff sim signoff/chiq.toml residue --corner tt --samples 0` on commit 8dd6bdb)
+holds the pump disarmed and reads nine 32 us slots from -2 to 31 fC. It simulates the extracted netlists of
+the drawn leaves (preamp, reset, pump cell and comparator) and the schematics of the filter, CDS and bias. Its
+figure is the worst distance of a residue from the least-squares line through all nine, 0.0833% of 42 fC. The
+model gives 0.0663% at the same charges in the same slot, 0.0170% of 42 fC under the transistors' figure.
 
 The model's worst INL over the scan above, +0.0558%, is 0.0275% of 42 fC under the residue bench's figure. The
 two are not the same measure. The scan's residues stay between 0 and 26 fC, because the pump returns larger
