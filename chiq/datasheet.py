@@ -2,7 +2,6 @@ import argparse
 import csv
 import json
 import re
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -13,7 +12,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from chiq.document import markdown
+from chiq.document import markdown, tree_commit
 from chiq.model import FULL_SCALE_FC, Channel, Parameters
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -254,11 +253,10 @@ def transfer_plot(path):
 
 def commit(run):
     """The commit of the work tree that holds the run, with -dirty for uncommitted changes."""
-    result = subprocess.run(["git", "-C", str(run), "describe", "--always", "--dirty"], capture_output=True,
-                            text=True)
-    if result.returncode != 0 or not result.stdout.strip():
-        raise DatasheetError(f"the run folder {run} is not in a git work tree")
-    return result.stdout.strip()
+    try:
+        return tree_commit(run)
+    except OSError as error:
+        raise DatasheetError(f"the run folder {error}") from None
 
 
 def write(run, output):
