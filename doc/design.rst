@@ -298,15 +298,16 @@ Most of the threshold's mismatch comes from the ratio between xm_ith and the sev
 bias diode, because the lvt pfet has about four times the nfet's threshold mismatch for the same area. The
 eight copies, and the string source that reuses them for vpre, are w=3.46 l=18.6. Three sigma of the spread
 about every corner's threshold must stay inside 23 to 29 fC, which needs one sigma of at most 1.8% of the mean
-and every corner within 24.6 to 27.4 fC. The table gives the threshold benches on the extracted core of commit
-ffdb18f, with the spread over 30 fixed-seed mismatch samples as ``make mc`` runs it.
+and every corner within 24.6 to 27.4 fC. The table gives the threshold benches of the CI run of commit
+a26753d on the extracted core, to the bisection's 0.1 fC, and the spread over 30 fixed-seed mismatch samples
+from ``make mc`` on commit 8dd6bdb.
 
 =====================================  ========  ========  ========  ========
 Figure                                 tt        ss_cold   ss_hot    ff_hot
 =====================================  ========  ========  ========  ========
-threshold, 32 us slot                  25.78 fC  26.27 fC  26.72 fC  24.89 fC
-threshold, 4 us slot                   25.58 fC  25.38 fC  26.97 fC  26.37 fC
-spread, one sigma over the mean        1.50%               1.47%
+threshold, 32 us slot                  25.8 fC   26.4 fC   27.0 fC   24.8 fC
+threshold, 4 us slot                   25.1 fC   25.6 fC   26.5 fC   25.2 fC
+spread, one sigma over the mean        1.47%               1.48%
 =====================================  ========  ========  ========  ========
 
 The drain of the larger xm_ith rides with vr while C_r charges and takes a little of I_th's charge. I_th stayed
@@ -398,6 +399,46 @@ The time goes where the whole channel is simulated many times, and these measure
 * Each planted fault reruns its row at every corner, so each is aimed at a short bench. The threshold fault's
   row stays on the 32 us threshold bench, since a bisection in the 4 us slot took twice as long at tt (77 s
   against 35 s).
+
+The clean-clone CI run of commit @RUN@ took @WALL@ on 8 cores and @CPU@ CPU-minutes in ``make check``. Its
+run minutes by bench, scaled to that total, are below. The row "all" is the whole of ``make check``, whose
+builds, tests, extraction, DRC and LVS the benches' rows absorb.
+
+============================================  =============  =====  ===========
+Bench                                         Configuration  Runs   CPU-minutes
+============================================  =============  =====  ===========
+threshold                                     chiq           34     18.0
+model                                         chiq           4      13.8
+chain                                         chiq           4      13.5
+residue                                       chiq           2      7.2
+settle                                        chiq           2      5.1
+threshold, fault threshold_diode_copy         chiq           4      4.5
+reset                                         core           3      4.4
+gain                                          chiq           4      4.3
+flow                                          chiq           1      3.6
+nearmiss                                      chiq           2      3.1
+threshold_code0                               chiq           4      3.0
+reset                                         chiq           4      2.9
+chain_code0                                   chiq           2      2.8
+residue                                       crossing       1      2.8
+lag                                           chiq           4      2.8
+typ                                           chiq           1      2.4
+gain, fault clamp_width_slip                  chiq           4      2.3
+loop                                          core           3      1.3
+noise                                         chiq           4      1.3
+comparator                                    core           3      1.2
+power                                         chiq           1      1.1
+ctrl_demo                                     chiq           2      1.0
+ladder                                        chiq           4      0.8
+loop                                          chiq           4      0.8
+comparator                                    chiq           4      0.7
+pump                                          chiq           30     0.5
+ladder                                        crossing       1      0.5
+logic                                         chiq           1      0.2
+logic, fault arm_early                        chiq           1      0.1
+pump                                          core           3      0.1
+all                                                          141    105.9
+============================================  =============  =====  ===========
 
 Model
 -----

@@ -286,13 +286,16 @@ the design, and the converter's own findings stay with its plan until it is buil
      - A threshold bracket of 3.2 fC about 26 fC to 0.1 fC, settle's slots in one transient, step caps on the
        slot runs, the loop bench split in two, the long project rows first, and four project benches in CI at
        their bounding corners with ``make corners`` for every corner.
-     - .ci/run's report and the per-bench table in the design notes (Sign-off run time). @CI_TIME@
+     - .ci/run's report and the per-bench table in the design notes (Sign-off run time). The clean-clone CI
+       run of commit a26753d took 15 minutes 48 seconds on 8 cores and 105.9 CPU-minutes.
    * - DR30
      - moderate
      - The model's typical parameters and records predated the headroom work, so the datasheet printed 112.6 e-
        from the model where the noise bench gave 103.9 e- at tt.
      - The typical parameters come from the model bench at tt on this design, and each record names that run.
-     - ``make enc``, ``make photons`` and ``make linearity``. @MODEL_RUN@
+     - ``make enc``, ``make photons`` and ``make linearity``, made on commits 94b4564 and 8dd6bdb from the
+       model bench's parameters at tt on commit 7eac046. The model gives 104.8 e- at 2 pF and 32 us against
+       the noise bench's 103.9 e-.
    * - DR31
      - moderate
      - The six open-loop gain rows stood in signoff/pending after three recorded attempts without out_of_reach,
@@ -305,7 +308,8 @@ the design, and the converter's own findings stay with its plan until it is buil
      - A design failure note still called the long codes' reference drift pending after the parked C_r had
        closed it, and the threshold spread at ss_hot predated the preamp and CDS changes.
      - The note corrected, and ``make mc`` rerun on the final design.
-     - Reading, and ``make mc``. @MC@
+     - Reading, and ``make mc``, which on commit 8dd6bdb gives a threshold spread of 1.47% at tt and 1.48% at
+       ss_hot and a pump height spread of 0.16% at tt.
    * - DR33
      - moderate
      - At code 0 an empty slot after a pumped 42 fC slot read 0.05 fC above one after an empty slot at ff_hot.
@@ -315,4 +319,5 @@ the design, and the converter's own findings stay with its plan until it is buil
        supply. rst one cycle longer drifted 23 mV under the reference and was dropped (Design failures).
      - Bench lag, row lag_code0 (within 0.1% of 42 fC either way, every corner), and the reset bench judged
        from idle and after a pumped 42 fC slot. Before the fix the lag was 0.114% at ff_hot and after it
-       0.069% (hand runs on the extracted core, commits e454d22 and 64b7e0a). @LAG@
+       0.069% (hand runs on the extracted core, commits e454d22 and 64b7e0a). In the CI run of commit a26753d
+       the lag is 0.008% to 0.068% of 42 fC and the reset row 0.10 mV at ff_hot.
