@@ -283,7 +283,8 @@ def write(run, output):
         CONDITIONS,
         "## Results",
         f"The table below is the sign-off run's own, whose verdict was {verdict}. Each row holds the worst of its "
-        "corners. The sign-off command words every status of this configuration as on the schematic, so the "
+        "corners, and the rows that CI runs only at the corners that bound them hold those, with every corner in "
+        "doc/records/corners.md. The sign-off command words every status of this configuration as on the schematic, so the "
         "status column here names what each row's bench simulated instead. The channel rows are simulated on the "
         "extracted core, which takes the drawn preamplifier, reset, pump cell and comparator from their extracted "
         "layouts and the filter, CDS, bias, latch and drivers from their schematics with estimated wire loads. "

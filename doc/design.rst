@@ -400,44 +400,46 @@ The time goes where the whole channel is simulated many times, and these measure
   row stays on the 32 us threshold bench, since a bisection in the 4 us slot took twice as long at tt (77 s
   against 35 s).
 
-The clean-clone CI run of commit @RUN@ took @WALL@ on 8 cores and @CPU@ CPU-minutes in ``make check``. Its
-run minutes by bench, scaled to that total, are below. The row "all" is the whole of ``make check``, whose
-builds, tests, extraction, DRC and LVS the benches' rows absorb.
+The clean-clone CI run of commit 864258d took 18 minutes 29 seconds on 8 cores and 124.4 CPU-minutes in
+``make check``, and that of commit a26753d, with the same figures in every row, 15 minutes 48 seconds and
+105.9 CPU-minutes on the same machine. The run minutes of commit 864258d by bench, scaled to its total, are
+below. The row "all" is the whole of ``make check``, whose builds, tests, extraction, DRC and LVS the benches'
+rows absorb.
 
 ============================================  =============  =====  ===========
 Bench                                         Configuration  Runs   CPU-minutes
 ============================================  =============  =====  ===========
-threshold                                     chiq           34     18.0
-model                                         chiq           4      13.8
-chain                                         chiq           4      13.5
-residue                                       chiq           2      7.2
-settle                                        chiq           2      5.1
-threshold, fault threshold_diode_copy         chiq           4      4.5
-reset                                         core           3      4.4
-gain                                          chiq           4      4.3
-flow                                          chiq           1      3.6
-nearmiss                                      chiq           2      3.1
-threshold_code0                               chiq           4      3.0
-reset                                         chiq           4      2.9
-chain_code0                                   chiq           2      2.8
-residue                                       crossing       1      2.8
-lag                                           chiq           4      2.8
-typ                                           chiq           1      2.4
-gain, fault clamp_width_slip                  chiq           4      2.3
-loop                                          core           3      1.3
-noise                                         chiq           4      1.3
-comparator                                    core           3      1.2
-power                                         chiq           1      1.1
-ctrl_demo                                     chiq           2      1.0
-ladder                                        chiq           4      0.8
-loop                                          chiq           4      0.8
-comparator                                    chiq           4      0.7
-pump                                          chiq           30     0.5
-ladder                                        crossing       1      0.5
+threshold                                     chiq           34     21.4
+chain                                         chiq           4      18.9
+model                                         chiq           4      14.4
+residue                                       chiq           2      8.0
+reset                                         core           3      6.4
+settle                                        chiq           2      5.6
+gain                                          chiq           4      5.6
+threshold, fault threshold_diode_copy         chiq           4      5.0
+flow                                          chiq           1      3.8
+residue                                       crossing       1      3.7
+chain_code0                                   chiq           2      3.5
+typ                                           chiq           1      3.4
+lag                                           chiq           4      3.2
+nearmiss                                      chiq           2      2.9
+threshold_code0                               chiq           4      2.9
+gain, fault clamp_width_slip                  chiq           4      2.7
+reset                                         chiq           4      2.4
+noise                                         chiq           4      1.9
+comparator                                    core           3      1.8
+loop                                          core           3      1.7
+power                                         chiq           1      1.0
+ctrl_demo                                     chiq           2      0.8
+loop                                          chiq           4      0.7
+ladder                                        chiq           4      0.6
+ladder                                        crossing       1      0.6
+comparator                                    chiq           4      0.5
+pump                                          chiq           30     0.4
 logic                                         chiq           1      0.2
-logic, fault arm_early                        chiq           1      0.1
 pump                                          core           3      0.1
-all                                                          141    105.9
+logic, fault arm_early                        chiq           1      0.1
+all                                                          141    124.4
 ============================================  =============  =====  ===========
 
 Model

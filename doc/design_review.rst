@@ -287,7 +287,8 @@ the design, and the converter's own findings stay with its plan until it is buil
        slot runs, the loop bench split in two, the long project rows first, and four project benches in CI at
        their bounding corners with ``make corners`` for every corner.
      - .ci/run's report and the per-bench table in the design notes (Sign-off run time). The clean-clone CI
-       run of commit a26753d took 15 minutes 48 seconds on 8 cores and 105.9 CPU-minutes.
+       runs of commits a26753d and 864258d took 15.8 and 18.5 minutes on 8 cores and 105.9 and 124.4
+       CPU-minutes, with the same figures in every row.
    * - DR30
      - moderate
      - The model's typical parameters and records predated the headroom work, so the datasheet printed 112.6 e-

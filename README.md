@@ -24,7 +24,7 @@ current from the 2 uA reference, and a SystemVerilog controller times each slot 
 
 ## Results
 
-The tables hold the figures of `make check` in a CI run of commit @COMMIT@ on a clean clone, which ran
+The tables hold the figures of `make check` in a CI run of commit 864258d on a clean clone, which ran
 `signoff run` on signoff/chiq.toml, signoff/core.toml and signoff/crossing.toml. The channel's run ended in
 SIGNOFF OPEN, because rows of the specification still stand open in signoff/pending, so the channel is not
 signed off. The preamp, reset, pump cell and comparator are simulated from their extracted layouts, and the
@@ -81,8 +81,8 @@ every corner (`make corners` on commit 7eac046).
 
 The three planted faults of this configuration (a threshold diode copy left out, a decimal point slipped in the
 clamp capacitor's width, and arm closing a cycle early) each failed their row in that run. The whole CI run
-took @TIME@, within the 22 minutes and 140 CPU-minutes that the
-budget gives today's content (doc/design.rst, Sign-off run time). A first clean-clone run of this work, on commit
+took 18 minutes 29 seconds on 8 cores and 124.4 CPU-minutes in `make check`, within the 22 minutes and 140
+CPU-minutes that the budget gives today's content (doc/design.rst, Sign-off run time). A first clean-clone run of this work, on commit
 a26753d, gave the same figures in 15 minutes 48 seconds and 105.9 CPU-minutes.
 
 signoff/crossing.toml judges the preamp's headroom at 1.7 V with the MIM and resistors at their low corner,
