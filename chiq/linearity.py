@@ -15,7 +15,7 @@ import numpy as np
 from chiq.document import markdown, tree_commit
 from chiq.enc import EncError, check_extracted, drawn_leaves
 from chiq.model import ELECTRON, FULL_SCALE_FC, TYPICAL_RUN, Channel, ModelError, Parameters
-from chiq.reconstruct import residue_linearity
+from chiq.reconstruct import line_deviations
 from chiq.slots import SlotError, parse_slots
 
 LEVELS = 1024
@@ -82,11 +82,10 @@ def line_distances_pct(charges_fc, columns_v):
     if charges.shape != columns.shape:
         raise ScanError("each residue needs its charge and its column level")
     try:
-        residue_linearity(slots)
+        _, deviation = line_deviations(slots)
     except SlotError as error:
         raise ScanError(str(error)) from None
-    gain, offset = np.polyfit(charges, columns, 1)
-    return 100 * (columns - (offset + gain * charges)) / gain / FULL_SCALE_FC
+    return 100 * deviation / FULL_SCALE_FC
 
 
 def model_residue(channel, charges_fc=RESIDUE_CHARGES_FC):

@@ -36,7 +36,7 @@ TRANSFER_LEADS = 2
 TRANSFER_CHARGES_FC = (-2.0, 2.0, 10.0, 20.0, 26.0, 31.0)
 
 # The threshold in 16 us slots lies between 25.4 and 27.6 fC over the corners, so the bisection starts on a
-# bracket around them that six halvings take under 0.05 fC.
+# bracket of the shared width around them, which five halvings take to 0.1 fC.
 THRESHOLD_BRACKET = {"let low = 24.4": "let low = 24.9", "let high = 27.6": "let high = 28.1"}
 NOISE_SENSORS_PF = (2, 4)
 NOISE_BAND_HZ = (1e3, 1e6)

@@ -35,8 +35,8 @@ def pump_height(slots, gain, offset):
     return slot["charge_fc"] - (slot["col_v"] - offset) / gain
 
 
-def residue_linearity(slots):
-    """Least-squares line through the unpumped line slots, and the worst slot's distance from it in fC."""
+def line_deviations(slots):
+    """Least-squares line through the unpumped line slots, and each line slot's distance from it in fC."""
     line = [slot for slot in slots if slot["role"] == "line"]
     if len(line) < 3:
         raise SlotError(f"{len(line)} line slots, at least three are needed")
@@ -49,7 +49,12 @@ def residue_linearity(slots):
     gain, offset = np.polyfit(charge, column, 1)
     if gain <= 0:
         raise SlotError(f"residue gain {gain * 1e3:.3g} mV/fC is not positive")
-    deviation = (column - (offset + gain * charge)) / gain
+    return gain, (column - (offset + gain * charge)) / gain
+
+
+def residue_linearity(slots):
+    """Least-squares line through the unpumped line slots, and the worst slot's distance from it in fC."""
+    gain, deviation = line_deviations(slots)
     return gain, float(np.max(np.abs(deviation)))
 
 
