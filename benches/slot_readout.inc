@@ -1,13 +1,4 @@
-* reads col, msb and valid near the end of each slot, with the vector charges and the list roles set before it
-let index = 0
-foreach role $roles
-  let at = t0 + index*slot + 36*u*cycle
-  meas tran column find v(col) at=$&at
-  meas tran bit find v(msb) at=$&at
-  meas tran flag find v(valid) at=$&at
-  let pumped = bit gt 0.85
-  let readable = flag gt 0.85
-  let charge = charges[index]
-  echo "slot index=$&index role=$role charge_fc=$&charge col_v=$&column msb=$&pumped valid=$&readable"
-  let index = index + 1
-end
+* reads slots of one code that follow each other from t0, with the vector charges and the list roles set before it
+let starts = t0 + vector(length(charges))*slot
+let codes = 0*starts + u - 1
+.include $ROOT/benches/slot_lines.inc

@@ -72,16 +72,20 @@ def lag(slots):
 
 
 def reconstruct(slots):
-    gain, offset = residue_line(slots)
-    height = pump_height(slots, gain, offset)
+    """Each slot's charge from the residue line and pump height of the slots at its own code."""
+    lines = {}
+    for code in sorted({slot["code"] for slot in slots}):
+        same = [slot for slot in slots if slot["code"] == code]
+        gain, offset = residue_line(same)
+        lines[code] = gain, offset, pump_height(same, gain, offset)
     rows = []
     for slot in slots:
+        gain, offset, height = lines[slot["code"]]
         charge = (slot["col_v"] - offset) / gain + slot["msb"] * height
         rows.append(dict(slot, reconstructed_fc=charge, error_fc=charge - slot["charge_fc"]))
     worst = max(abs(row["error_fc"]) for row in rows if row["role"] != "lead")
     return {
-        "gain_mv_fc": gain * 1e3,
-        "pump_fc": height,
+        "lines": {code: {"gain_mv_fc": gain * 1e3, "pump_fc": height} for code, (gain, _, height) in lines.items()},
         "error_pct": 100 * worst / FULL_SCALE_FC,
         "rows": rows,
     }
@@ -103,7 +107,7 @@ def first_valid(rows):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="reconstructed charge of a run of slots")
-    parser.add_argument("bench", choices=["typ", "chain", "gain", "nearmiss", "residue", "lag"])
+    parser.add_argument("bench", choices=["typ", "chain", "gain", "nearmiss", "residue", "lag", "code_change"])
     parser.add_argument("--log", help="run log, default $SIGNOFF_DIR/run.log")
     arguments = parser.parse_args(argv)
     path = arguments.log or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "run.log")
@@ -133,11 +137,19 @@ def main(argv=None):
         print(f"reconstruct: {error}", file=sys.stderr)
         return 1
     for row in result["rows"]:
-        print(f"  slot {row['index']:2d} {row['role']:9s} {row['charge_fc']:7.3f} fC msb {row['msb']} "
-              f"valid {row['valid']} col {row['col_v']:.5f} V rebuilt {row['reconstructed_fc']:7.3f} fC "
+        print(f"  slot {row['index']:2d} code {row['code']} {row['role']:12s} {row['charge_fc']:7.3f} fC "
+              f"msb {row['msb']} valid {row['valid']} col {row['col_v']:.5f} V rebuilt {row['reconstructed_fc']:7.3f} fC "
               f"error {row['error_fc']:+.3f} fC")
-    print(f"gain_mv_fc = {result['gain_mv_fc']:.5g}")
-    print(f"pump_fc = {result['pump_fc']:.5g}")
+
+    # a run of one code prints its line as figures, a run of several beside its slots
+    lines = result["lines"]
+    if len(lines) == 1:
+        (line,) = lines.values()
+        print(f"gain_mv_fc = {line['gain_mv_fc']:.5g}")
+        print(f"pump_fc = {line['pump_fc']:.5g}")
+    else:
+        for code, line in lines.items():
+            print(f"  code {code} gain {line['gain_mv_fc']:.5g} mV/fC pump {line['pump_fc']:.5g} fC")
     print(f"error_pct = {result['error_pct']:.4g}")
     if first:
         print(f"first_slot_error_pct = {100 * abs(first['error_fc']) / FULL_SCALE_FC:.4g}")

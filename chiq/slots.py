@@ -13,7 +13,7 @@ def whole(text):
     return int(value)
 
 
-FIELDS = {"index": whole, "role": str, "charge_fc": float, "col_v": float, "msb": whole, "valid": whole}
+FIELDS = {"index": whole, "code": whole, "role": str, "charge_fc": float, "col_v": float, "msb": whole, "valid": whole}
 
 
 class SlotError(ValueError):

@@ -68,10 +68,10 @@ HELD_2, HELD_20 = 0.0341284, 0.349367
 def transfer_log(parameters, charges=TRANSFER_CHARGES, msb=0):
     """Slot and hold lines of a transfer run made by the model, the hold node at twice the column's rise."""
     channel = Channel(parameters, CODE)
-    lines = ["slot index=0 role=lead charge_fc=0 col_v=0.49 msb=0 valid=0",
-             "slot index=1 role=lead charge_fc=0 col_v=0.47 msb=0 valid=1"]
+    lines = ["slot index=0 code=3 role=lead charge_fc=0 col_v=0.49 msb=0 valid=0",
+             "slot index=1 code=3 role=lead charge_fc=0 col_v=0.47 msb=0 valid=1"]
     for index, charge in enumerate(charges, 2):
-        lines.append(f"slot index={index} role=transfer charge_fc={charge:g} col_v={channel.column_v(charge):.9f} "
+        lines.append(f"slot index={index} code=3 role=transfer charge_fc={charge:g} col_v={channel.column_v(charge):.9f} "
                      f"msb={msb} valid=1")
     lines += ["held index=0 y_v=0.06", "held index=1 y_v=0.05"]
     for index, charge in enumerate(charges, 2):
@@ -99,10 +99,10 @@ def test_transfer_follower_gain_of_a_known_hold_swing():
 
 
 @pytest.mark.parametrize("old, new", [
-    ("slot index=4 role=transfer charge_fc=10 ", "slot index=4 role=transfer charge_fc=11 "),
+    ("slot index=4 code=3 role=transfer charge_fc=10 ", "slot index=4 code=3 role=transfer charge_fc=11 "),
     ("held index=4 ", "held index=40 "),
     ("role=lead", "role=transfer"),
-    ("slot index=1 role=lead", "slot index=1 role=check"),
+    ("slot index=1 code=3 role=lead", "slot index=1 code=3 role=check"),
     ("charge_fc=31 col_v=", "charge_fc=31 col_v=x"),
     ("held index=2 y_v=", "held index=2 y_v=nan"),
     ("held index=2 y_v=", "held index=2 y_v=x"),

@@ -11,10 +11,10 @@ OFFSET = 0.5
 PUMP = 21.0
 
 
-def slot(index, role, charge, msb, error_fc=0.0, valid=1):
-    residue = charge - msb * PUMP + error_fc
-    return {"index": index, "role": role, "charge_fc": charge, "col_v": OFFSET + GAIN * residue, "msb": msb,
-            "valid": valid}
+def slot(index, role, charge, msb, error_fc=0.0, valid=1, code=7, gain=GAIN, offset=OFFSET, pump=PUMP):
+    residue = charge - msb * pump + error_fc
+    return {"index": index, "code": code, "role": role, "charge_fc": charge, "col_v": offset + gain * residue,
+            "msb": msb, "valid": valid}
 
 
 def run(extra):
@@ -24,8 +24,7 @@ def run(extra):
 def test_known_step():
     slots = parse_slots((CASES / "slots_ideal.log").read_text())
     result = reconstruct(slots)
-    assert result["gain_mv_fc"] == pytest.approx(17.0)
-    assert result["pump_fc"] == pytest.approx(21.0)
+    assert result["lines"] == {7: pytest.approx({"gain_mv_fc": 17.0, "pump_fc": 21.0})}
     assert result["error_pct"] == pytest.approx(0.0, abs=1e-9)
 
 
@@ -40,7 +39,7 @@ def test_half_pump_height_is_seen():
     slots = [slot(0, "gain_low", 0, 0), slot(1, "gain_high", 20, 0), slot(2, "pump", 42, 1)]
     slots[2]["col_v"] = OFFSET + GAIN * (42 - PUMP / 2)
     result = reconstruct(slots + [slot(3, "check", 30, 1)])
-    assert result["pump_fc"] == pytest.approx(PUMP / 2)
+    assert result["lines"][7]["pump_fc"] == pytest.approx(PUMP / 2)
     assert result["error_pct"] == pytest.approx(100 * (PUMP / 2) / 42)
 
 
@@ -77,11 +76,15 @@ def test_garbled_and_missing_input_fail(tmp_path, capsys):
 
 def test_missing_field_fails():
     with pytest.raises(SlotError, match="fields"):
-        parse_slots("slot index=0 role=gain_low charge_fc=0 msb=0 valid=1\n")
+        parse_slots("slot index=0 code=7 role=gain_low charge_fc=0 msb=0 valid=1\n")
     with pytest.raises(SlotError, match="fields"):
-        parse_slots("slot index=0 role=gain_low charge_fc=0 col_v=0.5 msb=0\n")
+        parse_slots("slot index=0 code=7 role=gain_low charge_fc=0 col_v=0.5 msb=0\n")
+    with pytest.raises(SlotError, match="fields"):
+        parse_slots("slot index=0 role=gain_low charge_fc=0 col_v=0.5 msb=0 valid=1\n")
     with pytest.raises(SlotError, match="valid is 2"):
-        parse_slots("slot index=0 role=gain_low charge_fc=0 col_v=0.5 msb=0 valid=2\n")
+        parse_slots("slot index=0 code=7 role=gain_low charge_fc=0 col_v=0.5 msb=0 valid=2\n")
+    with pytest.raises(SlotError, match="whole number"):
+        parse_slots("slot index=0 code=0.5 role=gain_low charge_fc=0 col_v=0.5 msb=0 valid=1\n")
 
 
 def printed(capsys):
@@ -259,7 +262,7 @@ def test_pumped_empty_slot_fails():
 
 def test_lag_command_prints_percent(tmp_path, capsys):
     log = tmp_path / "run.log"
-    lines = [f"slot index={item['index']} role={item['role']} charge_fc={item['charge_fc']} "
+    lines = [f"slot index={item['index']} code={item['code']} role={item['role']} charge_fc={item['charge_fc']} "
              f"col_v={item['col_v']:.9f} msb={item['msb']} valid={item['valid']}" for item in lag_run(after_full=0.21)]
     log.write_text("\n".join(lines) + "\n")
     assert main(["lag", "--log", str(log)]) == 0
@@ -269,3 +272,54 @@ def test_lag_command_prints_percent(tmp_path, capsys):
     log.write_text("\n".join(lines[:4]) + "\n")
     assert main(["lag", "--log", str(log)]) == 1
     assert "lag_pct" not in capsys.readouterr().out
+
+
+# codes 0 and 1 with lines of their own, each change followed by a pumped and an empty slot
+CODE_LINES = {0: dict(gain=0.0185, offset=0.47, pump=20.5), 1: dict(gain=0.0165, offset=0.52, pump=21.5)}
+
+
+def change_run(errors=None):
+    errors = errors or {}
+    plan = [(0, "lead", 0, 0), (0, "pump", 35, 1), (0, "gain_low", 0, 0), (0, "gain_high", 20, 0),
+            (1, "change", 35, 1), (1, "after_change", 0, 0), (1, "gain_low", 0, 0), (1, "gain_high", 20, 0),
+            (1, "pump", 35, 1), (0, "change", 35, 1), (0, "after_change", 0, 0)]
+    return [slot(index, role, charge, msb, error_fc=errors.get(index, 0.0), valid=int(index > 0), code=code,
+                 **CODE_LINES[code]) for index, (code, role, charge, msb) in enumerate(plan)]
+
+
+def test_each_code_takes_its_own_line():
+    result = reconstruct(change_run())
+    assert result["lines"][0] == pytest.approx({"gain_mv_fc": 18.5, "pump_fc": 20.5})
+    assert result["lines"][1] == pytest.approx({"gain_mv_fc": 16.5, "pump_fc": 21.5})
+    assert result["error_pct"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_change_slot_error_in_either_order():
+    # 0.42 fC is 1% of 42 fC, read through code 1's line and pump height
+    first = reconstruct(change_run({4: 0.42, 10: -0.21}))
+    second = reconstruct(change_run({4: -0.21, 10: 0.42}))
+    assert first["error_pct"] == pytest.approx(1.0)
+    assert second["error_pct"] == pytest.approx(1.0)
+    rows = {row["index"]: row for row in first["rows"]}
+    assert rows[4]["error_fc"] == pytest.approx(0.42)
+    assert rows[10]["error_fc"] == pytest.approx(-0.21)
+
+
+def test_a_code_without_its_own_line_fails():
+    slots = [item for item in change_run() if not (item["code"] == 1 and item["role"] == "pump")]
+    with pytest.raises(SlotError, match="role pump"):
+        reconstruct(slots)
+
+
+def test_change_command_prints_worst_slot(tmp_path, capsys):
+    log = tmp_path / "run.log"
+    lines = [f"slot index={item['index']} code={item['code']} role={item['role']} charge_fc={item['charge_fc']} "
+             f"col_v={item['col_v']:.9f} msb={item['msb']} valid={item['valid']}" for item in change_run({5: 0.84})]
+    log.write_text("\n".join(lines) + "\n")
+    assert main(["code_change", "--log", str(log)]) == 0
+    figures = printed(capsys)
+    assert float(figures["error_pct"]) == pytest.approx(2.0, abs=1e-4)
+    assert "gain_mv_fc" not in figures
+    log.write_text("\n".join(lines).replace("valid=1", "valid=0", 5) + "\n")
+    assert main(["code_change", "--log", str(log)]) == 1
+    assert "error_pct" not in capsys.readouterr().out
