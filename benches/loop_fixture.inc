@@ -33,7 +33,7 @@ gii 0 return it 0 1
 ccomparator out 0 10f
 cwire_out out 0 15f
 xlpf vdd 0 out filtered vpre vdd 0 tau tau_b tau tau_b tau tau_b chiq_lpf
-xcds vdd 0 filtered col vbp 0 vdd vdd 0 vdd 0 tau tau_b chiq_cds
+xcds vdd 0 filtered col vbp 0 vdd vdd 0 vdd 0 0 tau tau_b chiq_cds
 ccolumn col 0 2p
 
 esense error 0 out vpre 1

@@ -54,7 +54,7 @@ xreset vdd 0 in out plate vpre rst_t rst_b pre_t pre_b fb_t fb_b chiq_reset
 ccomparator out 0 10f
 cwire_out out 0 15f
 xlpf vdd 0 out filtered vpre fb_t fb_b 0 vdd 0 vdd 0 vdd chiq_lpf
-xcds vdd 0 filtered col vbp vdd 0 vdd 0 vdd 0 0 vdd chiq_cds
+xcds vdd 0 filtered col vbp vdd 0 vdd 0 vdd 0 vdd 0 vdd chiq_cds
 ccolumn col 0 2p
 
 * reset loop under test
@@ -74,7 +74,7 @@ gii 0 return it 0 1
 ccomparator out 0 10f
 cwire_out out 0 15f
 xlpf vdd 0 out filtered vpre 0 vdd 0 vdd 0 vdd 0 vdd chiq_lpf
-xcds vdd 0 filtered col vbp vdd 0 vdd 0 vdd 0 0 vdd chiq_cds
+xcds vdd 0 filtered col vbp vdd 0 vdd 0 vdd 0 vdd 0 vdd chiq_cds
 ccolumn col 0 2p
 .ends held
 vt vt 0 dc 0 ac 1

@@ -1,5 +1,5 @@
 * chiq_cds
-.subckt chiq_cds vdd vss in col vbp s1 s1_b s2 s2_b rst rst_b long_slot long_slot_b
+.subckt chiq_cds vdd vss in col vbp s1 s1_b s2 s2_b rst rst_b pre long_slot long_slot_b
 
 * clamp
 * x clamps to vss, which takes the dumped charge without memory and adds no bias noise.
@@ -10,12 +10,15 @@ xc_clamp_extra clamp_plate in sky130_fd_pr__cap_mim_m3_1 w=29.3 l=29.3 $ 1.74 pF
 xn_clamp x s1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ a few ns with C1, leaks a few pA at 85 C
 
 * clamp extra part
-* The metal3 plate stays on the driven filter output and the capm plate is switched to x. At code 0 the
-* capm plate rests on the filter output, so the part holds no charge and its plate follows the filter
-* within vpre - 50 mV and the reset level. Left floating it would follow x from wherever the last slot left
-* it and could take a junction outside the supplies.
+* The metal3 plate stays on the driven filter output and the capm plate is switched to x. At code 0 the capm
+* plate is grounded while pre is high, when the filter rests at vpre, and floats otherwise, so the part holds
+* about vpre, as at the clamp of a long slot, and still loads the filter with only its plate's parasitics. A
+* change to a long code then joins the plate to x with little charge to move, and the clamp does not draw the
+* part's charge through the filter resistors. The floating plate sits at the filter output less vpre, from
+* about 50 mV under vss, where its junctions pass no current, to the top of the swing less vpre.
 xn_clamp_extra clamp_plate long_slot x vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ x stays under 0.85 V, where the nfet conducts
-xn_clamp_rest clamp_plate long_slot_b in vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, conducts at vpre, and the part itself carries the plate up with the filter
+xn_clamp_rest clamp_plate long_slot_b clamp_ground vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, isolates the plate from pre's edges at the long codes
+xn_clamp_refresh clamp_ground pre vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, the part moves only a few mV of charge each slot
 
 * hold
 xn_hold x s2 y vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, y stays under 0.75 V where the nfet conducts

@@ -16,7 +16,7 @@ xpump vdd vss in agnd vpump q_t q_b chiq_pump
 
 * residue path
 xlpf vdd vss out filtered vpre fb_t fb_b tau0_t tau0_b tau1_t tau1_b tau2_t tau2_b chiq_lpf
-xcds vdd vss filtered col vbp s1_t s1_b s2_t s2_b rst_t rst_b long_slot long_slot_b chiq_cds
+xcds vdd vss filtered col vbp s1_t s1_b s2_t s2_b rst_t rst_b pre_t long_slot long_slot_b chiq_cds
 
 * switch drivers
 xbuf_rst rst vss vss vdd vdd rst_t sky130_fd_sc_hd__buf_2

@@ -55,7 +55,7 @@ xreset vdd 0 in out plate vpre low high low high high low chiq_reset
 xpump vdd 0 in 0 0 low high chiq_pump
 xcomparator vdd 0 out vbn vthreshold low high low high trip vpre low chiq_comparator
 xlpf vdd 0 out filtered vpre high low tau0 tau0_b tau1 tau1_b tau2 tau2_b chiq_lpf
-xcds vdd 0 filtered col vbp s1 s1_b s2 s2_b low high long_slot long_slot_b chiq_cds
+xcds vdd 0 filtered col vbp s1 s1_b s2 s2_b low high low long_slot long_slot_b chiq_cds
 csensor in 0 {sensor:g}p
 ccolumn col 0 2p
 iinput 0 in dc 0 ac 1

@@ -216,9 +216,15 @@ keeps C2 from growing further, because C1 in series with C2 loads its 90 kOhm fi
 sized with the switches and wiring on x and y, so that C1/C2 is the same at code 0 and at the other codes, and
 it keeps a capacitor on y without a switch in series.
 
-A part that is out rests with both plates on one node, C1's on the filter output and C2's on y. It then holds
-no charge, and no plate is left floating where a change of code with a residue held could take a switch
-junction outside the supplies.
+C2's part rests at code 0 with both plates on y. It then holds no charge, and no plate is left floating where
+a change of code with a residue held could take a switch junction outside the supplies. C1's part at code 0
+holds about vpre instead, as it does after the clamp of a long slot. Its capm plate is grounded while pre is
+high, when the filter output rests at vpre, and floats with the filter output for the rest of the slot, so
+the part loads the filter with its plate's parasitics alone. A change from code 0 to a longer code then joins
+the plate to x with a few mV between them, and the clamp draws no more charge through the filter resistors
+than in any other slot. The first slot at a new code is valid. The code_change bench reads a pumped and an
+empty slot after changes from 0 to 1, 1 to 0 and 0 to 7, each against the new code's own line and pump
+height (row reconstructed_charge_code_change, every corner).
 
 After rst_n the controller holds the channel in reset, with rst high, for 120 cycles whatever run does (see
 Controller). The reference charges the 5 pF sink gate at its own 2 uA and then settles with a time constant

@@ -322,3 +322,8 @@ the design, and the converter's own findings stay with its plan until it is buil
        from idle and after a pumped 42 fC slot. Before the fix the lag was 0.114% at ff_hot and after it
        0.069% (hand runs on the extracted core, commits e454d22 and 64b7e0a). In the CI run of commit a26753d
        the lag is 0.008% to 0.068% of 42 fC and the reset row 0.10 mV at ff_hot.
+   * - DR34
+     - serious
+     - After a change from code 0 to 1 the first slot read 3.04% of 42 fC off at tt, flagged valid.
+     - C1's extra part rests on vss while pre is high at code 0.
+     - Bench code_change, row reconstructed_charge_code_change, every corner.

@@ -219,6 +219,17 @@ Code 1 settling with the larger C2
    C2 at 0.68 pF, 0.184% at 0.52 pF and 0.086% at 0.40 pF. C2 is 0.46 pF at codes 1 to 7, which gave 0.125%
    (commit 2e9ff31).
 
+First slot after a change from code 0
+   A slot at code 1 right after code 0 read 1.28 fC high at tt (3.04% of 42 fC) and a slot at code 7 0.40
+   fC high, and both were flagged valid (code_change bench, extracted core, commit b5f42b6). At code 0 C1's
+   extra part rested with both plates on the filter output and held no charge. When long_slot joined it to x,
+   x rose to about 0.3 V, and the clamp then drew about 1 pC through the filter resistors. The filter output
+   recovered with a time constant near 1.1 us, so the baseline and the signal read after s1 both carried part
+   of that recovery, most at the short codes. Earlier slot runs held one code from power-up, and the
+   controller bench runs on the model, which keeps no state of C1's parts. The part's capm plate now rests on
+   vss while pre is high at code 0 and floats otherwise, so it enters a long code holding about vpre, and the
+   same slot read 0.02 fC low at tt.
+
 Filter too slow at codes 0 and 1
    The first string with a 44 kOhm base settled 504 ns at ss_hot for code 0 against a 400 ns window. The
    base was cut and the short codes drop the filter capacitor.

@@ -52,7 +52,7 @@ slots of 4 to 32 us.
 | full scale | 42 fC, 262 ke- |
 | power-up | vdd, agnd, vpump and the 2 uA reference present, and the 10 MHz clock running, before rst_n rises |
 | start-up | the controller holds the channel in reset for 12 us (120 clock cycles) after rst_n, whatever run does |
-| first slot | the first slot after rst_n, and the first after run rises again, reads not valid, and its data is discarded |
+| first slot | the first slot after rst_n, and the first after run rises again, reads not valid, and its data is discarded. A change of slot code takes effect at the next slot, which reads valid |
 | run | may rise with rst_n or at any time after it, and a fall of run ends the slot under way and returns the channel to reset |
 
 ## Results
