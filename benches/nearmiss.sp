@@ -29,6 +29,7 @@ echo "threshold found at $&high fC"
 * whole slots, the latch holds the pump bit to the end
 * The phase sources make no valid, and every slot is a run of its own from the same start, so each is read.
 let index = 0
+let code = u - 1
 let tstop = t0 + 40*u*cycle
 let at = t0 + 36*u*cycle
 foreach role gain_low gain_high pump below above
@@ -53,7 +54,7 @@ foreach role gain_low gain_high pump below above
   meas tran column find v(col) at=$&at
   let bit = v(pump_bit)[length(v(pump_bit)) - 1]
   let pumped = bit gt 0.9
-  echo "slot index=$&index role=$role charge_fc=$&charge col_v=$&column msb=$&pumped valid=1"
+  echo "slot index=$&index code=$&code role=$role charge_fc=$&charge col_v=$&column msb=$&pumped valid=1"
   let index = index + 1
   destroy all
 end
