@@ -72,6 +72,7 @@ CONDITIONS = """\
 | Condition | Value |
 |---|---|
 | supply | 1.7 to 1.9 V, 1.8 V typical |
+| supply noise | a change of vdd between the two CDS samples reads as the sensor capacitance times that change, 2 fC per mV with the 2 pF sensor, so the ENC holds only with vdd noise in the band of the CDS well under that of the ENC |
 | temperature | -20 to 85 C |
 | reference current | 2 uA |
 | pump reference | 1.2 V against agnd |
@@ -83,6 +84,13 @@ CONDITIONS = """\
 | start-up | the controller holds the channel in reset for 12 us (120 clock cycles) after rst_n, whatever run does |
 | first slot | the first slot after rst_n, and the first after run rises again, reads not valid, and its data is discarded. A change of slot code takes effect at the next slot, which reads valid |
 | run | may rise with rst_n or at any time after it, and a fall of run ends the slot under way and returns the channel to reset |"""
+
+
+# The input sits a fixed Vsg under vdd, so supply noise reaches the sensor node directly.
+SUPPLY_NOISE = """\
+A change of vdd between the two CDS samples reads as the sensor capacitance times that change (2 fC per mV with
+the 2 pF sensor), so the ENC holds only with vdd noise in the band of the CDS well under that of the ENC. The ENC
+figures assume a noiseless supply."""
 
 
 class DatasheetError(RuntimeError):
@@ -294,6 +302,7 @@ def write(run, output):
         "from ngspice's .noise weighted by the filter and the CDS. A row that is not met stands in signoff/pending "
         "with its reason.",
         "\n".join(table),
+        SUPPLY_NOISE,
         "## Supply current",
         f"The channel draws {supply_ua:.1f} uA at 1.8 V and tt, counting its six blocks, the pump latch, the arm "
         "gate and the switch drivers (power bench, transistors). The controller's phase generator is shared by "
