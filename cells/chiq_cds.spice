@@ -11,11 +11,10 @@ xn_clamp x s1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2
 
 * clamp extra part
 * The metal3 plate stays on the driven filter output and the capm plate is switched to x. At code 0 the capm
-* plate is grounded while pre is high, when the filter rests at vpre, and floats otherwise, so the part holds
-* about vpre, as at the clamp of a long slot, and still loads the filter with only its plate's parasitics. A
-* change to a long code then joins the plate to x with little charge to move, and the clamp does not draw the
-* part's charge through the filter resistors. The floating plate sits at the filter output less vpre, from
-* about 50 mV under vss, where its junctions pass no current, to the top of the swing less vpre.
+* plate is grounded while pre is high, when the filter rests at vpre, and floats otherwise. The part then holds
+* about vpre, as after a long slot's clamp, so a change to a long code does not draw its charge through the
+* filter resistors, and the floating plate, from about 50 mV under vss to the top of the swing less vpre,
+* loads the filter with its parasitics alone.
 xn_clamp_extra clamp_plate long_slot x vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ x stays under 0.85 V, where the nfet conducts
 xn_clamp_rest clamp_plate long_slot_b clamp_ground vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, isolates the plate from pre's edges at the long codes
 xn_clamp_refresh clamp_ground pre vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, the part moves only a few mV of charge each slot
