@@ -224,7 +224,8 @@ the part loads the filter with its plate's parasitics alone. A change from code 
 the plate to x with a few mV between them, and the clamp draws no more charge through the filter resistors
 than in any other slot. The first slot at a new code is valid. The code_change bench reads a pumped and an
 empty slot after changes from 0 to 1, 1 to 0 and 0 to 7, each against the new code's own line and pump
-height (row reconstructed_charge_code_change, every corner).
+height (row reconstructed_charge_code_change, every corner). They read within 0.048%, 0.141%, 0.136% and
+0.073% of 42 fC at tt, ss_cold, ss_hot and ff_hot (CI run of commit d2d81bf on the extracted core).
 
 After rst_n the controller holds the channel in reset, with rst high, for 120 cycles whatever run does (see
 Controller). The reference charges the 5 pF sink gate at its own 2 uA and then settles with a time constant
@@ -395,7 +396,7 @@ The time goes where the whole channel is simulated many times, and these measure
   11 s and 15 s of CPU against about 170 s for the single bench, and the crossing's configuration runs the
   ladder alone.
 * signoff starts the runs in the order of the rows, the locked rows first, so the project's longest rows
-  (residue, settle, chain_code0 and nearmiss) lead the project's own.
+  (residue, settle, code_change, chain_code0 and nearmiss) lead the project's own.
 * Those four benches run in CI at ss_hot and ff_hot only, which bound each of their rows. ``make corners`` runs
   them at every corner, writes doc/records/corners.md, and refuses a row whose highest figure falls at a
   corner that CI does not run. The residue leaves its line most at ff_hot, at the bottom of the swing, and
@@ -406,46 +407,51 @@ The time goes where the whole channel is simulated many times, and these measure
   row stays on the 32 us threshold bench, since a bisection in the 4 us slot took twice as long at tt (77 s
   against 35 s).
 
-The clean-clone CI run of commit 864258d took 18 minutes 29 seconds on 8 cores and 124.4 CPU-minutes in
-``make check``, and that of commit a26753d, with the same figures in every row, 15 minutes 48 seconds and
-105.9 CPU-minutes on the same machine. The run minutes of commit 864258d by bench, scaled to its total, are
-below. The row "all" is the whole of ``make check``, whose builds, tests, extraction, DRC and LVS the benches'
-rows absorb.
+The clean-clone CI run of commit d2d81bf took 28 minutes 17 seconds on 8 cores and 197.7 CPU-minutes in
+``make check``. The same run of commit ac57a39, which lacks the code_change bench, took 23 minutes 53 seconds
+and 164.0 CPU-minutes on the same machine. The clean-clone runs of commits a26753d and 864258d, whose circuits
+and benches equal those of ac57a39, took 105.9 and 124.4 CPU-minutes on another machine, which ran the benches
+about 1.5 times as fast. The budget's 140 CPU-minutes for today's content holds on that machine and not on the
+machine of the two runs above, and the run of d2d81bf exceeds the 180 CPU-minutes of the whole specification,
+so ci_time stands in signoff/pending with these figures. The run minutes of commit d2d81bf by bench, scaled to its total,
+are below. The row "all" is the whole of ``make check``, whose builds, tests, extraction, DRC and LVS the
+benches' rows absorb.
 
 ============================================  =============  =====  ===========
 Bench                                         Configuration  Runs   CPU-minutes
 ============================================  =============  =====  ===========
-threshold                                     chiq           34     21.4
-chain                                         chiq           4      18.9
-model                                         chiq           4      14.4
-residue                                       chiq           2      8.0
-reset                                         core           3      6.4
-settle                                        chiq           2      5.6
-gain                                          chiq           4      5.6
-threshold, fault threshold_diode_copy         chiq           4      5.0
-flow                                          chiq           1      3.8
-residue                                       crossing       1      3.7
-chain_code0                                   chiq           2      3.5
-typ                                           chiq           1      3.4
-lag                                           chiq           4      3.2
-nearmiss                                      chiq           2      2.9
-threshold_code0                               chiq           4      2.9
-gain, fault clamp_width_slip                  chiq           4      2.7
-reset                                         chiq           4      2.4
-noise                                         chiq           4      1.9
-comparator                                    core           3      1.8
-loop                                          core           3      1.7
-power                                         chiq           1      1.0
-ctrl_demo                                     chiq           2      0.8
-loop                                          chiq           4      0.7
-ladder                                        chiq           4      0.6
-ladder                                        crossing       1      0.6
-comparator                                    chiq           4      0.5
+threshold                                     chiq           34     31.8
+chain                                         chiq           4      29.2
+model                                         chiq           4      21.9
+code_change                                   chiq           4      15.3
+residue                                       chiq           2      12.7
+reset                                         core           3      9.7
+gain                                          chiq           4      9.3
+settle                                        chiq           2      7.7
+residue                                       crossing       1      5.9
+flow                                          chiq           1      5.6
+typ                                           chiq           1      5.4
+threshold, fault threshold_diode_copy         chiq           4      5.4
+chain_code0                                   chiq           2      4.7
+reset                                         chiq           4      4.2
+lag                                           chiq           4      4.1
+threshold_code0                               chiq           4      3.8
+nearmiss                                      chiq           2      3.7
+gain, fault clamp_width_slip                  chiq           4      2.9
+loop                                          core           3      2.7
+noise                                         chiq           4      2.7
+comparator                                    core           3      1.9
+power                                         chiq           1      1.2
+loop                                          chiq           4      1.2
+ladder                                        chiq           4      1.1
+ctrl_demo                                     chiq           2      1.0
+ladder                                        crossing       1      0.8
+comparator                                    chiq           4      0.7
 pump                                          chiq           30     0.4
-logic                                         chiq           1      0.2
+logic                                         chiq           1      0.3
 pump                                          core           3      0.1
 logic, fault arm_early                        chiq           1      0.1
-all                                                          141    124.4
+all                                                          145    197.7
 ============================================  =============  =====  ===========
 
 Model

@@ -24,7 +24,7 @@ current from the 2 uA reference, and a SystemVerilog controller times each slot 
 
 ## Results
 
-The tables hold the figures of `make check` in a CI run of commit 864258d on a clean clone, which ran
+The tables hold the figures of `make check` in a CI run of commit d2d81bf on a clean clone, which ran
 `signoff run` on signoff/chiq.toml, signoff/core.toml and signoff/crossing.toml. The channel's run ended in
 SIGNOFF OPEN, because rows of the specification still stand open in signoff/pending, so the channel is not
 signed off. The preamp, reset, pump cell and comparator are simulated from their extracted layouts, and the
@@ -36,39 +36,40 @@ tt. The controller's phase generator is shared by the columns of the array, so i
 routed flow. A row marked pending stands in signoff/pending with its figure, a row marked out of reach stands
 there too with the records of its three attempts, and the two stretch rows are printed and gate nothing. The
 rows marked at two corners run in CI at the corners that bound them, and doc/records/corners.md holds them at
-every corner (`make corners` on commit 7eac046).
+every corner (`make corners` on commit c716783).
 
 | Row | Limit | Worst figure | At | Status |
 |---|---|---|---|---|
 | ENC, 2 pF, 32 us slot (estimate) | at most 150 e- | 129.9 e- (89.6 to 129.9) | ff_hot | met |
 | ENC at tt, stretch (estimate) | at most 100 e- | 103.9 e- | tt | missed, stretch |
-| ENC, 8 us slot, stretch (estimate) | at most 200 e- | 197.7 e- (146.2 to 197.7) | ss_hot | met, stretch |
-| reconstructed charge, 32 us slots | at most 1% of 42 fC | 0.14% (0.05 to 0.14) | ff_hot | met |
+| ENC, 8 us slot, stretch (estimate) | at most 200 e- | 197.8 e- (146.2 to 197.8) | ss_hot | met, stretch |
+| reconstructed charge, 32 us slots | at most 1% of 42 fC | 0.14% (0.04 to 0.14) | ff_hot | met |
 | reconstructed charge at tt (function_typical) | at most 1% of 42 fC | 0.04% | tt | met |
-| first valid slot after power-up, run high from rst_n (DR19) | at most 1% of 42 fC | 0.004% | tt | met |
+| first valid slot after power-up, run high from rst_n (DR19) | at most 1% of 42 fC | 0.027% | tt | met |
 | residue gain at col | 12 to 25 mV/fC | 14.5 to 19.1 mV/fC | ss_hot, ff_hot | met |
 | pump threshold | 23 to 29 fC | 24.8 to 27.0 fC | ff_hot, ss_hot | met |
 | threshold spread, one sigma over the mean, 30 samples | at most 2.67% | 1.47% | tt | met |
 | preamp phase margin | at least 55 deg | 91.1 deg | ss_cold | met |
-| supply current at 1.8 V | at most 64 uA | 60.0 uA | tt | met |
-| model against transistors | at most 1% of 42 fC | 0.36% (0.06 to 0.36) | ss_hot | met |
+| supply current at 1.8 V | at most 64 uA | 60.1 uA | tt | met |
+| model against transistors | at most 1% of 42 fC | 0.13% (0.03 to 0.13) | ss_hot | met |
 | model's column transfer against the residue (DR20) | at most 0.05% of 42 fC | 0.012% | ff_hot | met |
 | controller bench, failed checks of 98,018 | 0 | 0 | RTL | met |
 | controller outputs unknown after reset | 0 | 0 | RTL | met |
 | violations after detailed routing | 0 | 0 | routed | met |
 | setup and hold slack, slow corner, 5% derate | at least 0 ns | 7.698 ns and 0.472 ns | routed | met |
 | setup and hold slack, fast corner, 5% derate | at least 0 ns | 9.075 ns and 0.157 ns | routed | met |
-| reconstructed charge, 4 us slots, at two corners | at most 1% of 42 fC | 0.30% (0.16 to 0.30) | ss_hot | met |
-| pump threshold, 4 us slot | 23 to 29 fC | 25.1 to 26.5 fC | tt, ss_hot | met |
+| reconstructed charge, 4 us slots, at two corners | at most 1% of 42 fC | 0.36% (0.13 to 0.36) | ss_hot | met |
+| pumped and empty slots right after a change of slot code from 0 to 1, 1 to 0 and 0 to 7 (DR34) | at most 1% of 42 fC | 0.14% (0.05 to 0.14) | ss_cold | met |
+| pump threshold, 4 us slot | 23 to 29 fC | 25.2 to 26.5 fC | tt, ss_hot | met |
 | threshold within 24.6 to 27.4 fC, 32 us and 4 us slots (DR18) | 24.6 to 27.4 fC | 24.8 to 27.0 fC | ff_hot, ss_hot | met |
 | threshold spread within its budget (DR18) | at most 1.8% | 1.47% | tt | met |
 | pump height spread, one sigma over the mean, 30 samples | at most 0.67% | 0.16% | tt | met |
 | whole slots 0.05 fC about the threshold, at two corners (DR1) | at most 1% of 42 fC | 0.12% | ff_hot | met |
 | step left to settle at s2, worst code, at two corners (DR6) | at most 0.2% | 0.11% | ss_hot | met |
-| baseline drift under the threshold reference, worst code, at two corners (DR17) | at most 10 mV | 7.3 mV | ff_hot | met |
-| baseline drift under the clamp, worst code, at two corners (DR17) | at most 10 mV | 4.0 mV | ff_hot | met |
-| residue off its line, -2 to 31 fC, pump disarmed, at two corners (DR12) | at most 0.25% of 42 fC | 0.247% | ff_hot | met |
-| empty 4 us slot after a full-scale slot against one after an empty slot (DR33) | within 0.1% of 42 fC | 0.068% (0.008 to 0.068) | ff_hot | met |
+| baseline drift under the threshold reference, worst code, at two corners (DR17) | at most 10 mV | 7.0 mV | ff_hot | met |
+| baseline drift under the clamp, worst code, at two corners (DR17) | at most 10 mV | 4.1 mV | ff_hot | met |
+| residue off its line, -2 to 31 fC, pump disarmed, at two corners (DR12) | at most 0.25% of 42 fC | 0.241% | ff_hot | met |
+| empty 4 us slot after a full-scale slot against one after an empty slot (DR33) | within 0.1% of 42 fC | 0.048% (0.002 to 0.048) | ff_hot | met |
 | input error when rst falls, from idle and after a pumped slot (DR2, DR33) | within 1 mV | 0.10 mV | ff_hot | met |
 | reset loop phase margin (DR2) | at least 55 deg | 61.6 deg | ss_hot | met |
 | open-loop gain at vpre - 50 mV (DR7) | at least 85 dB | 70.5 dB (70.5 to 85.0) | ff_hot | out of reach |
@@ -81,16 +82,18 @@ every corner (`make corners` on commit 7eac046).
 
 The three planted faults of this configuration (a threshold diode copy left out, a decimal point slipped in the
 clamp capacitor's width, and arm closing a cycle early) each failed their row in that run. The whole CI run
-took 18 minutes 29 seconds on 8 cores and 124.4 CPU-minutes in `make check`, within the 22 minutes and 140
-CPU-minutes that the budget gives today's content (doc/design.rst, Sign-off run time). A first clean-clone run of this work, on commit
-a26753d, gave the same figures in 15 minutes 48 seconds and 105.9 CPU-minutes.
+took 28 minutes 17 seconds on 8 cores and 197.7 CPU-minutes in `make check`. That is over the 140 CPU-minutes
+that the budget gives today's content and the 180 of the whole specification, so ci_time stands in
+signoff/pending. The same run of commit ac57a39, before the code_change bench, took 23 minutes 53 seconds and
+164.0 CPU-minutes on that machine, where another machine had run the same benches in 105.9 to 124.4
+CPU-minutes (doc/design.rst, Sign-off run time).
 
 signoff/crossing.toml judges the preamp's headroom at 1.7 V with the MIM and resistors at their low corner,
 cold, which the locked corners do not pair. Its run in the same CI run ended in SIGNOFF OPEN.
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
-| residue off its line, -2 to 31 fC, pump disarmed | at most 0.25% of 42 fC | 0.087% | met |
+| residue off its line, -2 to 31 fC, pump disarmed | at most 0.25% of 42 fC | 0.088% | met |
 | open-loop gain at 29 fC | at least 85 dB | 63.2 dB | out of reach |
 | open-loop gain at 31 fC | at least 85 dB | 50.7 dB | out of reach |
 
