@@ -408,14 +408,15 @@ The time goes where the whole channel is simulated many times, and these measure
   against 35 s).
 
 The clean-clone CI run of commit d2d81bf took 28 minutes 17 seconds on 8 cores and 197.7 CPU-minutes in
-``make check``. The same run of commit ac57a39, which lacks the code_change bench, took 23 minutes 53 seconds
-and 164.0 CPU-minutes on the same machine. The clean-clone runs of commits a26753d and 864258d, whose circuits
-and benches equal those of ac57a39, took 105.9 and 124.4 CPU-minutes on another machine, which ran the benches
-about 1.5 times as fast. The budget's 140 CPU-minutes for today's content holds on that machine and not on the
-machine of the two runs above, and the run of d2d81bf exceeds the 180 CPU-minutes of the whole specification,
-so ci_time stands in signoff/pending with these figures. The run minutes of commit d2d81bf by bench, scaled to its total,
-are below. The row "all" is the whole of ``make check``, whose builds, tests, extraction, DRC and LVS the
-benches' rows absorb.
+``make check``, and that of commit c91242e, with the same figures in every row, 30 minutes 24 seconds and
+213.4 CPU-minutes on the same machine. The same run of commit ac57a39, which lacks the code_change bench, took
+23 minutes 53 seconds and 164.0 CPU-minutes on the same machine. The clean-clone runs of commits a26753d and
+864258d, whose circuits and benches equal those of ac57a39, took 105.9 and 124.4 CPU-minutes on another
+machine, which ran the benches about 1.5 times as fast. The budget's 140 CPU-minutes for today's content holds
+on that machine and not on the machine of these runs, and the runs of d2d81bf and c91242e exceed the 180
+CPU-minutes of the whole specification, so ci_time stands in signoff/pending with these figures. The run
+minutes of commit d2d81bf by bench, scaled to its total, are below. The row "all" is the whole of
+``make check``, whose builds, tests, extraction, DRC and LVS the benches' rows absorb.
 
 ============================================  =============  =====  ===========
 Bench                                         Configuration  Runs   CPU-minutes

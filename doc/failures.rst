@@ -220,10 +220,10 @@ Code 1 settling with the larger C2
    (commit 2e9ff31).
 
 First slot after a change from code 0
-   A slot at code 1 right after code 0 read 1.28 fC high at tt (3.04% of 42 fC) and a slot at code 7 0.40
-   fC high, and both were flagged valid (code_change bench, extracted core, commit b5f42b6). At code 0 C1's
-   extra part rested with both plates on the filter output and held no charge. When long_slot joined it to x,
-   x rose to about 0.3 V, and the clamp then drew about 1 pC through the filter resistors. The filter output
+   A slot at code 1 right after code 0 read 1.28 fC high at tt (3.04% of 42 fC) and one at code 7 read 0.40 fC
+   high, and both were flagged valid (code_change bench, extracted core, commit b5f42b6). At code 0 C1's extra
+   part rested with both plates on the filter output and held no charge. When long_slot joined it to x, x rose
+   to about 0.3 V, and the clamp then drew about 1 pC through the filter resistors. The filter output
    recovered with a time constant near 1.1 us, so the baseline and the signal read after s1 both carried part
    of that recovery, most at the short codes. Earlier slot runs held one code from power-up, and the
    controller bench runs on the model, which keeps no state of C1's parts. The part's capm plate now rests on

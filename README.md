@@ -80,13 +80,14 @@ every corner (`make corners` on commit c716783).
 | comparator delay at 10 mV overdrive | at most 50 ns | 40.3 ns | ss_cold | met |
 | controller edges off the slot table | 0 | 0 | tt, ss_cold | met |
 
-The three planted faults of this configuration (a threshold diode copy left out, a decimal point slipped in the
-clamp capacitor's width, and arm closing a cycle early) each failed their row in that run. The whole CI run
-took 28 minutes 17 seconds on 8 cores and 197.7 CPU-minutes in `make check`. That is over the 140 CPU-minutes
-that the budget gives today's content and the 180 of the whole specification, so ci_time stands in
-signoff/pending. The same run of commit ac57a39, before the code_change bench, took 23 minutes 53 seconds and
-164.0 CPU-minutes on that machine, where another machine had run the same benches in 105.9 to 124.4
-CPU-minutes (doc/design.rst, Sign-off run time).
+The three planted faults of this configuration (a threshold diode copy left out, a decimal point slipped in
+the clamp capacitor's width, and arm closing a cycle early) each failed their row in that run. The whole CI
+run took 28 minutes 17 seconds on 8 cores and 197.7 CPU-minutes in `make check`, and a second clean-clone run,
+on commit c91242e with the same figures in every row, 30 minutes 24 seconds and 213.4 CPU-minutes. Both are
+over the 140 CPU-minutes that the budget gives today's content and the 180 of the whole specification, and the
+second is over its 30 minutes, so ci_time stands in signoff/pending. The same run of commit ac57a39, before
+the code_change bench, took 23 minutes 53 seconds and 164.0 CPU-minutes on that machine, where another machine
+had run the same benches in 105.9 to 124.4 CPU-minutes (doc/design.rst, Sign-off run time).
 
 signoff/crossing.toml judges the preamp's headroom at 1.7 V with the MIM and resistors at their low corner,
 cold, which the locked corners do not pair. Its run in the same CI run ended in SIGNOFF OPEN.
